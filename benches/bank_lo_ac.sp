@@ -1,0 +1,27 @@
+* 2.4 GHz bank, capacitance and conductance at one code
+.param code=4
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+
+* supply and trim levels
+vsupply vdd 0 {vdd}
+vt0 t0 0 {vdd*bit0}
+vt1 t1 0 {vdd*bit1}
+vt2 t2 0 {vdd*bit2}
+
+* N sits at VDD through L1 in the tank, so the drive is referred to VDD
+vdrive n vdd dc 0 ac 1
+xdut vdd n t0 t1 t2 vdd 0 lna_bank_lo
+
+.control
+set num_threads=1
+op
+ac lin 29 2.4e9 5.2e9
+let y = -i(vdrive)
+let c = imag(y)/(2*pi*frequency)*1e15
+let g = real(y)*1e6
+meas ac c_2g4_ff find c at=2.4e9
+meas ac c_5g2_ff find c at=5.2e9
+meas ac g_2g4_us find g at=2.4e9
+meas ac g_5g2_us find g at=5.2e9
+.endc
+.end

@@ -1,0 +1,33 @@
+* Concurrent 2.4/5.2 GHz LNA, top level with the off-core inductors and wire estimates
+.subckt lna_dualband RFIN RFOUT IREF TRIM_LO0 TRIM_LO1 TRIM_LO2 TRIM_HI0 TRIM_HI1 TRIM_HI2 VDD VSS
++ lg=3n l3=2n ls=0.5n l1=0.85n l2=1.1n
+
+* blocks
+xbias IREF ISTG IBUF VDD VSS lna_bias
+xstage RFIN A B G S D ISTG VDD VSS lna_stage
+xbanklo VDD X TRIM_LO0 TRIM_LO1 TRIM_LO2 VDD VSS lna_bank_lo
+xbankhi X D TRIM_HI0 TRIM_HI1 TRIM_HI2 VDD VSS lna_bank_hi
+xbuffer D RFOUT IBUF VDD VSS lna_buffer
+
+* off-core inductors
+xlg A B ind_q10 l={lg}
+xl3 B G ind_q10 l={l3}
+xls S VSS ind_q10 l={ls}
+xl1 VDD X ind_q10 l={l1}
+xl2 X D ind_q10 l={l2}
+
+* wire estimates
+* Floorplan: a core of about 300 x 250 um with the five inductors on its edges. Each
+* inductor lead is about 150 um of 5 um TopMetal2 (0.08 fF/um with fringe) plus its via
+* stack, 20 fF a net end. Nets between blocks inside the core run about 60 um on Metal3
+* to Metal5, 10 fF a net. These stay in every run, drawn blocks included, because no
+* extraction of a block reaches past its own pins.
+xwa A VSS cparasitic c=20f
+xwb B VSS cparasitic c=40f
+xwg G VSS cparasitic c=20f
+xws S VSS cparasitic c=20f
+xwx X VSS cparasitic c=50f
+xwd D VSS cparasitic c=30f
+xwistg ISTG VSS cparasitic c=10f
+xwibuf IBUF VSS cparasitic c=10f
+.ends lna_dualband

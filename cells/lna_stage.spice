@@ -1,0 +1,47 @@
+* Gain stage of the dual-band LNA, inductively degenerated cascode with added Cgs
+.subckt lna_stage RFIN A B G S D ISTG VDD VSS
+
+* finger geometry, end and shared diffusions as in the kit's defaults
+.param wf=2u lf=0.13u lc=0.2u zend=0.34u zmid=0.38u
+.param nrep=3 ratio=42 ncas=3
+.param n1={nrep*ratio} n2={ncas*ratio}
+
+* input device, 42 times the replica, so 100 uA sets 4.4 mA with the replica's lower VDS
+xm1 mid G S VSS sg13_lv_nmos w={wf*n1} l={lf} ng={n1}
++ as={wf*(2*zend+(n1-2)/2*zmid)} ad={wf*zmid/2*n1}
++ ps={2*(wf*(2+(n1-2)/2)+2*zend+(n1-2)/2*zmid)} pd={(wf+zmid)*n1}
+
+* cascode as wide as M1, which keeps the drain capacitance near 190 fF. Its 0.2 um gate has a lower
+* threshold than 0.13 um in this kit, so M1 keeps 0.43 V of VDS at 1.08 V and -40 C.
+xm2 D VDD mid VSS sg13_lv_nmos w={wf*n2} l={lc} ng={n2}
++ as={wf*(2*zend+(n2-2)/2*zmid)} ad={wf*zmid/2*n2}
++ ps={2*(wf*(2+(n2-2)/2)+2*zend+(n2-2)/2*zmid)} pd={(wf+zmid)*n2}
+
+* replica of M1, diode-connected through its cascode replica (odd finger count, equal end diffusions)
+xmb1 rmid ISTG VSS VSS sg13_lv_nmos w={wf*nrep} l={lf} ng={nrep}
++ as={wf*(zend+(nrep-1)/2*zmid)} ad={wf*(zend+(nrep-1)/2*zmid)}
++ ps={2*(wf*((nrep-1)/2+1)+zend+(nrep-1)/2*zmid)} pd={2*(wf*((nrep-1)/2+1)+zend+(nrep-1)/2*zmid)}
+
+* replica of M2 at M2's current density. Its drain is MB1's gate, so it is saturated only at ss_cold.
+* Elsewhere it is in triode and MB1 sees about its own VGS instead of M1's VDS.
+xmb2 ISTG VDD rmid VSS sg13_lv_nmos w={wf*ncas} l={lc} ng={ncas}
++ as={wf*(zend+(ncas-1)/2*zmid)} ad={wf*(zend+(ncas-1)/2*zmid)}
++ ps={2*(wf*((ncas-1)/2+1)+zend+(ncas-1)/2*zmid)} pd={2*(wf*((ncas-1)/2+1)+zend+(ncas-1)/2*zmid)}
+
+* gate bias, 30 kohm so that its noise current at G stays small
+xrbias ISTG G VSS rppd w=0.5u l=58u b=0
+
+* added gate-source capacitance, 150 fF for a Ct of 0.345 pF (Sattar and Zulkifli, "A 2.4/5.2-GHz
+* Concurrent Dual-Band CMOS Low Noise Amplifier", IEEE Access, 2017, sections III.A and III.B)
+xcex G S cap_cmim w=9.95u l=9.95u
+
+* input DC block, 4 pF so that its reactance is small in both bands
+xcc1 RFIN A cap_cmim w=51.6u l=51.6u
+
+* parallel capacitor of the L3 tank, 1.14 pF
+xc3 B G cap_cmim w=27.5u l=27.5u
+
+* local decoupling of the cascode gate, 2 pF
+xdec VDD VSS cap_cmim w=36.5u l=36.5u
+
+.ends lna_stage

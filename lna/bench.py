@@ -1,0 +1,220 @@
+"""Bench driver: composes each deck, runs ngspice afresh for every measurement and prints the figures."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, rf, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer")
+BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
+
+# ngspice's ways of saying that a result is void
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\b.*|\.?meas(?:ure)?\s+\w+\s+\S+.*failed!.*|\w+\s*=\s*failed\s*)$")
+FALLBACK_OP = re.compile(r"(?i)transient op(?:erating point)? finished|switching to transient operating point")
+FATAL = re.compile(r"(?im)^\s*(?:error\b(?!\s*=)|fatal\b).*$|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open input file|could not find a valid modelname")
+
+
+class BenchError(Exception):
+    """A run gave no figure that can be trusted."""
+
+
+def check_log(log):
+    """Raise BenchError where a run's log shows a void result."""
+    if FALLBACK_OP.search(log):
+        raise BenchError("the operating point converged only by the transient fallback")
+    if found := FAILED_MEASURE.search(log):
+        raise BenchError(f"a measure failed: {found[0].strip()}")
+    if found := FATAL.search(log):
+        raise BenchError(f"ngspice reported: {found[0].strip()}")
+
+
+def read_columns(path, columns):
+    """A wrdata file with wr_singlescale and wr_vecnames, as an array of its columns; garbled or short data raises."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().split("\n")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path.name} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != columns:
+        raise BenchError(f"{path.name} does not hold {columns} columns of data")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds a value that is not finite")
+    return data.T
+
+
+class Session:
+    """One bench run in one folder: the corner's header, the circuit's netlist, and fresh ngspice runs."""
+
+    def __init__(self, folder, header, netlist, stream=sys.stdout):
+        self.folder, self.header, self.netlist, self.stream = Path(folder), Path(header), Path(netlist), stream
+        self.count = 0
+
+    @classmethod
+    def from_environment(cls, bench, corner="tt"):
+        if "SIGNOFF_HEADER" in os.environ:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+        # by hand, outside signoff
+        folder = ROOT / "build" / "bench" / corner / bench
+        folder.mkdir(parents=True, exist_ok=True)
+        kit.spiceinit(folder)
+        (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
+        (folder / "cells.spice").write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS))
+        return cls(folder, folder / "header.spice", folder / "cells.spice")
+
+    def compose(self, deck, params):
+        """The deck with the header and netlist ahead of it, its includes made absolute, and params set last."""
+        source = BENCHES / deck
+        lines = source.read_text().split("\n")
+        body = []
+        for line in lines[1:]:
+            if line.strip().lower() == ".end":
+                break
+            include = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
+            body.append(f'.include "{(source.parent / include[1]).resolve()}"' if include else line)
+        overrides = [f".param {name}={value}" for name, value in params.items()]
+        return "\n".join([lines[0], f'.include "{self.header}"', f'.include "{self.netlist}"', *body, *overrides, ".end", ""])
+
+    def run(self, deck, **params):
+        """Run one deck afresh, stream its whole log, and return the folder it wrote into."""
+        self.count += 1
+        folder = self.folder / f"run{self.count:02d}_{Path(deck).stem}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if (self.folder / ".spiceinit").exists():
+            (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        (folder / "deck.sp").write_text(self.compose(deck, params))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+        log = done.stdout + done.stderr
+        (folder / "deck.log").write_text(log)
+        print(f"--- ngspice {deck} {' '.join(f'{k}:{v}' for k, v in params.items())}", file=self.stream)
+        print(log, file=self.stream, flush=True)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode} on {deck}")
+        check_log(log)
+        return folder
+
+    # measurements
+
+    def response(self, code_lo, code_hi):
+        """S21 from 1.6 to 7.5 GHz at one pair of codes."""
+        folder = self.run("response.sp", code_lo=code_lo, code_hi=code_hi)
+        frequency, real, imaginary = read_columns(folder / "response.dat", 3)
+        return frequency, real + 1j * imaginary
+
+    def sparameters(self, code_lo, code_hi):
+        folder = self.run("sparam.sp", code_lo=code_lo, code_hi=code_hi)
+        frequency, *parts = read_columns(folder / "sparam.dat", 9)
+        s11, s12, s21, s22 = (parts[2 * n] + 1j * parts[2 * n + 1] for n in range(4))
+        return frequency, s11, s12, s21, s22
+
+    def trimmed(self):
+        result = trim.trim(self.response, trim.TankLaw.from_sizing(), log=self.stream)
+        return result
+
+
+def at(frequency, values, wanted):
+    """The complex value at one frequency, interpolated on the sweep."""
+    if not frequency[0] <= wanted <= frequency[-1]:
+        raise BenchError(f"{wanted:g} Hz lies outside the sweep")
+    return np.interp(wanted, frequency, values.real) + 1j * np.interp(wanted, frequency, values.imag)
+
+
+def figures_sparam(session):
+    codes = session.trimmed().codes
+    frequency, s11, s12, s21, s22 = session.sparameters(*codes)
+    found = {}
+    for band, centre in BANDS.items():
+        found[f"s21_{band}_db"] = rf.db20(at(frequency, s21, centre))
+        found[f"s11_{band}_db"] = rf.db20(at(frequency, s11, centre))
+    mu = rf.mu_factor(s11, s12, s21, s22)
+    found["mu_min"] = float(np.min(mu))
+    found["mu_min_inband"] = float(np.min(mu[frequency >= 1e9]))
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+def figures_noise(session):
+    codes = session.trimmed().codes
+    folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1])
+    frequency, input_noise = read_columns(folder / "noise.dat", 2)
+    found = {}
+    for band, centre in BANDS.items():
+        index = int(np.argmin(np.abs(frequency - centre)))
+        if abs(frequency[index] - centre) > 1e6:
+            raise BenchError(f"the noise sweep has no point at {centre:g} Hz")
+        found[f"nf_{band}_db"] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+def figures_trim(session):
+    result = session.trimmed()
+    found = {f"untrimmed_error_{band}_pct": abs(error) for band, error in zip(BANDS, result.untrimmed_errors)}
+    found |= {f"peak_error_{band}_pct": abs(error) for band, error in zip(BANDS, result.errors)}
+    found["code_lo"], found["code_hi"] = result.codes
+    found["measurements"] = result.measurements
+    return found
+
+
+def figures_twotone(session):
+    codes = session.trimmed().codes
+    frequency, s21 = session.response(*codes)
+    folder = session.run("twotone.sp", code_lo=codes[0], code_hi=codes[1])
+    time, source, output = read_columns(folder / "twotone.dat", 3)
+    period = 2.5e-9
+    settle = 7.5e-9
+    found, gains = {}, []
+    for band, centre in BANDS.items():
+        tone_in = rf.tone_amplitude(time, source, centre, settle, period)
+        tone_out = rf.tone_amplitude(time, output, centre, settle, period)
+        gain = float(rf.db20(2 * tone_out / tone_in))
+        ac_gain = float(rf.db20(at(frequency, s21, centre)))
+        found[f"tone_gain_{band}_db"] = gain
+        found[f"tone_error_{band}_db"] = abs(gain - ac_gain)
+        gains.append(gain)
+    found["tone_gain_min_db"] = min(gains)
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+FIGURES = {"sparam": figures_sparam, "noise": figures_noise, "trim": figures_trim, "twotone": figures_twotone}
+
+
+def report(found, stream=sys.stdout):
+    """Print each figure once as 'name = number'; a missing or non-finite one raises."""
+    for name, value in found.items():
+        if value is None or not math.isfinite(float(value)):
+            raise BenchError(f"the figure {name} has no finite value")
+    for name, value in found.items():
+        print(f"{name} = {float(value):.6g}", file=stream)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.bench")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--corner", default="tt", help="by hand only; under signoff the header sets the corner")
+    args = parser.parse_args(argv)
+    session = Session.from_environment(args.bench, args.corner)
+    try:
+        report(FIGURES[args.bench](session))
+    except (BenchError, trim.TrimError) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

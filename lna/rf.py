@@ -1,0 +1,41 @@
+"""RF figures from simulated data: dB, Edwards-Sinsky mu, noise figure, tone amplitudes."""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def mu_factor(s11, s12, s21, s22):
+    """Edwards-Sinsky mu of the output side; above 1 means unconditionally stable."""
+    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def noise_figure_db(output_noise, gain, source_ohms=50.0):
+    """NF referred to 290 K from the output noise (V^2/Hz) of a circuit whose source resistor is noiseless.
+
+    gain is the voltage transfer from the source's open-circuit voltage to the output node."""
+    source_noise = 4 * BOLTZMANN * T0 * source_ohms * np.abs(gain) ** 2
+    return 10 * np.log10(1 + np.asarray(output_noise) / source_noise)
+
+
+def tone_amplitude(time, signal, frequency, start, period):
+    """Peak amplitude of one tone over the whole periods that fit after start, on uniformly spaced samples."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 16:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    periods = int(np.floor((time[-1] - start) / period + 1e-9))
+    if periods < 1:
+        raise ValueError("the record holds no whole period after the start")
+    chosen = (time >= start - 1e-15) & (time < start + periods * period - 1e-15)
+    step = np.diff(time[chosen])
+    if step.size < 8 or np.ptp(step) > 1e-6 * step.mean():
+        raise ValueError("the samples in the window are not uniformly spaced")
+    phase = np.exp(-2j * np.pi * frequency * time[chosen])
+    return 2 * np.abs(np.sum(signal[chosen] * phase)) / np.count_nonzero(chosen)
