@@ -3,9 +3,9 @@ CORNERS := tt ss_hot ss_cold ff_cold
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all tables sizing test pytest signoff clean
+.PHONY: all tables sizing tanks test pytest signoff clean
 
-all: tables sizing
+all: tables sizing tanks
 
 tables: $(CORNERS:%=build/gmid/%.npz)
 
@@ -14,8 +14,15 @@ build/gmid/%.npz: benches/gmid.sp lna/gmid.py lna/kit.py
 
 sizing: build/sizing/report.txt
 
-build/sizing/report.txt: tables lna/sizing.py lna/tank.py
+build/sizing/report.txt: tables lna/sizing.py $(wildcard cells/*.spice) benches/stage_op.sp benches/stage_ac.sp
 	$(PYTHON) -m lna.sizing
+
+tanks: build/bank/report.txt
+
+build/bank/report.txt: lna/tank.py benches/drain_load.sp benches/bank_lo_ac.sp benches/bank_hi_ac.sp $(wildcard cells/*.spice)
+	mkdir -p build/bank
+	$(PYTHON) -m lna.tank --fit > $@.tmp && mv $@.tmp $@
+	cat $@
 
 test: all pytest signoff
 

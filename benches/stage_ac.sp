@@ -1,7 +1,7 @@
 Gain stage input match, transconductance and noise figure per band
 
-.include ../../cells/ind_q10.spice
-.include ../../cells/lna_stage.spice
+.include ../cells/ind_q10.spice
+.include ../cells/lna_stage.spice
 .param lg=3.148n l3=2.357n ls=0.219n
 
 * tank stand-in at D, one ideal parallel RLC tuned with the stage's own drain capacitance

@@ -2,7 +2,7 @@
 .subckt lna_bank_lo P N T0 T1 T2 VDD VSS
 
 * fixed capacitance
-xcfix N P cap_cmim w=46.45u l=46.45u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH, 180 fF at D and the wire estimates
+xcfix N P cap_cmim w=45.65u l=45.65u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH, the simulated stage and buffer load at D and the wire estimates
 
 * Bit 0 units are 0.1 um wider than the others because every bit carries the same rppd and
 * inverter parasitics, which take a larger share of the smallest step.

@@ -1,7 +1,10 @@
-"""Kit model headers and plain ngspice runs for the sizing flow (outside signoff)."""
+"""Kit model headers and plain ngspice runs for the sizing flow and block benches (outside signoff)."""
 
+import argparse
 import os
+import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -36,6 +39,14 @@ def header(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
+def compose(bench, corner="tt"):
+    """A block bench with the corner's header after its title line and its includes made absolute."""
+    bench = Path(bench).resolve()
+    title, body = bench.read_text().split("\n", 1)
+    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(bench.parent / match[1]).resolve()}", body)
+    return title + "\n" + header(corner) + body
+
+
 def spiceinit(folder):
     osdi = kit_folder() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
@@ -55,3 +66,17 @@ def run(deck, folder, name="run", timeout=600):
     if done.returncode != 0 or "Transient op finished" in log:
         raise RuntimeError(f"ngspice failed in {path}; see {folder / (name + '.log')}")
     return log
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.kit", description="Run one block bench at one corner.")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    args = parser.parse_args(argv)
+    name = Path(args.bench).stem
+    log = run(compose(args.bench, args.corner), ROOT / "build" / "blocks" / args.corner, name)
+    print("\n".join(line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line)))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

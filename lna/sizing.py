@@ -302,8 +302,7 @@ def bench_inductors():
 
 def run_bench(name, corner):
     """Figures that a stage bench prints as name = number, at one corner."""
-    title, body = (BENCHES / f"{name}.sp").read_text().split("\n", 1)
-    log = kit.run(title + "\n" + kit.header(corner) + body, BUILD, f"{name}_{corner}")
+    log = kit.run(kit.compose(BENCHES / f"{name}.sp", corner), BUILD, f"{name}_{corner}")
     if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f"ngspice reported an error in {name} at {corner}")
     found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))

@@ -18,10 +18,10 @@ WINDOW = {"lo": (1.8e9, 3.4e9), "hi": (3.8e9, 6.8e9)}
 CODES = np.arange(8)
 MID_CODE = 4
 
-# tank inductors and node loads, with the wire estimates of the top level at X and D
+# tank inductors and the wire estimates of the top level at X and D; the load of the stage and
+# the buffer at D comes from benches/drain_load.sp at the corner
 L1 = 0.85e-9
 L2 = 1.1e-9
-C_DRAIN = 180e-15
 C_WIRE_X = 50e-15
 C_WIRE_D = 30e-15
 
@@ -33,12 +33,12 @@ W1, W2 = 2 * np.pi * CENTRE["lo"], 2 * np.pi * CENTRE["hi"]
 MIM_AREA = 1.5e-15 / 1e-12
 MIM_EDGE = 40e-18 / 1e-6
 
-# Tank law at tt with 180 fF at D and the wire estimates, as 'python3 -m lna.tank --fit' prints
-# it. C is the whole tank capacitance that resonates with the nominal inductor, so c0 and cu hold
+# Tank law at tt with the simulated stage and buffer load at D and the wire estimates, as
+# 'python3 -m lna.tank --fit' prints it. C is the whole tank capacitance that resonates with the nominal inductor, so c0 and cu hold
 # every node load, and c_other is what each code of the other bank adds away from its code 4.
 LAW = {
-    "lo": {"l": 8.500e-10, "c0": 4.1217e-12, "cu": 2.6285e-13, "c_other": 2.6595e-14},
-    "hi": {"l": 1.100e-09, "c0": 6.8273e-13, "cu": 4.1564e-14, "c_other": 2.8307e-15},
+    "lo": {"l": 8.500e-10, "c0": 4.1266e-12, "cu": 2.6181e-13, "c_other": 2.7509e-14},
+    "hi": {"l": 1.100e-09, "c0": 6.7965e-13, "cu": 4.2231e-14, "c_other": 4.0287e-15},
 }
 
 
@@ -88,7 +88,16 @@ def measure_bank(band, corner="tt"):
     return table
 
 
-def run_tank_bench(code_lo, code_hi, corner="tt", c_drain=C_DRAIN):
+def drain_load(corner="tt"):
+    """C (F) and G (S) at D of the stage and the buffer together, at both band centres."""
+    deck = bench_deck("drain_load.sp", corner, ["ind_q10", "lna_bias", "lna_stage", "lna_buffer"], {})
+    found = figures(kit.run(deck, BUILD / corner, "drain_load"))
+    return {"c": (found["c_2g4_ff"] * 1e-15, found["c_5g2_ff"] * 1e-15),
+            "g": (found["g_2g4_us"] * 1e-6, found["g_5g2_us"] * 1e-6)}
+
+
+def run_tank_bench(code_lo, code_hi, corner, load):
+    c_drain = two_point(*load["c"], CENTRE["lo"])
     params = {"code_lo": code_lo, "code_hi": code_hi, "l1": L1, "l2": L2, "cdrain": c_drain,
               "cwirex": C_WIRE_X, "cwired": C_WIRE_D}
     deck = bench_deck("tank_ac.sp", corner, ["ind_q10", "lna_bank_lo", "lna_bank_hi"], params)
@@ -125,13 +134,14 @@ class Banks:
 
 # coupled tank
 
-def drain_impedance(banks, code_lo, code_hi, f, c_drain=C_DRAIN):
+def drain_impedance(banks, code_lo, code_hi, f, load):
     """Impedance at D of VDD -- (L1 || bank_lo) -- X -- (L2 || bank_hi) -- D, with the loads at X and D."""
     w = 2 * np.pi * f
     series, shunt_x, shunt_d = banks.y_hi(code_hi, f)
     y_bridge = series + 1 / inductor_impedance(L2, f)
     y_xx = 1 / inductor_impedance(L1, f) + banks.y_lo(code_lo, f) + 1j * w * C_WIRE_X + shunt_x + y_bridge
-    y_dd = 1j * w * (c_drain + C_WIRE_D) + shunt_d + y_bridge
+    y_load = two_point(*load["g"], f) + 1j * w * two_point(*load["c"], f)
+    y_dd = y_load + 1j * w * C_WIRE_D + shunt_d + y_bridge
     return y_xx / (y_xx * y_dd - y_bridge**2)
 
 
@@ -148,9 +158,9 @@ def peak(f, z, window):
     return f[top] + shift * step, y1 - 0.25 * (y0 - y2) * shift
 
 
-def peaks(banks, code_lo, code_hi, c_drain=C_DRAIN):
+def peaks(banks, code_lo, code_hi, load):
     f = np.arange(1.5e9, 7.0e9, 1e6)
-    z = drain_impedance(banks, code_lo, code_hi, f, c_drain)
+    z = drain_impedance(banks, code_lo, code_hi, f, load)
     return {band: peak(f, z, WINDOW[band]) for band in ("lo", "hi")}
 
 
@@ -176,12 +186,12 @@ def fixed_mim_side(band):
     return width * 1e-6
 
 
-def centre_fixed_mim(lo, hi, c_drain=C_DRAIN):
+def centre_fixed_mim(lo, hi, load):
     """Change of each fixed MIM that puts code 4 of both banks on band centre."""
 
     def error(extra):
         banks = Banks(lo, hi, extra[0] * 1e-12, extra[1] * 1e-12)
-        found = peaks(banks, MID_CODE, MID_CODE, c_drain)
+        found = peaks(banks, MID_CODE, MID_CODE, load)
         return [found["lo"][0] / CENTRE["lo"] - 1, found["hi"][0] / CENTRE["hi"] - 1]
 
     extra = fsolve(error, [0.0, 0.0], xtol=1e-6) * 1e-12
@@ -194,7 +204,7 @@ def centre_fixed_mim(lo, hi, c_drain=C_DRAIN):
 
 # tank law
 
-def fit_law(banks, c_drain=C_DRAIN):
+def fit_law(banks, load):
     """Whole tank capacitance C = 1 / (w^2 L) against both codes, fitted as C0 + k Cu + j C_other."""
     law = {}
     for band, l in (("lo", L1), ("hi", L2)):
@@ -202,7 +212,7 @@ def fit_law(banks, c_drain=C_DRAIN):
         for own in CODES:
             for other in (0, MID_CODE, 7):
                 code_lo, code_hi = (own, other) if band == "lo" else (other, own)
-                f = peaks(banks, code_lo, code_hi, c_drain)[band][0]
+                f = peaks(banks, code_lo, code_hi, load)[band][0]
                 rows.append([1.0, own, other - MID_CODE])
                 targets.append(1 / ((2 * np.pi * f) ** 2 * l))
         c0, cu, c_other = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
@@ -245,16 +255,16 @@ def bank_summary(band, table):
 def main():
     parser = argparse.ArgumentParser(description="tank law of both bands")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--cdrain", type=float, default=C_DRAIN * 1e15, help="capacitance at D in fF")
     parser.add_argument("--bench", action="store_true", help="also run the tank bench at codes 0, 4 and 7")
     parser.add_argument("--fit", action="store_true", help="print the law for the LAW table")
     args = parser.parse_args()
-    c_drain = args.cdrain * 1e-15
+    load = drain_load(args.corner)
 
     lo, hi = measure_bank("lo", args.corner), measure_bank("hi", args.corner)
     banks = Banks(lo, hi)
 
-    print(f"corner {args.corner}, C at D {args.cdrain:.0f} fF, L1 {L1 * 1e9:.2f} nH, L2 {L2 * 1e9:.2f} nH")
+    print(f"corner {args.corner}, stage and buffer at D {load['c'][0] * 1e15:.0f} and {load['c'][1] * 1e15:.0f} fF, "
+          f"{load['g'][0] * 1e6:.0f} and {load['g'][1] * 1e6:.0f} uS at 2.4 and 5.2 GHz, L1 {L1 * 1e9:.2f} nH, L2 {L2 * 1e9:.2f} nH")
     for band, table in (("lo", lo), ("hi", hi)):
         c0, cu, g = bank_summary(band, table)
         f = CENTRE[band]
@@ -267,8 +277,8 @@ def main():
     print("code   f_2g4 GHz  step %  |Z| ohm   f_5g2 GHz  step %  |Z| ohm")
     previous = None
     for code in CODES:
-        f_lo, z_lo = peaks(banks, code, MID_CODE, c_drain)["lo"]
-        f_hi, z_hi = peaks(banks, MID_CODE, code, c_drain)["hi"]
+        f_lo, z_lo = peaks(banks, code, MID_CODE, load)["lo"]
+        f_hi, z_hi = peaks(banks, MID_CODE, code, load)["hi"]
         steps = ["", ""]
         if previous is not None:
             steps = [f"{(1 - f_lo / previous[0]) * 100:6.2f}", f"{(1 - f_hi / previous[1]) * 100:6.2f}"]
@@ -279,21 +289,21 @@ def main():
     print("\nboth banks at one code")
     print("code   f_2g4 GHz  |Z| ohm   f_5g2 GHz  |Z| ohm")
     for code in (0, MID_CODE, 7):
-        found = peaks(banks, code, code, c_drain)
+        found = peaks(banks, code, code, load)
         (f_lo, z_lo), (f_hi, z_hi) = found["lo"], found["hi"]
         print(f"   {code}    {f_lo / 1e9:7.4f}  {z_lo:7.1f}    {f_hi / 1e9:7.4f}  {z_hi:7.1f}")
 
-    f_low = [peaks(banks, MID_CODE, code, c_drain)["lo"][0] for code in CODES]
+    f_low = [peaks(banks, MID_CODE, code, load)["lo"][0] for code in CODES]
     shift = np.polyfit(CODES, np.array(f_low) / f_low[MID_CODE] - 1, 1)[0]
     print(f"\n2.4 GHz peak per code of bank_hi {shift * 100:+.3f} %")
 
-    extra, sides = centre_fixed_mim(lo, hi, c_drain)
+    extra, sides = centre_fixed_mim(lo, hi, load)
     for band, delta in zip(("lo", "hi"), extra):
         print(f"code 4 on centre needs {delta * 1e15:+.1f} fF on the fixed MIM of bank_{band},"
               f" side {fixed_mim_side(band) * 1e6:.2f} um -> {sides[band] * 1e6:.2f} um")
 
     if args.fit:
-        law = fit_law(banks, c_drain)
+        law = fit_law(banks, load)
         for band, entry in law.items():
             print(f'"{band}": {{"l": {entry["l"]:.3e}, "c0": {entry["c0"]:.4e}, "cu": {entry["cu"]:.4e},'
                   f' "c_other": {entry["c_other"]:.4e}}},')
@@ -301,7 +311,7 @@ def main():
     if args.bench:
         print("\ntank bench, both banks at one code")
         for code in (0, MID_CODE, 7):
-            found = run_tank_bench(code, code, args.corner, c_drain)
+            found = run_tank_bench(code, code, args.corner, load)
             print(f"   {code}    {found['f_2g4_hz'] / 1e9:7.4f}  {found['z_2g4_ohm']:7.1f}"
                   f"    {found['f_5g2_hz'] / 1e9:7.4f}  {found['z_5g2_ohm']:7.1f}")
 
