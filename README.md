@@ -53,7 +53,7 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Lower tone gain, two -40 dBm tones | at least 9 dB | 15.16 dB | 13.51 dB (ss_hot) |
 | Supply power, bias branch included | at most 15 mW at tt | 9.34 mW | |
 
-The untrimmed peak error, which the specification asks to be reported, is 0.05 % and 0.93 % at tt (both codes at 4) and reaches 4.7 % at ss_hot. The model rows, the IIP3 stretch rows and every extracted figure are not built yet and are listed in `signoff/pending`, which CI prints.
+The untrimmed peak error, which the specification asks to be reported, is 0.05 % and 0.93 % at tt (both codes at 4) and reaches 4.7 % at ff_cold, where the procedure picks codes 6 and 6. The model rows, the IIP3 stretch rows and every extracted figure are not built yet and are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
