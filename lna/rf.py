@@ -1,9 +1,17 @@
-"""RF figures from simulated data: dB, Edwards-Sinsky mu, noise figure, tone amplitudes."""
+"""RF figures: dB, Edwards-Sinsky mu, noise figure, tone amplitudes, and the Q = 10 inductor model."""
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
+
+
+def inductor(l, omega, q=10.0, bands=(2 * np.pi * 2.4e9, 2 * np.pi * 5.2e9)):
+    """Impedance of cells/ind_q10.spice, L in series with Rs, both shunted by Rp, Q of q at both bands."""
+    w1, w2 = bands
+    z = 1j * omega * l + l * w1 * w2 / (q * (w1 + w2))
+    r_shunt = q * l * (w1 + w2)
+    return z * r_shunt / (z + r_shunt)
 
 
 def db20(value):

@@ -13,7 +13,6 @@ F1, F2 = 2.4e9, 5.2e9
 W1, W2 = 2 * np.pi * F1, 2 * np.pi * F2
 WAV = (W1 + W2) / 2
 RS = 50.0
-Q = 10.0
 K = rf.BOLTZMANN
 T_ROOM, T_HOT = 300.0, 358.0
 IREF = 100e-6
@@ -34,16 +33,8 @@ BENCHES = kit.ROOT / "benches"
 
 # Passives
 
-def inductor(l, omega):
-    """Impedance of the Q = 10 lumped model, L in series with Rs, both shunted by Rp."""
-    r_series = l * W1 * W2 / (Q * (W1 + W2))
-    r_shunt = Q * l * (W1 + W2)
-    z = 1j * omega * l + r_series
-    return z * r_shunt / (z + r_shunt)
-
-
 def tank(l3, c3, omega):
-    z_l = inductor(l3, omega)
+    z_l = rf.inductor(l3, omega)
     return z_l / (1 + 1j * omega * c3 * z_l)
 
 
@@ -97,7 +88,7 @@ def stage_solve(design, omega, y_source, injections):
     gm, gds, cgd, cgb = m1["gm"], m1["gds"], m1["cgd"], m1["cgb"]
     gm2 = design["gm2"]
     y_ct, y_gd = 1j * omega * ct, 1j * omega * cgd
-    y_ls = 1 / inductor(ls, omega)
+    y_ls = 1 / rf.inductor(ls, omega)
     y_m = 1j * omega * design["cm"]
     g = y_source + 1 / design["rbias"] + 1j * omega * cgb
     matrix = np.array([
@@ -110,24 +101,24 @@ def stage_solve(design, omega, y_source, injections):
 
 def evaluate(design, omega, t_res=T_ROOM):
     """Input impedance, transconductance from the source EMF and noise factor at one frequency."""
-    z_series = 1 / (1j * omega * design["cc1"]) + inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)
+    z_series = 1 / (1j * omega * design["cc1"]) + rf.inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)
     z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
     z_in = z_series + z_probe
     y_source = 1 / (RS + z_series)
     gm2 = design["gm2"]
 
     # unit sources: source EMF, Rbias, Ls loss, M1 channel, M2 channel
-    y_ls = 1 / inductor(design["ls"], omega)
+    y_ls = 1 / rf.inductor(design["ls"], omega)
     injections = [[y_source, 0, 0], [1, 0, 0], [0, y_ls, 0], [0, 1, -1], [0, 0, 1]]
     nodes = stage_solve(design, omega, y_source, injections)
     output = -gm2 * nodes[2]
     output[4] += 1
 
-    series_loss = (inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)).real
+    series_loss = (rf.inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)).real
     densities = np.array([
         4 * K * t_res * series_loss,
         4 * K * t_res / design["rbias"],
-        4 * K * t_res * inductor(design["ls"], omega).real,
+        4 * K * t_res * rf.inductor(design["ls"], omega).real,
         design["m1"]["sid"],
         design["sid2"],
     ])
@@ -146,8 +137,8 @@ def evaluate(design, omega, t_res=T_ROOM):
 def optimum_resistance(design, omega):
     """Source resistance of least noise at omega, the source reactance tuned out and loss-free."""
     z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
-    y_ls = 1 / inductor(design["ls"], omega)
-    densities = np.array([4 * K * T_ROOM / design["rbias"], 4 * K * T_ROOM * inductor(design["ls"], omega).real,
+    y_ls = 1 / rf.inductor(design["ls"], omega)
+    densities = np.array([4 * K * T_ROOM / design["rbias"], 4 * K * T_ROOM * rf.inductor(design["ls"], omega).real,
                           design["m1"]["sid"], design["sid2"]])
     factors = []
     resistances = np.geomspace(5, 500, 181)
@@ -165,7 +156,7 @@ def resonate(design):
     """Exact L3 and C3 for this Lg, with every loss, so that Im(Zin) is zero at both bands."""
     def rest(omega, d):
         z_probe = stage_solve(d, omega, 0.0, [[1, 0, 0]])[0, 0]
-        return (1 / (1j * omega * d["cc1"]) + inductor(d["lg"], omega) + z_probe).imag
+        return (1 / (1j * omega * d["cc1"]) + rf.inductor(d["lg"], omega) + z_probe).imag
 
     l3, c3 = exact_tank([rest(W1, design), rest(W2, design)])
     if not (l3 > 0 and c3 > 0):

@@ -6,7 +6,7 @@ import re
 import numpy as np
 from scipy.optimize import fsolve
 
-from lna import kit
+from lna import kit, rf
 
 ROOT = kit.ROOT
 BENCHES = ROOT / "benches"
@@ -25,10 +25,6 @@ L2 = 1.1e-9
 C_WIRE_X = 50e-15
 C_WIRE_D = 30e-15
 
-# inductor model of cells/ind_q10.spice
-Q_IND = 10.0
-W1, W2 = 2 * np.pi * CENTRE["lo"], 2 * np.pi * CENTRE["hi"]
-
 # MIM density and perimeter term of the kit's cap_cmim
 MIM_AREA = 1.5e-15 / 1e-12
 MIM_EDGE = 40e-18 / 1e-6
@@ -40,14 +36,6 @@ LAW = {
     "lo": {"l": 8.500e-10, "c0": 4.1266e-12, "cu": 2.6181e-13, "c_other": 2.7509e-14},
     "hi": {"l": 1.100e-09, "c0": 6.7965e-13, "cu": 4.2231e-14, "c_other": 4.0287e-15},
 }
-
-
-def inductor_impedance(l, f):
-    w = 2 * np.pi * f
-    r_series = l * W1 * W2 / (Q_IND * (W1 + W2))
-    r_shunt = Q_IND * l * (W1 + W2)
-    z_series = r_series + 1j * w * l
-    return z_series * r_shunt / (z_series + r_shunt)
 
 
 # bench runs
@@ -138,8 +126,8 @@ def drain_impedance(banks, code_lo, code_hi, f, load):
     """Impedance at D of VDD -- (L1 || bank_lo) -- X -- (L2 || bank_hi) -- D, with the loads at X and D."""
     w = 2 * np.pi * f
     series, shunt_x, shunt_d = banks.y_hi(code_hi, f)
-    y_bridge = series + 1 / inductor_impedance(L2, f)
-    y_xx = 1 / inductor_impedance(L1, f) + banks.y_lo(code_lo, f) + 1j * w * C_WIRE_X + shunt_x + y_bridge
+    y_bridge = series + 1 / rf.inductor(L2, 2 * np.pi * f)
+    y_xx = 1 / rf.inductor(L1, 2 * np.pi * f) + banks.y_lo(code_lo, f) + 1j * w * C_WIRE_X + shunt_x + y_bridge
     y_load = two_point(*load["g"], f) + 1j * w * two_point(*load["c"], f)
     y_dd = y_load + 1j * w * C_WIRE_D + shunt_d + y_bridge
     return y_xx / (y_xx * y_dd - y_bridge**2)

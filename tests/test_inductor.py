@@ -4,15 +4,15 @@ import subprocess
 import numpy as np
 import pytest
 
-from lna import kit, sizing, tank
+from lna import kit, rf
 
 
 def quality(z):
     return z.imag / z.real
 
 
-@pytest.mark.parametrize("model", [sizing.inductor, lambda l, w: tank.inductor_impedance(l, w / (2 * np.pi))])
-def test_python_inductor_q(model):
+def test_python_inductor_q():
+    model = rf.inductor
     for f in (2.4e9, 5.2e9):
         assert quality(model(1e-9, 2 * np.pi * f)) == pytest.approx(10.0, abs=0.02)
     # Q rises between the bands, 10.75 at their geometric mean
