@@ -1,4 +1,5 @@
 * 5.2 GHz bank, two-port capacitance and conductance at one code
+.include ../cells/lna_bank_hi.spice
 .param code=4
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 

@@ -1,4 +1,5 @@
 * 2.4 GHz bank, capacitance and conductance at one code
+.include ../cells/lna_bank_lo.spice
 .param code=4
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 

@@ -1,5 +1,8 @@
 * Load at D of the gain stage and the buffer together, for the tank law
-* lna.tank.drain_load adds the kit header and the includes of ind_q10, lna_bias, lna_stage and lna_buffer
+.include ../cells/ind_q10.spice
+.include ../cells/lna_bias.spice
+.include ../cells/lna_stage.spice
+.include ../cells/lna_buffer.spice
 .param lg=3.148n l3=2.357n ls=0.219n
 
 * supplies, the bench's 100 uA reference sink and the mirror

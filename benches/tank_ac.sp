@@ -1,4 +1,7 @@
 * Output tanks of both bands, impedance at D against frequency for one code pair
+.include ../cells/ind_q10.spice
+.include ../cells/lna_bank_lo.spice
+.include ../cells/lna_bank_hi.spice
 .param code_lo=4 code_hi=4
 .param lo0={code_lo-2*floor(code_lo/2)} lo1={floor(code_lo/2)-2*floor(code_lo/4)} lo2={floor(code_lo/4)}
 .param hi0={code_hi-2*floor(code_hi/2)} hi1={floor(code_hi/2)-2*floor(code_hi/4)} hi2={floor(code_hi/4)}

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,32 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, rf, trim
+from .kit import BenchError, check_log
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer")
 BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
-
-# ngspice's ways of saying that a result is void
-FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\b.*|\.?meas(?:ure)?\s+\w+\s+\S+.*failed!.*|\w+\s*=\s*failed\s*)$")
-FALLBACK_OP = re.compile(r"(?i)transient op(?:erating point)? finished|switching to transient operating point")
-FATAL = re.compile(r"(?im)^\s*(?:error\b(?!\s*=)|fatal\b).*$|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open input file|could not find a valid modelname")
-
-
-class BenchError(Exception):
-    """A run gave no figure that can be trusted."""
-
-
-def check_log(log):
-    """Raise BenchError where a run's log shows a void result."""
-    if FALLBACK_OP.search(log):
-        raise BenchError("the operating point converged only by the transient fallback")
-    if found := FAILED_MEASURE.search(log):
-        raise BenchError(f"a measure failed: {found[0].strip()}")
-    if found := FATAL.search(log):
-        raise BenchError(f"ngspice reported: {found[0].strip()}")
-
 
 def read_columns(path, columns):
     """A wrdata file with wr_singlescale and wr_vecnames, as an array of its columns; garbled or short data raises."""
@@ -78,13 +57,12 @@ class Session:
     def compose(self, deck, params):
         """The deck with the header and netlist ahead of it, its includes made absolute, and params set last."""
         source = BENCHES / deck
-        lines = source.read_text().split("\n")
+        lines = kit.absolute_includes(source.read_text(), source.parent).split("\n")
         body = []
         for line in lines[1:]:
             if line.strip().lower() == ".end":
                 break
-            include = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
-            body.append(f'.include "{(source.parent / include[1]).resolve()}"' if include else line)
+            body.append(line)
         overrides = [f".param {name}={value}" for name, value in params.items()]
         return "\n".join([lines[0], f'.include "{self.header}"', f'.include "{self.netlist}"', *body, *overrides, ".end", ""])
 

@@ -13,6 +13,35 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
+# ngspice's ways of saying that a result is void
+FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\b.*|\.?meas(?:ure)?\s+\w+\s+\S+.*failed!.*|\w+\s*=\s*failed\s*)$")
+FALLBACK_OP = re.compile(r"(?i)transient op(?:erating point)? finished|switching to transient operating point")
+FATAL = re.compile(r"(?im)^\s*(?:error\b(?!\s*=)|fatal\b).*$|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open input file|could not find a valid modelname")
+
+
+class BenchError(Exception):
+    """A run gave no figure that can be trusted."""
+
+
+def check_log(log):
+    """Raise BenchError where a run's log shows a void result."""
+    if FALLBACK_OP.search(log):
+        raise BenchError("the operating point converged only by the transient fallback")
+    if found := FAILED_MEASURE.search(log):
+        raise BenchError(f"a measure failed: {found[0].strip()}")
+    if found := FATAL.search(log):
+        raise BenchError(f"ngspice reported: {found[0].strip()}")
+
+
+def figures(log):
+    """Every 'name = number' line of a run's log, once check_log has found it sound."""
+    check_log(log)
+    if any(word in log for word in ("Error", "failed", "out of interval")):
+        raise BenchError("ngspice reported an error or a failed measure")
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log)}
+
+
 def kit_folder():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -39,12 +68,17 @@ def header(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
+def absolute_includes(text, folder):
+    """The deck text with each .include resolved against the folder that the deck sits in."""
+    return re.sub(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?",
+                  lambda match: f'.include "{(Path(folder) / match[1]).resolve()}"', text)
+
+
 def compose(bench, corner="tt"):
     """A block bench with the corner's header after its title line and its includes made absolute."""
     bench = Path(bench).resolve()
     title, body = bench.read_text().split("\n", 1)
-    body = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(bench.parent / match[1]).resolve()}", body)
-    return title + "\n" + header(corner) + body
+    return title + "\n" + header(corner) + absolute_includes(body, bench.parent)
 
 
 def spiceinit(folder):
@@ -63,8 +97,9 @@ def run(deck, folder, name="run", timeout=600):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "Transient op finished" in log:
-        raise RuntimeError(f"ngspice failed in {path}; see {folder / (name + '.log')}")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice failed in {path}; see {folder / (name + '.log')}")
+    check_log(log)
     return log
 
 
@@ -75,7 +110,8 @@ def main(argv):
     args = parser.parse_args(argv)
     name = Path(args.bench).stem
     log = run(compose(args.bench, args.corner), ROOT / "build" / "blocks" / args.corner, name)
-    print("\n".join(line for line in log.splitlines() if re.match(r"^\w+ = \S+$", line)))
+    for figure, value in figures(log).items():
+        print(f"{figure} = {value:g}")
 
 
 if __name__ == "__main__":

@@ -293,11 +293,7 @@ def bench_inductors():
 
 def run_bench(name, corner):
     """Figures that a stage bench prints as name = number, at one corner."""
-    log = kit.run(kit.compose(BENCHES / f"{name}.sp", corner), BUILD, f"{name}_{corner}")
-    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice reported an error in {name} at {corner}")
-    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
-    return {key: float(value) for key, value in found.items()}
+    return kit.figures(kit.run(kit.compose(BENCHES / f"{name}.sp", corner), BUILD, f"{name}_{corner}"))
 
 
 def cascode_length():

@@ -30,8 +30,9 @@ MIM_AREA = 1.5e-15 / 1e-12
 MIM_EDGE = 40e-18 / 1e-6
 
 # Tank law at tt with the simulated stage and buffer load at D and the wire estimates, as
-# 'python3 -m lna.tank --fit' prints it. C is the whole tank capacitance that resonates with the nominal inductor, so c0 and cu hold
-# every node load, and c_other is what each code of the other bank adds away from its code 4.
+# 'python3 -m lna.tank --fit' prints it. C is the whole tank capacitance that resonates with
+# the nominal inductor, so c0 and cu hold every node load, and c_other is what each code of
+# the other bank adds away from its code 4.
 LAW = {
     "lo": {"l": 8.500e-10, "c0": 4.1266e-12, "cu": 2.6181e-13, "c_other": 2.7509e-14},
     "hi": {"l": 1.100e-09, "c0": 6.7965e-13, "cu": 4.2231e-14, "c_other": 4.0287e-15},
@@ -40,35 +41,22 @@ LAW = {
 
 # bench runs
 
-def bench_deck(name, corner, cells, params):
-    """A plain deck from benches/ with the kit header and the cells it needs, and its .params set."""
-    title, body = (BENCHES / name).read_text().split("\n", 1)
+def bench_deck(name, corner, params):
+    """A plain deck from benches/ with the kit header, its includes made absolute and its .params set."""
+    deck = kit.compose(BENCHES / name, corner)
     for key, value in params.items():
-        body, count = re.subn(rf"(\.param.*\b{key})=\S+", rf"\g<1>={value}", body)
+        deck, count = re.subn(rf"(\.param.*\b{key})=\S+", rf"\g<1>={value}", deck)
         if not count:
             raise KeyError(f"{name} has no .param {key}")
-    includes = "".join(f".include {CELLS / cell}.spice\n" for cell in cells)
-    return title + "\n" + kit.header(corner) + includes + body
-
-
-def figures(log):
-    """Every 'name = number' line of an ngspice log. An error or a failed measure raises."""
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)\s*$", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if any(word in log for word in ("Error", "failed", "out of interval")):
-        raise RuntimeError("ngspice reported an error or a failed measure")
-    return found
+    return deck
 
 
 def measure_bank(band, corner="tt"):
     """C (F) and G (S) of one bank at every code and both band centres, from its .ac bench."""
     rows = []
     for code in CODES:
-        deck = bench_deck(f"bank_{band}_ac.sp", corner, [f"lna_bank_{band}"], {"code": code})
-        rows.append(figures(kit.run(deck, BUILD / corner, f"bank_{band}_{code}")))
+        deck = bench_deck(f"bank_{band}_ac.sp", corner, {"code": code})
+        rows.append(kit.figures(kit.run(deck, BUILD / corner, f"bank_{band}_{code}")))
     table = {}
     for key in rows[0]:
         quantity, scale = key.rsplit("_", 1)
@@ -78,8 +66,8 @@ def measure_bank(band, corner="tt"):
 
 def drain_load(corner="tt"):
     """C (F) and G (S) at D of the stage and the buffer together, at both band centres."""
-    deck = bench_deck("drain_load.sp", corner, ["ind_q10", "lna_bias", "lna_stage", "lna_buffer"], {})
-    found = figures(kit.run(deck, BUILD / corner, "drain_load"))
+    deck = bench_deck("drain_load.sp", corner, {})
+    found = kit.figures(kit.run(deck, BUILD / corner, "drain_load"))
     return {"c": (found["c_2g4_ff"] * 1e-15, found["c_5g2_ff"] * 1e-15),
             "g": (found["g_2g4_us"] * 1e-6, found["g_5g2_us"] * 1e-6)}
 
@@ -88,8 +76,8 @@ def run_tank_bench(code_lo, code_hi, corner, load):
     c_drain = two_point(*load["c"], CENTRE["lo"])
     params = {"code_lo": code_lo, "code_hi": code_hi, "l1": L1, "l2": L2, "cdrain": c_drain,
               "cwirex": C_WIRE_X, "cwired": C_WIRE_D}
-    deck = bench_deck("tank_ac.sp", corner, ["ind_q10", "lna_bank_lo", "lna_bank_hi"], params)
-    return figures(kit.run(deck, BUILD / corner, f"tank_{code_lo}_{code_hi}"))
+    deck = bench_deck("tank_ac.sp", corner, params)
+    return kit.figures(kit.run(deck, BUILD / corner, f"tank_{code_lo}_{code_hi}"))
 
 
 # bank admittance between the two measured frequencies
