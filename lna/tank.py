@@ -114,8 +114,8 @@ def drain_impedance(banks, code_lo, code_hi, f, load):
     """Impedance at D of VDD -- (L1 || bank_lo) -- X -- (L2 || bank_hi) -- D, with the loads at X and D."""
     w = 2 * np.pi * f
     series, shunt_x, shunt_d = banks.y_hi(code_hi, f)
-    y_bridge = series + 1 / rf.inductor(L2, 2 * np.pi * f)
-    y_xx = 1 / rf.inductor(L1, 2 * np.pi * f) + banks.y_lo(code_lo, f) + 1j * w * C_WIRE_X + shunt_x + y_bridge
+    y_bridge = series + 1 / rf.inductor(L2, w)
+    y_xx = 1 / rf.inductor(L1, w) + banks.y_lo(code_lo, f) + 1j * w * C_WIRE_X + shunt_x + y_bridge
     y_load = two_point(*load["g"], f) + 1j * w * two_point(*load["c"], f)
     y_dd = y_load + 1j * w * C_WIRE_D + shunt_d + y_bridge
     return y_xx / (y_xx * y_dd - y_bridge**2)
