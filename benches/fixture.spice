@@ -2,7 +2,11 @@
 .include ../cells/ind_q10.spice
 .include ../cells/lna_dualband.spice
 
-.param code_lo=4 code_hi=4
+.param code_lo=4 code_hi=4 lsupply=1n
+
+* package, one bond wire from the bench supply to the VDD pad
+lbond vbench bond {lsupply}
+rbond bond vdd 0.2
 
 xdut rfin rfout iref tlo0 tlo1 tlo2 thi0 thi1 thi2 vdd 0 lna_dualband
 

@@ -1,7 +1,7 @@
 * LNA noise from 2.4 to 5.2 GHz with noiseless port resistors
 .include fixture.spice
 
-vsup vdd 0 {vdd}
+vsup vbench 0 {vdd}
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
 rl rfout 0 50 noisy=0

@@ -1,7 +1,7 @@
 * LNA S21 from 1.6 to 7.5 GHz for the trim procedure
 .include fixture.spice
 
-vsup vdd 0 {vdd}
+vsup vbench 0 {vdd}
 vs src 0 dc 0 ac 1
 rs src rfin 50
 rl rfout 0 50

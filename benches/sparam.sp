@@ -1,7 +1,7 @@
 * LNA S-parameters from 0.1 to 15 GHz, 50 ohm ports
 .include fixture.spice
 
-vsup vdd 0 {vdd}
+vsup vbench 0 {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -2,7 +2,7 @@
 .include fixture.spice
 
 .csparam vdd_level={vdd}
-vsup vdd 0 pwl(0 0 50n {vdd})
+vsup vbench 0 pwl(0 0 50n {vdd})
 rs rfin 0 50
 rl rfout 0 50
 

@@ -4,7 +4,7 @@
 * 6.32 mV open-circuit peak is -40 dBm available from 50 ohm
 .param tone=6.325m
 
-vsup vdd 0 {vdd}
+vsup vbench 0 {vdd}
 vtone1 src mid dc 0 sin(0 {tone} 2.4g)
 vtone2 mid 0 dc 0 sin(0 {tone} 5.2g)
 rs src rfin 50

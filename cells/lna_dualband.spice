@@ -8,6 +8,7 @@ xstage RFIN A B G S D ISTG VDD VSS lna_stage
 xbanklo VDD X TRIM_LO0 TRIM_LO1 TRIM_LO2 VDD VSS lna_bank_lo
 xbankhi X D TRIM_HI0 TRIM_HI1 TRIM_HI2 VDD VSS lna_bank_hi
 xbuffer D RFOUT IBUF VDD VSS lna_buffer
+xdecap VDD VSS lna_decap
 
 * off-core inductors
 xlg A B ind_q10 l={lg}

@@ -41,7 +41,5 @@ xcc1 RFIN A cap_cmim w=51.6u l=51.6u
 * parallel capacitor of the L3 tank, 1.14 pF
 xc3 B G cap_cmim w=27.5u l=27.5u
 
-* local decoupling of the cascode gate, 2 pF
-xdec VDD VSS cap_cmim w=36.5u l=36.5u
 
 .ends lna_stage

@@ -14,7 +14,7 @@ from .kit import BenchError, check_log
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer")
+LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer", "lna_decap")
 BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
 
 def read_columns(path, columns):
@@ -92,8 +92,8 @@ class Session:
         frequency, real, imaginary = read_columns(folder / "response.dat", 3)
         return frequency, real + 1j * imaginary
 
-    def sparameters(self, code_lo, code_hi):
-        folder = self.run("sparam.sp", code_lo=code_lo, code_hi=code_hi)
+    def sparameters(self, code_lo, code_hi, **params):
+        folder = self.run("sparam.sp", code_lo=code_lo, code_hi=code_hi, **params)
         frequency, *parts = read_columns(folder / "sparam.dat", 9)
         s11, s12, s21, s22 = (parts[2 * n] + 1j * parts[2 * n + 1] for n in range(4))
         return frequency, s11, s12, s21, s22
@@ -120,6 +120,10 @@ def figures_sparam(session):
     mu = rf.mu_factor(s11, s12, s21, s22)
     found["mu_min"] = float(np.min(mu))
     found["mu_min_inband"] = float(np.min(mu[frequency >= 1e9]))
+
+    # design figure: the same amplifier behind twice the package's bond-wire inductance
+    frequency, *parameters = session.sparameters(*codes, lsupply="2n")
+    found["mu_min_2nh"] = float(np.min(rf.mu_factor(*parameters)))
     found["code_lo"], found["code_hi"] = codes
     return found
 

@@ -1,0 +1,101 @@
+"""Shared drawing helpers for the block scripts: kit devices, layers, via stacks and port labels."""
+
+import fcntl
+import hashlib
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+PCELLS = BUILD / "pcells"
+GDS = BUILD / "gds"
+
+# layer, datatype
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+EXTBLOCK = (111, 0)
+
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2]
+
+
+def device(pcell, **params):
+    """One kit PCell as a gdstk cell, generated once into build/pcells and reused.
+
+    The kit's library writes temporary files under /tmp with fixed names, so generation
+    is serialised on a lock file and a device is never made by two processes at once."""
+    words = [f"{key}={value}" for key, value in sorted(params.items())]
+    digest = hashlib.sha1(" ".join([pcell] + words).encode()).hexdigest()[:10]
+    name = f"{pcell}_{digest}"
+    path = PCELLS / f"{name}.gds"
+    PCELLS.mkdir(parents=True, exist_ok=True)
+    with open(PCELLS / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.exists():
+            python = os.environ.get("PYTHON_EXE")
+            if not python:
+                raise RuntimeError("PYTHON_EXE must name a Python with the klayout module")
+            subprocess.run([python, str(Path(__file__).with_name("pcell.py")), str(path), name, pcell, *words], check=True)
+    cells = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name]
+    if len(cells) != 1:
+        raise RuntimeError(f"{path} holds no cell {name}")
+    return cells[0]
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def via_stack(cell, x, y, bottom, top, columns=1, rows=1):
+    """Vias from metal index bottom to top (0 is Metal1) centred on (x, y), with landing pads.
+
+    Via1 to Via4 are 0.19 um squares on 0.40 um pads (minimum area); TopVia1 is 0.42 um with a
+    0.62 um Metal5 pad and a 1.64 um TopMetal1 pad; TopVia2 is 0.9 um with 2.0 um pads."""
+    for level in range(bottom, top):
+        if level < 4:
+            size, pitch, pad_low, pad_high = 0.19, 0.48, 0.40, 0.40
+        elif level == 4:
+            size, pitch, pad_low, pad_high = 0.42, 0.84, 0.62, 1.64
+        else:
+            size, pitch, pad_low, pad_high = 0.9, 1.98, 2.0, 2.0
+        span_x, span_y = (columns - 1) * pitch, (rows - 1) * pitch
+        for i in range(columns):
+            for j in range(rows):
+                cx, cy = x - span_x / 2 + i * pitch, y - span_y / 2 + j * pitch
+                rect(cell, VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        for metal, pad in ((METALS[level], pad_low), (METALS[level + 1], pad_high)):
+            half_x, half_y = (span_x + pad) / 2, (span_y + pad) / 2
+            rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def label(cell, metal, text, x, y):
+    """Port label on the metal's own layer with datatype 25, in the block's top cell."""
+    cell.add(gdstk.Label(text, (x, y), layer=metal[0], texttype=25))
+
+
+def save(library, name):
+    GDS.mkdir(parents=True, exist_ok=True)
+    path = GDS / f"{name}.gds"
+    library.write_gds(str(path))
+    return path
