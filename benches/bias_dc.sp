@@ -22,15 +22,11 @@ let ibuf = i(vbuf)*1e6
 let stg_error = (istg/100 - 1)*100
 let buf_error = (ibuf/100 - 1)*100
 let iref_v = v(iref)
-let mp1_margin = @n.xdut.xmp1_1.nsg13_lv_pmos[vsat]
-let mp2_margin = @n.xdut.xmp2_1.nsg13_lv_pmos[vsat]
 echo "istg_ua = $&istg"
 echo "ibuf_ua = $&ibuf"
 echo "istg_error_pct = $&stg_error"
 echo "ibuf_error_pct = $&buf_error"
 echo "iref_v = $&iref_v"
-echo "mp1_margin_v = $&mp1_margin"
-echo "mp2_margin_v = $&mp2_margin"
 
 * Compliance from 0.3 to 0.8 V
 * Index 0 is 0.3 V and 50 is 0.8 V.

@@ -23,11 +23,9 @@ op
 let current = -i(vdd)*1e3
 let ibuf_v = v(ibuf)
 let m4_vds = v(xdut.source)
-let m4_margin = @n.xdut.xm4_01.nsg13_lv_nmos[vsat]
 echo "buffer_current_ma = $&current"
 echo "ibuf_v = $&ibuf_v"
 echo "m4_vds_v = $&m4_vds"
-echo "m4_margin_v = $&m4_margin"
 
 * S-parameters on a 0.1 GHz grid
 * Index 0 is 0.1 GHz, 23 is 2.4 GHz, 51 is 5.2 GHz and 149 is 15 GHz.

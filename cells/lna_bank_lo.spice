@@ -2,15 +2,17 @@
 .subckt lna_bank_lo P N T0 T1 T2 VDD VSS
 
 * fixed capacitance
-xcfix N P cap_cmim w=45.9u l=45.9u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH, the simulated stage and buffer load at D and the wire estimates
+xcfix N P cap_cmim w=46.25u l=46.25u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH, the simulated stage and buffer load at D and the wire estimates
 
 * Each switched unit is two MIMs in series with the switch between them, so the tank's
 * circulating current never leaves the tank through the supply. Bit 0 units are a little
 * wider than the others because every bit carries the same rppd and inverter parasitics.
+* Top plates face P and N, which run on TopMetal2 right above them, and the bottom plates
+* face the switch, so the Metal5 plate capacitance to substrate stays off the tank nodes.
 
 * bit 0
-xc0n a0 N cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
-xc0p b0 P cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
+xc0n N a0 cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
+xc0p P b0 cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
 xsw0 a0 T0 b0 VSS sg13_lv_nmos w=60u l=0.13u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u  $ 11 ohm on, branch Q near 20 at 2.4 GHz
 xra0 a0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, far above the switch node reactance, so it adds little loss
 xrb0 b0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, as on the other terminal
@@ -18,10 +20,10 @@ xpi0 tb0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xni0 tb0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ small inverter, it only biases the rppd
 
 * bit 1
-xc1n a1 N cap_cmim w=19.6u l=19.6u  $ two units on each side
-xc1o a1 N cap_cmim w=19.6u l=19.6u  $ two units on each side
-xc1p b1 P cap_cmim w=19.6u l=19.6u  $ two units on each side
-xc1q b1 P cap_cmim w=19.6u l=19.6u  $ two units on each side
+xc1n N a1 cap_cmim w=19.6u l=19.6u  $ two units on each side
+xc1o N a1 cap_cmim w=19.6u l=19.6u  $ two units on each side
+xc1p P b1 cap_cmim w=19.6u l=19.6u  $ two units on each side
+xc1q P b1 cap_cmim w=19.6u l=19.6u  $ two units on each side
 xsw1 a1 T1 b1 VSS sg13_lv_nmos w=120u l=0.13u ng=20 ad=22.8p as=24.6p pd=127.6u ps=140.2u  $ twice bit 0, same branch Q
 xra1 a1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb1 b1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
@@ -29,14 +31,14 @@ xpi1 tb1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xni1 tb1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as bit 0
 
 * bit 2
-xc2n a2 N cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2o a2 N cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2r a2 N cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2s a2 N cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2p b2 P cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2q b2 P cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2t b2 P cap_cmim w=19.6u l=19.6u  $ four units on each side
-xc2u b2 P cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2n N a2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2o N a2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2r N a2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2s N a2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2p P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2q P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2t P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
+xc2u P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
 xsw2 a2 T2 b2 VSS sg13_lv_nmos w=240u l=0.13u ng=40 ad=45.6p as=47.4p pd=255.2u ps=267.8u  $ four times bit 0, same branch Q
 xra2 a2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb2 b2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0

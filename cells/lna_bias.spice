@@ -25,6 +25,7 @@ xmp2_4 IBUF IREF VDD VDD sg13_lv_pmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52
 
 * Gate decoupling
 * 2 pF across source and gate holds the mirror's VSG against supply ripple at RF.
-xcg IREF VDD cap_cmim w=36.5u l=36.5u
+* It is drawn 111 um by 12 um along the row, the area of a 36.5 um square.
+xcg IREF VDD cap_cmim w=111u l=12u
 
 .ends lna_bias

@@ -21,7 +21,9 @@ xmc10 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u 
 xmc11 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
 xmc12 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
 
-* Low-loss part, 10 pF of MIM straight across the supply
-xcrf VDD VSS cap_cmim w=80u l=80u
+* Low-loss part, 9.6 pF of MIM straight across the supply
+* One MIM may not exceed 5625 um2 (MIM.g), so the 80 um square is drawn as two halves over the bulk.
+xcrf1 VDD VSS cap_cmim w=64u l=50u
+xcrf2 VDD VSS cap_cmim w=64u l=50u
 
 .ends lna_decap

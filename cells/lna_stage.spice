@@ -3,10 +3,10 @@
 
 * finger geometry, end and shared diffusions as in the kit's defaults
 .param wf=2u lf=0.13u lc=0.2u zend=0.34u zmid=0.38u
-.param nrep=3 ratio=42 ncas=3
+.param nrep=3 ratio=32 ncas=3
 .param n1={nrep*ratio} n2={ncas*ratio}
 
-* input device, 42 times the replica, so 100 uA sets 4.4 mA with the replica's lower VDS
+* input device, 32 times the replica, so 100 uA sets 3.4 mA with the replica's lower VDS
 xm1 mid G S VSS sg13_lv_nmos w={wf*n1} l={lf} ng={n1}
 + as={wf*(2*zend+(n1-2)/2*zmid)} ad={wf*zmid/2*n1}
 + ps={2*(wf*(2+(n1-2)/2)+2*zend+(n1-2)/2*zmid)} pd={(wf+zmid)*n1}
@@ -31,15 +31,15 @@ xmb2 ISTG VDD rmid VSS sg13_lv_nmos w={wf*ncas} l={lc} ng={ncas}
 * gate bias, 30 kohm so that its noise current at G stays small
 xrbias ISTG G VSS rppd w=0.5u l=58u b=0
 
-* added gate-source capacitance, 150 fF for a Ct of 0.345 pF (Sattar and Zulkifli, "A 2.4/5.2-GHz
+* added gate-source capacitance, 60 fF for a Ct of 0.21 pF (Sattar and Zulkifli, "A 2.4/5.2-GHz
 * Concurrent Dual-Band CMOS Low Noise Amplifier", IEEE Access, 2017, sections III.A and III.B)
-xcex G S cap_cmim w=9.95u l=9.95u
+xcex G S cap_cmim w=6.25u l=6.25u
 
 * input DC block, 4 pF so that its reactance is small in both bands
 xcc1 RFIN A cap_cmim w=51.6u l=51.6u
 
-* parallel capacitor of the L3 tank, 1.14 pF
-xc3 B G cap_cmim w=27.5u l=27.5u
+* parallel capacitor of the L3 tank, 0.63 pF
+xc3 B G cap_cmim w=20.4u l=20.4u
 
 
 .ends lna_stage

@@ -37,8 +37,9 @@ def read_columns(path, columns):
 class Session:
     """One bench run in one folder: the corner's header, the circuit's netlist, and fresh ngspice runs."""
 
-    def __init__(self, folder, header, netlist, stream=sys.stdout):
+    def __init__(self, folder, header, netlist, stream=sys.stdout, benches=BENCHES):
         self.folder, self.header, self.netlist, self.stream = Path(folder), Path(header), Path(netlist), stream
+        self.benches = Path(benches)
         self.count = 0
 
     @classmethod
@@ -56,7 +57,7 @@ class Session:
 
     def compose(self, deck, params):
         """The deck with the header and netlist ahead of it, its includes made absolute, and params set last."""
-        source = BENCHES / deck
+        source = self.benches / deck
         lines = kit.absolute_includes(source.read_text(), source.parent).split("\n")
         body = []
         for line in lines[1:]:
@@ -142,6 +143,34 @@ def figures_noise(session):
     return found
 
 
+def figures_noise_parameters(session):
+    """NFmin, Rn and Gamma_opt at RFIN in both bands, package and input network included (design figures)."""
+    codes = session.trimmed().codes
+    sources = [0j] + [0.35 * np.exp(1j * np.pi * k / 3) for k in range(6)] + [0.6 * np.exp(1j * np.pi * (k + 0.5) / 3) for k in range(6)]
+    found = {}
+    for band, centre in BANDS.items():
+        omega = 2 * np.pi * centre
+        admittances, factors = [], []
+        for gamma in sources:
+            z = 50 * (1 + gamma) / (1 - gamma)
+            inductance = max(z.imag, 0.0) / omega + 1e-15
+            capacitance = 1 / (omega * -z.imag) if z.imag < 0 else 1.0
+            folder = session.run("noise_source.sp", code_lo=codes[0], code_hi=codes[1], fnoise=centre,
+                                 rsource=f"{z.real:.6g}", lsource=f"{inductance:.6g}", csource=f"{capacitance:.6g}")
+            noise = kit.figures((folder / "deck.log").read_text())["input_noise"]
+            admittances.append(1 / z)
+            factors.append(1 + noise**2 / (4 * rf.BOLTZMANN * rf.T0 * z.real))
+        f_min, rn, y_opt = rf.noise_parameters(admittances, factors)
+        gamma_opt = (1 - 50 * y_opt) / (1 + 50 * y_opt)
+        found[f"nfmin_{band}_db"] = 10 * np.log10(f_min)
+        found[f"nf50_{band}_db"] = 10 * np.log10(factors[0])
+        found[f"rn_{band}_ohm"] = rn
+        found[f"gamma_opt_{band}_mag"] = abs(gamma_opt)
+        found[f"gamma_opt_{band}_deg"] = np.degrees(np.angle(gamma_opt))
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
 def figures_trim(session):
     result = session.trimmed()
     found = {f"untrimmed_error_{band}_pct": abs(error) for band, error in zip(BANDS, result.untrimmed_errors)}
@@ -172,7 +201,8 @@ def figures_twotone(session):
     return found
 
 
-FIGURES = {"sparam": figures_sparam, "noise": figures_noise, "trim": figures_trim, "twotone": figures_twotone}
+FIGURES = {"sparam": figures_sparam, "noise": figures_noise, "trim": figures_trim, "twotone": figures_twotone,
+           "noise_parameters": figures_noise_parameters}
 
 
 def report(found, stream=sys.stdout):

@@ -47,3 +47,25 @@ def tone_amplitude(time, signal, frequency, start, period):
         raise ValueError("the samples in the window are not uniformly spaced")
     phase = np.exp(-2j * np.pi * frequency * time[chosen])
     return 2 * np.abs(np.sum(signal[chosen] * phase)) / np.count_nonzero(chosen)
+
+
+def noise_parameters(source_admittances, factors):
+    """Fmin, Rn (ohm) and Yopt (S) from noise factors measured at four or more source admittances.
+
+    F = Fmin + Rn / Gs |Ys - Yopt|^2, multiplied by Gs, is linear in Rn, Fmin - 2 Rn Gopt,
+    -2 Rn Bopt and Rn |Yopt|^2, so a least-squares fit over the sources gives all four."""
+    ys = np.asarray(source_admittances, dtype=complex)
+    f = np.asarray(factors, dtype=float)
+    if ys.ndim != 1 or ys.shape != f.shape or ys.size < 4:
+        raise ValueError("four or more source admittances, each with one noise factor, are needed")
+    if not (np.all(np.isfinite(ys)) and np.all(np.isfinite(f))) or np.any(ys.real <= 0) or np.any(f < 1):
+        raise ValueError("every source needs a positive conductance and a finite noise factor of at least 1")
+    g, b = ys.real, ys.imag
+    regressors = np.column_stack([np.abs(ys) ** 2, g, b, np.ones_like(g)])
+    (rn, a, c, d), *_ = np.linalg.lstsq(regressors, f * g, rcond=None)
+    if rn <= 0:
+        raise ValueError("the fit gives no positive noise resistance")
+    g_opt_squared = d / rn - (c / (2 * rn)) ** 2
+    y_opt = np.sqrt(max(g_opt_squared, 0.0)) - 1j * c / (2 * rn)
+    f_min = a + 2 * rn * y_opt.real
+    return f_min, rn, y_opt

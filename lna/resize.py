@@ -1,0 +1,227 @@
+"""Stage re-size on the whole amplifier: M1's ratio and Cex swept, the input network re-tuned on the simulated input."""
+
+import argparse
+import io
+import itertools
+import json
+import re
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from lna import bench, gmid, kit, rf, sizing
+
+BUILD = kit.ROOT / "build" / "resize"
+CELLS = kit.ROOT / "cells"
+BANDS = bench.BANDS
+STRESS_CGS = 0.2
+WORST = ("ss_hot", "ss_cold")
+TARGETS = {"s21_db": 12.0, "nf_db": 4.0, "s11_db": -8.5}
+
+
+# variant netlists
+
+def square_side(capacitance):
+    """Side in um of a square cap_cmim, on a 0.05 um grid."""
+    return round(sizing.mim_side(capacitance) * 1e6 / 0.05) * 0.05
+
+
+def substitute(text, pattern, replacement):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise ValueError(f"the pattern {pattern!r} matched {count} times")
+    return text
+
+
+def write_variant(folder, point, stress_cgs=0.0):
+    """Copies of cells/ and benches/ with the point's stage, input network and an optional G-S stress capacitor."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(CELLS, folder / "cells")
+    shutil.copytree(bench.BENCHES, folder / "benches")
+    stage = folder / "cells" / "lna_stage.spice"
+    text = stage.read_text()
+    text = substitute(text, r"(\.param nrep=\d+ ratio=)\d+", rf"\g<1>{point['ratio']}")
+    side = square_side(point["cex"])
+    text = substitute(text, r"^xcex G S cap_cmim w=\S+ l=\S+", f"xcex G S cap_cmim w={side:.2f}u l={side:.2f}u")
+    side = square_side(point["c3"])
+    text = substitute(text, r"^xc3 B G cap_cmim w=\S+ l=\S+", f"xc3 B G cap_cmim w={side:.2f}u l={side:.2f}u")
+    if stress_cgs:
+        text = substitute(text, r"^\.ends lna_stage", f"cstress G S {stress_cgs:.4g}\n.ends lna_stage")
+    stage.write_text(text)
+    top = folder / "cells" / "lna_dualband.spice"
+    top.write_text(substitute(top.read_text(), r"^\+ lg=\S+ l3=\S+ ls=\S+",
+                              f"+ lg={point['lg'] * 1e9:.4g}n l3={point['l3'] * 1e9:.4g}n ls={point['ls'] * 1e9:.4g}n"))
+    netlist = folder / "leaf.spice"
+    netlist.write_text("".join((folder / "cells" / f"{name}.spice").read_text() for name in bench.LEAF_CELLS))
+    return netlist
+
+
+def session(folder, point, corner, stress_cgs=0.0):
+    folder = Path(folder)
+    netlist = write_variant(folder, point, stress_cgs)
+    (folder / "runs").mkdir(parents=True, exist_ok=True)
+    kit.spiceinit(folder / "runs")
+    (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
+    return bench.Session(folder / "runs", folder / "header.spice", netlist, stream=io.StringIO(), benches=folder / "benches")
+
+
+# input network
+
+def series_network(point, omega, mim=1.0):
+    return (1 / (1j * omega * sizing.CC1 * mim) + rf.inductor(point["lg"], omega)
+            + sizing.tank(point["l3"], point["c3"] * mim, omega))
+
+
+def input_impedance(run, point):
+    frequency, s11, *_ = run.sparameters(4, 4)
+    return {band: 50 * (1 + s) / (1 - s) for band, s in ((b, bench.at(frequency, s11, f)) for b, f in BANDS.items())}
+
+
+def retune(point, design, corner="tt", rounds=3, folder=None):
+    """L3 and C3 that match the simulated amplifier input in both bands, Lg and Ls held.
+
+    The stage's part of Zin is taken from the simulation (Zin less the model's series network),
+    so each round needs one amplifier run. Lg and Ls stay where the model's noise and gain
+    search put them, because a larger Lg or Ls buys a better match with gain and noise."""
+    point = dict(point)
+    for round_ in range(rounds):
+        run = session(Path(folder) / f"retune{round_}", point, corner)
+        measured = input_impedance(run, point)
+        rest = {}
+        for band, f in BANDS.items():
+            omega = 2 * np.pi * f
+            probe = sizing.stage_solve(dict(design, ls=point["ls"]), omega, 0.0, [[1, 0, 0]])[0, 0]
+            rest[band] = measured[band] - series_network(point, omega) - probe
+
+        def worst(x):
+            trial = dict(point, l3=x[0] * 1e-9, c3=x[1] * 1e-12)
+            gammas = []
+            for band, f in BANDS.items():
+                omega = 2 * np.pi * f
+                probe = sizing.stage_solve(dict(design, ls=trial["ls"]), omega, 0.0, [[1, 0, 0]])[0, 0]
+                z = series_network(trial, omega) + probe + rest[band]
+                gammas.append(abs((z - 50) / (z + 50)))
+            return max(gammas) + 0.1 * sum(gammas)
+
+        start = [point["l3"] * 1e9, point["c3"] * 1e12]
+        best = minimize(worst, start, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-5, "maxiter": 2000})
+        l3, c3 = best.x
+        point.update(l3=l3 * 1e-9, c3=c3 * 1e-12)
+    run = session(Path(folder) / "retuned", point, corner)
+    measured = input_impedance(run, point)
+    point["s11_tt_db"] = {band: float(rf.db20((z - 50) / (z + 50))) for band, z in measured.items()}
+    return point
+
+
+# judging a point
+
+def judge(point, corner, folder, stress_cgs):
+    run = session(folder, point, corner, stress_cgs)
+    codes = run.trimmed().codes
+    frequency, s11, s12, s21, s22 = run.sparameters(*codes)
+    noise_folder = run.run("noise.sp", code_lo=codes[0], code_hi=codes[1])
+    noise_frequency, input_noise = bench.read_columns(noise_folder / "noise.dat", 2)
+    found = {"codes": list(codes)}
+    for band, centre in BANDS.items():
+        index = int(np.argmin(np.abs(noise_frequency - centre)))
+        found[band] = {
+            "s21_db": float(rf.db20(bench.at(frequency, s21, centre))),
+            "s11_db": float(rf.db20(bench.at(frequency, s11, centre))),
+            "nf_db": float(rf.noise_figure_db(input_noise[index] ** 2, 1.0)),
+        }
+    found["mu_min"] = float(np.min(rf.mu_factor(s11, s12, s21, s22)))
+    op = kit.figures((run.run("amp_op.sp", code_lo=codes[0], code_hi=codes[1]) / "deck.log").read_text())
+    found["stage_ma"] = op["stage_current_ma"]
+    found["supply_ma"] = op["supply_current_ma"]
+    return found
+
+
+def holds(found):
+    return all(found[band]["s21_db"] >= TARGETS["s21_db"] and found[band]["nf_db"] <= TARGETS["nf_db"]
+               and found[band]["s11_db"] <= TARGETS["s11_db"] for band in BANDS)
+
+
+def evaluate(args):
+    """One point of the sweep: (ratio, Ct, series resonance), Cex making up Ct with M1's Cgs."""
+    ratio, ct, f_series = args
+    tables = {"m1": gmid.load("tt"), "m2": gmid.load("tt", sizing.cascode_length())}
+    finger_width = gmid.bench_parameters()["wf"]
+    written, _ = sizing.netlist_design(tables, finger_width, "tt")
+    copy = written["current"] / (written["ratio"] * sizing.IREF)
+    cgs = sizing.build(tables, written["replica_fingers"], written["cascode_fingers"], ratio, 0.0,
+                       f_series, 1.0, finger_width, copy)["m1"]["cgs"]
+    cex = ct - cgs
+    start, score = None, None
+    for ls_scale in (0.6, 0.7, 0.8, 0.9, 1.0, 1.1):
+        design = sizing.build(tables, written["replica_fingers"], written["cascode_fingers"], ratio, cex,
+                              f_series, ls_scale, finger_width, copy)
+        design["drain_conductance"] = written["drain_conductance"]
+        if design["lg"] <= 0 or (design := sizing.resonate(design)) is None:
+            continue
+        rows = sizing.figures(design).values()
+        if max(r["s11_db"] for r in rows) > -12:
+            continue
+        nf_hot = max(r["nf_hot_db"] for r in rows)
+        trial = min(min(r["s21_db"] for r in rows), 16.5) - 0.5 * nf_hot - 4 * max(nf_hot - 4.2, 0)
+        if score is None or trial > score:
+            start, score = design, trial
+    if start is None:
+        return {"ratio": ratio, "cex": cex, "error": "no input network resonates both bands"}
+    design = start
+    folder = BUILD / f"r{ratio}_ct{round(ct * 1e15)}_f{f_series / 1e9:.1f}"
+    point = {"ratio": ratio, "cex": cex, "lg": start["lg"], "l3": start["l3"], "c3": start["c3"], "ls": start["ls"]}
+    try:
+        point = retune(point, design, folder=folder)
+        point["cgs_ff"] = design["m1"]["cgs"] * 1e15
+        stress = STRESS_CGS * design["m1"]["cgs"]
+        point["tt"] = judge(point, "tt", folder / "tt", 0.0)
+        for corner in WORST:
+            point[corner] = judge(point, corner, folder / corner, stress)
+        point["holds"] = all(holds(point[corner]) for corner in WORST)
+        if point["holds"]:
+            run = session(folder / "noise_parameters", point, "tt")
+            point["noise_parameters"] = bench.figures_noise_parameters(run)
+    except (bench.BenchError, ValueError) as error:
+        point["error"] = str(error)
+    return point
+
+
+def line(point):
+    if "error" in point:
+        return f"ratio {point['ratio']}  Cex {point['cex'] * 1e15:.0f} fF  failed: {point['error']}"
+    text = (f"ratio {point['ratio']:2d}  Cex {point['cex'] * 1e15:3.0f} fF  Cgs {point['cgs_ff']:3.0f} fF  stage {point['tt']['stage_ma']:.2f} mA  "
+            f"Lg {point['lg'] * 1e9:.3f}  L3 {point['l3'] * 1e9:.3f}  C3 {point['c3'] * 1e15:4.0f}  Ls {point['ls'] * 1e9:.3f}  ")
+    for corner in ("tt",) + WORST:
+        found = point[corner]
+        text += f"| {corner} " + " ".join(
+            f"{found[b]['s21_db']:.1f}/{found[b]['nf_db']:.2f}/{found[b]['s11_db']:.1f}" for b in BANDS) + " "
+    if not point["holds"]:
+        return text + "| misses"
+    found = point["noise_parameters"]
+    return text + "| holds | Gopt " + " ".join(
+        f"{found[f'gamma_opt_{b}_mag']:.2f}/{found[f'gamma_opt_{b}_deg']:.0f} NFmin {found[f'nfmin_{b}_db']:.2f}" for b in BANDS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.resize")
+    parser.add_argument("--ratios", type=int, nargs="+", default=[30, 33, 36, 39, 42])
+    parser.add_argument("--ct", type=float, nargs="+", default=[345], help="Cgs + Cex, fF")
+    parser.add_argument("--series", type=float, nargs="+", default=[3.5, 3.9, 4.3], help="series resonance of Lt with Ct, GHz")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series]))
+    with ProcessPoolExecutor(args.jobs) as pool:
+        points = list(pool.map(evaluate, grid))
+    print("S21/NF/S11 in dB per band (2.4, 5.2 GHz); ss corners with 20 % more Cgs from G to S; package in every run")
+    for point in points:
+        print(line(point))
+    (BUILD / "sweep.json").write_text(json.dumps(points, indent=1, default=float))
+
+
+if __name__ == "__main__":
+    main()
