@@ -33,6 +33,9 @@ let c_p = imag(y11+y21)/w*1e15
 let c_n = imag(y22+y21)/w*1e15
 let g_p = real(y11+y21)*1e6
 let g_n = real(y22+y21)*1e6
+
+* quality factor seen from N with P held, as the tank at D sees it with X held by the 2.4 GHz tank
+let q_n = imag(y22)/real(y22)
 meas ac c_pn_2g4_ff find c_pn at=2.4e9
 meas ac c_pn_5g2_ff find c_pn at=5.2e9
 meas ac g_pn_2g4_us find g_pn at=2.4e9
@@ -45,5 +48,6 @@ meas ac g_p_2g4_us find g_p at=2.4e9
 meas ac g_p_5g2_us find g_p at=5.2e9
 meas ac g_n_2g4_us find g_n at=2.4e9
 meas ac g_n_5g2_us find g_n at=5.2e9
+meas ac q_n_5g2 find q_n at=5.2e9
 .endc
 .end

@@ -20,9 +20,11 @@ ac lin 29 2.4e9 5.2e9
 let y = -i(vdrive)
 let c = imag(y)/(2*pi*frequency)*1e15
 let g = real(y)*1e6
+let q = imag(y)/real(y)
 meas ac c_2g4_ff find c at=2.4e9
 meas ac c_5g2_ff find c at=5.2e9
 meas ac g_2g4_us find g at=2.4e9
 meas ac g_5g2_us find g at=5.2e9
+meas ac q_2g4 find q at=2.4e9
 .endc
 .end

@@ -3,7 +3,9 @@
 .include ../cells/lna_bias.spice
 
 vdd vdd 0 {vdd}
-iref iref 0 100u
+.param ireference=100u
+.csparam reference_ua={ireference*1e6}
+iref iref 0 {ireference}
 
 * Both copies end on one swept level through their own ammeters.
 vset out 0 0.6
@@ -19,8 +21,8 @@ set num_threads=1
 op
 let istg = i(vstg)*1e6
 let ibuf = i(vbuf)*1e6
-let stg_error = (istg/100 - 1)*100
-let buf_error = (ibuf/100 - 1)*100
+let stg_error = (istg/reference_ua - 1)*100
+let buf_error = (ibuf/reference_ua - 1)*100
 let iref_v = v(iref)
 echo "istg_ua = $&istg"
 echo "ibuf_ua = $&ibuf"

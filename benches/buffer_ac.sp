@@ -6,7 +6,8 @@
 * The reference has its own supply, so i(vdd) is the follower branch alone.
 vdd vdd 0 {vdd}
 vref ref 0 {vdd}
-iref ref ibuf 100u
+.param ireference=100u
+iref ref ibuf {ireference}
 
 * Ports
 * Port 1 holds IN at VDD through its 50 ohm, as the tank inductors do at DC.

@@ -2,7 +2,7 @@
 .include ../cells/ind_q10.spice
 .include ../cells/lna_dualband.spice
 
-.param code_lo=4 code_hi=4 lsupply=1n
+.param code_lo=4 code_hi=4 lsupply=1n ireference=100u
 
 * package, one bond wire from the bench supply to the VDD pad
 lbond vbench bond {lsupply}
@@ -11,7 +11,7 @@ rbond bond vdd 0.2
 xdut rfin rfout iref tlo0 tlo1 tlo2 thi0 thi1 thi2 vdd 0 lna_dualband
 
 * reference sink, 1 Mohm output resistance
-iref iref 0 100u
+iref iref 0 {ireference}
 rref iref 0 1meg
 
 * trim pins from vdd levels through 1 kohm

@@ -2,6 +2,7 @@
 .include fixture.spice
 
 .csparam vdd_level={vdd}
+.csparam ireference_level={ireference}
 vsup vbench 0 pwl(0 0 50n {vdd})
 rs rfin 0 50
 rl rfout 0 50
@@ -18,7 +19,7 @@ meas tran stage_a avg l.xdut.xl1.lcoil#branch from=1.2u to=1.6u
 meas tran iref_v avg v(iref) from=1.2u to=1.6u
 let power_mw = -1000*vdd_level*supply_a
 let stage_ma = 1000*stage_a
-let reference_ma = 0.1+iref_v/1000
+let reference_ma = ireference_level*1e3+iref_v/1000
 * The buffer and the two mirror copies share the rest, because only L1 isolates a block's current.
 let buffer_and_copies_ma = -1000*supply_a-stage_ma-reference_ma
 print power_mw stage_ma reference_ma buffer_and_copies_ma

@@ -12,8 +12,9 @@ rl rfout 0 50
 
 .control
 set num_threads=1
-* 7.5 ns settle, then four whole 2.5 ns periods of both tones
-tran 2p 17.5n 0 2p
+* 5 ns settle, then three whole 2.5 ns periods of both tones. A 4 ps step gives 48 points
+* a period at 5.2 GHz and moves the tone gains by under 0.01 dB from a 2 ps step.
+tran 4p 12.5n 0 4p
 linearize v(src) v(rfout)
 set wr_singlescale
 set wr_vecnames

@@ -40,6 +40,7 @@ class Session:
     def __init__(self, folder, header, netlist, stream=sys.stdout, benches=BENCHES):
         self.folder, self.header, self.netlist, self.stream = Path(folder), Path(header), Path(netlist), stream
         self.benches = Path(benches)
+        self.params = {}
         self.count = 0
 
     @classmethod
@@ -74,6 +75,7 @@ class Session:
         folder.mkdir(parents=True, exist_ok=True)
         if (self.folder / ".spiceinit").exists():
             (folder / ".spiceinit").write_text((self.folder / ".spiceinit").read_text())
+        params = self.params | params
         (folder / "deck.sp").write_text(self.compose(deck, params))
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
         log = done.stdout + done.stderr
@@ -186,7 +188,7 @@ def figures_twotone(session):
     folder = session.run("twotone.sp", code_lo=codes[0], code_hi=codes[1])
     time, source, output = read_columns(folder / "twotone.dat", 3)
     period = 2.5e-9
-    settle = 7.5e-9
+    settle = 5e-9
     found, gains = {}, []
     for band, centre in BANDS.items():
         tone_in = rf.tone_amplitude(time, source, centre, settle, period)

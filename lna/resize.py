@@ -20,6 +20,7 @@ BANDS = bench.BANDS
 STRESS_CGS = 0.2
 WORST = ("ss_hot", "ss_cold")
 TARGETS = {"s21_db": 12.0, "nf_db": 4.0, "s11_db": -8.5}
+SCALE = {"lg": 1e-9, "l3": 1e-9, "ls": 1e-9, "c3": 1e-12}
 
 
 # variant netlists
@@ -36,8 +37,11 @@ def substitute(text, pattern, replacement):
     return text
 
 
-def write_variant(folder, point, stress_cgs=0.0):
-    """Copies of cells/ and benches/ with the point's stage, input network and an optional G-S stress capacitor."""
+def write_variant(folder, point, stress_cgs=0.0, extracted=None):
+    """Copies of cells/ and benches/ with the point's stage, input network and an optional G-S stress capacitor.
+
+    With extracted, a folder of extracted block netlists, those blocks are simulated as drawn and
+    only the off-core inductors of the point apply."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(CELLS, folder / "cells")
@@ -56,13 +60,15 @@ def write_variant(folder, point, stress_cgs=0.0):
     top.write_text(substitute(top.read_text(), r"^\+ lg=\S+ l3=\S+ ls=\S+",
                               f"+ lg={point['lg'] * 1e9:.4g}n l3={point['l3'] * 1e9:.4g}n ls={point['ls'] * 1e9:.4g}n"))
     netlist = folder / "leaf.spice"
-    netlist.write_text("".join((folder / "cells" / f"{name}.spice").read_text() for name in bench.LEAF_CELLS))
+    sources = [Path(extracted or folder / "cells") / f"{name}.spice" for name in bench.LEAF_CELLS]
+    sources = [path if path.exists() else folder / "cells" / path.name for path in sources]
+    netlist.write_text("".join(path.read_text() for path in sources))
     return netlist
 
 
-def session(folder, point, corner, stress_cgs=0.0):
+def session(folder, point, corner, stress_cgs=0.0, extracted=None):
     folder = Path(folder)
-    netlist = write_variant(folder, point, stress_cgs)
+    netlist = write_variant(folder, point, stress_cgs, extracted)
     (folder / "runs").mkdir(parents=True, exist_ok=True)
     kit.spiceinit(folder / "runs")
     (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
@@ -81,7 +87,7 @@ def input_impedance(run, point):
     return {band: 50 * (1 + s) / (1 - s) for band, s in ((b, bench.at(frequency, s11, f)) for b, f in BANDS.items())}
 
 
-def retune(point, design, corner="tt", rounds=3, folder=None):
+def retune(point, design, corner="tt", rounds=3, folder=None, free=("l3", "c3"), extracted=None):
     """L3 and C3 that match the simulated amplifier input in both bands, Lg and Ls held.
 
     The stage's part of Zin is taken from the simulation (Zin less the model's series network),
@@ -89,7 +95,7 @@ def retune(point, design, corner="tt", rounds=3, folder=None):
     search put them, because a larger Lg or Ls buys a better match with gain and noise."""
     point = dict(point)
     for round_ in range(rounds):
-        run = session(Path(folder) / f"retune{round_}", point, corner)
+        run = session(Path(folder) / f"retune{round_}", point, corner, extracted=extracted)
         measured = input_impedance(run, point)
         rest = {}
         for band, f in BANDS.items():
@@ -98,7 +104,7 @@ def retune(point, design, corner="tt", rounds=3, folder=None):
             rest[band] = measured[band] - series_network(point, omega) - probe
 
         def worst(x):
-            trial = dict(point, l3=x[0] * 1e-9, c3=x[1] * 1e-12)
+            trial = dict(point, **{name: value * SCALE[name] for name, value in zip(free, x)})
             gammas = []
             for band, f in BANDS.items():
                 omega = 2 * np.pi * f
@@ -107,11 +113,10 @@ def retune(point, design, corner="tt", rounds=3, folder=None):
                 gammas.append(abs((z - 50) / (z + 50)))
             return max(gammas) + 0.1 * sum(gammas)
 
-        start = [point["l3"] * 1e9, point["c3"] * 1e12]
+        start = [point[name] / SCALE[name] for name in free]
         best = minimize(worst, start, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-5, "maxiter": 2000})
-        l3, c3 = best.x
-        point.update(l3=l3 * 1e-9, c3=c3 * 1e-12)
-    run = session(Path(folder) / "retuned", point, corner)
+        point.update({name: value * SCALE[name] for name, value in zip(free, best.x)})
+    run = session(Path(folder) / "retuned", point, corner, extracted=extracted)
     measured = input_impedance(run, point)
     point["s11_tt_db"] = {band: float(rf.db20((z - 50) / (z + 50))) for band, z in measured.items()}
     return point
@@ -119,8 +124,8 @@ def retune(point, design, corner="tt", rounds=3, folder=None):
 
 # judging a point
 
-def judge(point, corner, folder, stress_cgs):
-    run = session(folder, point, corner, stress_cgs)
+def judge(point, corner, folder, stress_cgs, extracted=None):
+    run = session(folder, point, corner, stress_cgs, extracted)
     codes = run.trimmed().codes
     frequency, s11, s12, s21, s22 = run.sparameters(*codes)
     noise_folder = run.run("noise.sp", code_lo=codes[0], code_hi=codes[1])
@@ -206,14 +211,42 @@ def line(point):
         f"{found[f'gamma_opt_{b}_mag']:.2f}/{found[f'gamma_opt_{b}_deg']:.0f} NFmin {found[f'nfmin_{b}_db']:.2f}" for b in BANDS)
 
 
+def netlist_point():
+    """The stage and input network as written in cells/."""
+    cell = sizing.cell_values()
+    top = (CELLS / "lna_dualband.spice").read_text()
+    inductors = dict(re.findall(r"\b(lg|l3|ls)=(\S+)n\b", top))
+    return {"ratio": int(cell["params"]["ratio"]), "cex": sizing.mim(cell["xcex"], "tt"), "c3": sizing.mim(cell["xc3"], "tt"),
+            **{name: float(value) * 1e-9 for name, value in inductors.items()}}
+
+
+def retune_extracted(extracted, jobs):
+    """Lg and L3 re-tuned on the amplifier with the drawn blocks' extraction, then judged at every corner."""
+    tables = {"m1": gmid.load("tt"), "m2": gmid.load("tt", sizing.cascode_length())}
+    design, _ = sizing.netlist_design(tables, gmid.bench_parameters()["wf"], "tt")
+    point = netlist_point()
+    folder = BUILD / "extracted"
+    before = {corner: judge(point, corner, folder / f"before_{corner}", 0.0, extracted) for corner in kit.corners()}
+    point = retune(point, design, folder=folder, free=("lg", "l3"), extracted=extracted)
+    after = {corner: judge(point, corner, folder / f"after_{corner}", 0.0, extracted) for corner in kit.corners()}
+    print(f"Lg {point['lg'] * 1e9:.3f} nH, L3 {point['l3'] * 1e9:.3f} nH, Ls {point['ls'] * 1e9:.3f} nH after re-tuning on {extracted}")
+    for name, found in (("before", before), ("after", after)):
+        print(name + "  " + "  ".join(f"| {corner} " + " ".join(
+            f"{found[corner][b]['s21_db']:.1f}/{found[corner][b]['nf_db']:.2f}/{found[corner][b]['s11_db']:.1f}" for b in BANDS)
+            for corner in found))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.resize")
+    parser.add_argument("--extracted", help="folder of extracted block netlists: re-tune Lg and L3 on them")
     parser.add_argument("--ratios", type=int, nargs="+", default=[30, 33, 36, 39, 42])
     parser.add_argument("--ct", type=float, nargs="+", default=[345], help="Cgs + Cex, fF")
     parser.add_argument("--series", type=float, nargs="+", default=[3.5, 3.9, 4.3], help="series resonance of Lt with Ct, GHz")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
+    if args.extracted:
+        return retune_extracted(Path(args.extracted).resolve(), args.jobs)
     grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series]))
     with ProcessPoolExecutor(args.jobs) as pool:
         points = list(pool.map(evaluate, grid))

@@ -99,12 +99,12 @@ def stage_solve(design, omega, y_source, injections):
     return np.linalg.solve(matrix, np.array(injections, dtype=complex).T)
 
 
-def evaluate(design, omega, t_res=T_ROOM):
+def evaluate(design, omega, t_res=T_ROOM, source=RS):
     """Input impedance, transconductance from the source EMF and noise factor at one frequency."""
     z_series = 1 / (1j * omega * design["cc1"]) + rf.inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)
     z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
     z_in = z_series + z_probe
-    y_source = 1 / (RS + z_series)
+    y_source = 1 / (source + z_series)
     gm2 = design["gm2"]
 
     # unit sources: source EMF, Rbias, Ls loss, M1 channel, M2 channel
@@ -123,15 +123,24 @@ def evaluate(design, omega, t_res=T_ROOM):
         design["sid2"],
     ])
     shares = densities * np.abs(output) ** 2
-    source = 4 * K * rf.T0 * RS * abs(output[0]) ** 2
+    source_noise = 4 * K * rf.T0 * source.real * abs(output[0]) ** 2
     names = ("input network", "rbias", "ls", "m1", "m2")
     return {
         "zin": z_in,
         "s11_db": rf.db20((z_in - RS) / (z_in + RS)),
         "transconductance": abs(output[0]),
-        "factor": 1 + shares.sum() / source,
-        "shares": dict(zip(names, shares / source)),
+        "factor": 1 + shares.sum() / source_noise,
+        "shares": dict(zip(names, shares / source_noise)),
     }
+
+
+def noise_parameters(design, omega):
+    """NFmin (dB), Rn (ohm) and Gamma_opt at RFIN, from the model's noise factor at thirteen sources."""
+    gammas = [0j] + [0.35 * np.exp(1j * np.pi * k / 3) for k in range(6)] + [0.6 * np.exp(1j * np.pi * (k + 0.5) / 3) for k in range(6)]
+    sources = [RS * (1 + g) / (1 - g) for g in gammas]
+    factors = [evaluate(design, omega, source=z)["factor"] for z in sources]
+    f_min, rn, y_opt = rf.noise_parameters([1 / z for z in sources], factors)
+    return 10 * np.log10(f_min), rn, (1 - RS * y_opt) / (1 + RS * y_opt)
 
 
 def optimum_resistance(design, omega):
@@ -337,6 +346,10 @@ def describe(design):
         f"and (42) to (44) with ideal parts give L3 {l3 * 1e9:.3f} nH, C3 {c3 * 1e15:.0f} fF",
         f"least-noise source resistance {optimum_resistance(design, WAV):.0f} ohm at the mean band frequency, "
         f"{optimum_resistance(design, W1):.0f} ohm at 2.4 GHz, {optimum_resistance(design, W2):.0f} ohm at 5.2 GHz",
+    ] + [
+        f"noise parameters at RFIN, {f / 1e9:.1f} GHz: NFmin {nf_min:.2f} dB, Rn {rn:.1f} ohm, "
+        f"Gamma_opt {abs(gamma):.2f} at {np.degrees(np.angle(gamma)):.0f} degrees"
+        for f, w in ((F1, W1), (F2, W2)) for nf_min, rn, gamma in [noise_parameters(design, w)]
     ]
 
 

@@ -29,21 +29,32 @@ C_WIRE_D = 30e-15
 MIM_AREA = 1.5e-15 / 1e-12
 MIM_EDGE = 40e-18 / 1e-6
 
-# Tank law at tt with the simulated stage and buffer load at D and the wire estimates, as
-# 'python3 -m lna.tank --fit' prints it. C is the whole tank capacitance that resonates with
-# the nominal inductor, so c0 and cu hold every node load, and c_other is what each code of
-# the other bank adds away from its code 4.
+# Tank law at tt with every block as extracted, the stage and buffer load at D and the wire
+# estimates, as 'python3 -m lna.tank --extracted --fit' prints it. C is the whole tank capacitance
+# that resonates with the nominal inductor, so c0 and cu hold every node load, and c_other is what
+# each code of the other bank adds away from its code 4. The trim uses only its ratios.
 LAW = {
-    "lo": {"l": 8.500e-10, "c0": 4.1266e-12, "cu": 2.6181e-13, "c_other": 2.7509e-14},
-    "hi": {"l": 1.100e-09, "c0": 6.7965e-13, "cu": 4.2231e-14, "c_other": 4.0287e-15},
+    "lo": {"l": 8.500e-10, "c0": 4.2404e-12, "cu": 2.7008e-13, "c_other": 1.8648e-14},
+    "hi": {"l": 1.100e-09, "c0": 7.3200e-13, "cu": 3.5204e-14, "c_other": 4.6517e-15},
 }
 
 
 # bench runs
 
-def bench_deck(name, corner, params):
-    """A plain deck from benches/ with the kit header, its includes made absolute and its .params set."""
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def bench_deck(name, corner, params, extracted=False):
+    """A plain deck from benches/ with the kit header, its includes made absolute and its .params set.
+
+    With extracted, each block that signoff has extracted into build/extracted is included as drawn."""
     deck = kit.compose(BENCHES / name, corner)
+    if extracted:
+        for block in re.findall(r'\.include "[^"]*/cells/(lna_\w+)\.spice"', deck):
+            drawn = EXTRACTED / f"{block}.spice"
+            if not drawn.exists():
+                raise FileNotFoundError(f"{drawn} is missing; run signoff extract signoff/lna.toml {block}")
+            deck = deck.replace(f'{CELLS.resolve()}/{block}.spice"', f'{drawn.resolve()}"')
     for key, value in params.items():
         deck, count = re.subn(rf"(\.param.*\b{key})=\S+", rf"\g<1>={value}", deck)
         if not count:
@@ -51,22 +62,22 @@ def bench_deck(name, corner, params):
     return deck
 
 
-def measure_bank(band, corner="tt"):
+def measure_bank(band, corner="tt", extracted=False):
     """C (F) and G (S) of one bank at every code and both band centres, from its .ac bench."""
     rows = []
     for code in CODES:
-        deck = bench_deck(f"bank_{band}_ac.sp", corner, {"code": code})
+        deck = bench_deck(f"bank_{band}_ac.sp", corner, {"code": code}, extracted)
         rows.append(kit.figures(kit.run(deck, BUILD / corner, f"bank_{band}_{code}")))
     table = {}
-    for key in rows[0]:
+    for key in (key for key in rows[0] if key.endswith(("_ff", "_us"))):
         quantity, scale = key.rsplit("_", 1)
         table[quantity] = np.array([row[key] for row in rows]) * {"ff": 1e-15, "us": 1e-6}[scale]
     return table
 
 
-def drain_load(corner="tt"):
+def drain_load(corner="tt", extracted=False):
     """C (F) and G (S) at D of the stage and the buffer together, at both band centres."""
-    deck = bench_deck("drain_load.sp", corner, {})
+    deck = bench_deck("drain_load.sp", corner, {}, extracted)
     found = kit.figures(kit.run(deck, BUILD / corner, "drain_load"))
     return {"c": (found["c_2g4_ff"] * 1e-15, found["c_5g2_ff"] * 1e-15),
             "g": (found["g_2g4_us"] * 1e-6, found["g_5g2_us"] * 1e-6)}
@@ -233,10 +244,11 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--bench", action="store_true", help="also run the tank bench at codes 0, 4 and 7")
     parser.add_argument("--fit", action="store_true", help="print the law for the LAW table")
+    parser.add_argument("--extracted", action="store_true", help="blocks as drawn, from build/extracted")
     args = parser.parse_args()
-    load = drain_load(args.corner)
+    load = drain_load(args.corner, args.extracted)
 
-    lo, hi = measure_bank("lo", args.corner), measure_bank("hi", args.corner)
+    lo, hi = measure_bank("lo", args.corner, args.extracted), measure_bank("hi", args.corner, args.extracted)
     banks = Banks(lo, hi)
 
     print(f"corner {args.corner}, stage and buffer at D {load['c'][0] * 1e15:.0f} and {load['c'][1] * 1e15:.0f} fF, "
