@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. Status is as of the first transistor-level landing, where every figure comes from the schematic with wire estimates. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold, from ``signoff run signoff/lna.toml``.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9). Status is as of the landing in which all six leaf blocks are drawn, where every figure comes from their extraction with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The series loss of Lg, the L3 tank and Ls grows as Ct shrinks. With Cex equal to Cgs, Ct is 0.21 pF and the loss costs 2.8 dB of NF before M1, so ss_hot passes 5 dB.
      - high
      - Ct of 0.34 pF or more (195 fF Cgs plus 150 fF Cex), chosen by a joint sweep with every loss and the resistors at 358 K.
-     - The sizing report prints NF per band at 300 K and 358 K (2.41 and 2.68 dB at 2.4 GHz). Rows nf_2g4 and nf_5g2 at ss_hot give 3.60 and 3.50 dB. Met on the schematic.
+     - Superseded. The re-size on the whole amplifier (R3-8) found NF at ss_hot falling as Ct falls, because the hand estimate of the loss does not hold for this network, and the stage now has a Ct of 0.21 pF (149 fF Cgs plus 60 fF Cex). Rows nf_2g4 and nf_5g2 give 3.76 and 3.98 dB at ss_hot, extracted. Met.
    * - DR2
      - NF of 4.0 dB at tt becomes 4.8 dB at ss_hot, over the 4.6 dB budget.
      - medium
      - tt target of 3.8 dB or less, stage current from the sizing (4.4 mA).
-     - NF at tt is 2.60 and 2.83 dB, worst 3.60 dB at ss_hot. Met on the schematic.
+     - NF at tt is 2.88 and 3.33 dB, worst 3.98 dB at ss_hot, extracted, within the 4.6 dB budget. Met.
    * - DR3
      - A 5 kohm gate bias resistor adds about 0.4 to F at 2.4 GHz.
      - medium
@@ -31,22 +31,22 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - With Cex equal to Cgs, S11 drifts to -7.0 dB at ff_cold and -6.2 dB at ss_hot once extraction adds 20 % to Cgs.
      - high
      - Large Ct with a small Cex. The sizing reports S11 at 0.9 and 1.1 times MIM with 1.2 times Cgs.
-     - Sizing gives -10.6 dB as the worst of those cases. Rows s11_2g4 and s11_5g2 are met at every corner on the schematic, worst -8.43 dB at 5.2 GHz at ss_cold. The extracted runs and the crossings are pending.
+     - The re-size judged S11 on the amplifier with 20 % more Cgs at ss_hot and ss_cold (-8.5 dB target). Rows s11_2g4 and s11_5g2 are met at every corner on the extraction, worst -9.43 dB at 5.2 GHz at ss_cold, and at every crossing (worst -9.32 dB, ff_cold_wcs). Met.
    * - DR5
      - Leaving the 150 to 200 fF at D out of the tank law puts the 5.2 GHz peak 8 to 10 % low at code 4.
      - high
      - Each tank capacitance counts everything at its node. The load of the stage and buffer at D comes from a block simulation at the corner (265 fF at 2.4 GHz, 240 fF at 5.2 GHz at tt), and the fixed MIMs are solved with it.
-     - The trim bench reads an untrimmed error of 0.05 % and 0.93 % at tt with both codes at 4. Met.
+     - After extraction the fixed MIMs were solved again on the extracted amplifier. The trim bench reads an untrimmed error of 0.22 % and 0.01 % at tt with both codes at 4. Met.
    * - DR6
      - Plus or minus 12 % in seven binary steps gives 4.3 % steps at low codes, so half a step exceeds the 2 % budget.
      - medium
      - Banks span about +12 % and -7 % in steps of 2.1 to 3.0 %, with a neighbour search after the pick.
-     - Rows peak_2g4 and peak_5g2 are met at every corner, worst 0.26 % and 0.93 %. Unit tests of the pick over skews within 7 %. Met.
+     - Extraction shrank the 5.2 GHz steps to 1.8 to 2.3 % and the span to 14.5 %. Rows peak_2g4 and peak_5g2 are met at every corner on the extraction, worst 1.09 % and 1.23 % at ss_cold, with an untrimmed error of up to 4.8 %. Unit tests of the pick over skews within 7 %. Met.
    * - DR7
      - The floating 5.2 GHz bank loads the 2.4 GHz tank, so a one-pass pick lands 2.8 to 4.2 % off.
      - high
      - The 5.2 GHz code is picked first, S21 is measured again, then the 2.4 GHz code, then the neighbours. The 5.2 GHz bank's switch-node parasitics are in both tanks' law.
-     - The 2.4 GHz peak moves -0.27 % per 5.2 GHz code in the tank report. A unit test picks on a coupled-tank response with a known answer. Met.
+     - The 2.4 GHz peak moves -0.18 % per 5.2 GHz code in the tank report from the extraction. A unit test picks on a coupled-tank response with a known answer. Met.
    * - DR8
      - An argmax on a grid of 100 points a decade is 2.3 % coarse and returns the window's edge when the peak lies outside.
      - medium
@@ -71,29 +71,74 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - With Ct of 0.42 pF and a 170 ohm tank, S21 at 5.2 GHz is 10.1 dB at ss_hot.
      - medium
      - The 5.2 GHz tank is 252 ohm at code 4 without the stage's own conductance (217 ohm with it), and the follower costs 6.4 dB.
-     - Row s21_5g2 gives 15.19 dB at tt and 13.59 dB at ss_hot. Met on the schematic.
+     - Row s21_5g2 gives 14.97 dB at tt and 13.15 dB at ss_hot, extracted. Met.
    * - DR13
      - With S21 and S12 near zero at 0.1 GHz, mu is 1/abs(S22), only 1.007 with a 2 pF Cc3.
      - medium
      - Cc3 of 6 pF. mu is held above 1 from 0.1 to 15 GHz, and the least mu from 1 to 15 GHz is printed as a design figure.
-     - Row mu gives 1.045 at tt and 1.033 at ff_cold. mu_min_inband is 2.58 at tt. Met.
+     - Row mu gives 1.045 at tt and 1.033 at ff_cold with the package. mu_min_inband is 2.01 at tt and 1.91 at ss_hot. Met.
    * - DR14
      - Rbias and the gate capacitance settle in 90 to 210 ns, so a short power-up transient reads power low.
      - medium
      - The supply bench ramps the supply and averages from 1.2 to 1.6 us, after more than seven time constants.
-     - Row power gives 9.34 mW at tt, with the settled stage current of 4.41 mA. Met.
+     - Row power gives 8.10 mW at tt, with the settled stage current of 3.38 mA. Met.
    * - DR15
      - A replica at its own VGS copies M1 at another drain voltage, so the stage current moves by -10 to +17 % over the corners.
      - low
      - Cascode replica MB2 over MB1 with its gate at VDD. It saturates only at ss_cold (see the design notes).
-     - The supply bench gives 4.14 mA at ss_cold and 4.70 mA at ff_cold against 4.41 mA at tt, -6 and +7 %. Met with margin.
+     - The stage_dc bench of lna_stage's own configuration gives 3.21 mA at ss_cold and 3.54 mA at ff_cold against 3.35 mA at tt, extracted, -4 and +6 %. See R3-4. Met.
    * - DR16
      - function_typ needs the trimmed two-tone bench at the first landing, while the trim procedure came last, and a fixed 1:30 mirror cannot give 4.5 mA.
      - low
-     - Trim procedure and bench driver come with the first circuit. The mirror ratio (42) is a sizing output.
-     - Row function_typ gives 15.16 dB at tt. Met.
+     - Trim procedure and bench driver come with the first circuit. The mirror ratio (now 32) is an output of the re-size.
+     - Row function_typ gives 14.93 dB at tt, extracted. Met.
    * - R2-1
      - No block extraction reaches past its own pins, so once every block is drawn the nets between blocks and to the inductors would carry no wiring at all. 40 fF on G alone costs about 1 dB of gain and detunes the input.
      - high
      - The top level keeps a wire estimate on every net between blocks and to the inductors (A, B, G, S, X, D, ISTG, IBUF) from a stated floorplan, in every run. A drawn block loses only the wiring inside it.
-     - The estimates are in every run today. The layouts are not drawn yet, and the rule stands in their pending rows.
+     - All six blocks are drawn and simulated from their extraction, and the estimates on A, B, G, S, X, D, ISTG and IBUF stay at the top level in every run. Met.
+   * - R3-1
+     - .noise with twelve source impedances at tt put Gamma_opt at 0.49 at 2.4 GHz and 0.04 at 5.2 GHz, so the noise optimum sat on the upper band.
+     - medium
+     - A noise_parameters bench (NFmin, Rn and Gamma_opt at RFIN from thirteen sources) and the same figures from the model in the sizing report. The re-size was to place the optimum between the bands.
+     - Not met. At tt, extracted, Gamma_opt is 0.54 at 8 degrees at 2.4 GHz and 0.13 at 28 degrees at 5.2 GHz. Placing the optimum at the mean band frequency needs a Ct near 0.45 pF, and every such point of the re-size sweep misses the gain target at ss_hot (by 3 dB at 3.6 mA and 1 dB at 4.2 mA). The stage keeps Cex at the value that holds the targets at the lowest current (design notes).
+   * - R3-2
+     - The stage took 4.41 mA and the IP 9.34 mW at tt, against about 3 mA and 7.5 mW.
+     - medium
+     - The lowest stage current that holds the worst-corner targets, from a sweep on the whole amplifier.
+     - A mirror ratio of 32 gives 3.38 mA in the stage and 8.10 mW at tt (supply bench, extracted). Met.
+   * - R3-3
+     - S11 at 5.2 GHz had 1.4 dB of margin on the schematic, and layout adds capacitance at G and S.
+     - high
+     - Lg and L3, which are off the core, re-tuned on the amplifier with every block extracted. G and S kept short in the stage layout (35 and 47 fF of wiring).
+     - Row s11_5g2 gives -9.43 dB at ss_cold, extracted. Met.
+   * - R3-4
+     - MB2 sits in triode, so MB1 does not copy M1's drain voltage and the stage current moves over corners and with IREF.
+     - low
+     - Accepted, since every row holds at the corners and the crossings.
+     - Stage current 3.21 to 3.54 mA over the corners and 2.94 to 3.86 mA over the crossings with IREF at 90 and 110 uA (doc/crossings.md). Accepted.
+   * - R3-5
+     - ``python3 -m pip install -r requirements.txt`` is refused in a Debian system Python.
+     - low
+     - ``make`` builds its own virtual environment and runs the amplifier at tt. ``make test`` passes the tests.
+     - The README's two commands, which .ci/run also takes, on a clean clone. Met.
+   * - R3-6
+     - With only 2 pF across the supply, 0.25 nH of supply inductance put mu below zero at 5.5 GHz, and 0.5 nH made the amplifier oscillate at ff_cold.
+     - high
+     - Every fixture feeds VDD through 1 nH and 0.2 ohm. lna_decap holds 98 pF of MOS capacitance damped by 3.3 ohm and 9.6 pF of MIM.
+     - Row mu gives 1.033 at ff_cold with the package, and the sparam bench prints 1.033 with 2 nH. The decap's own row holds the VDD impedance peak behind the package at 4.7 ohm at tt. Met.
+   * - R3-7
+     - The old lna_bank_lo put the damping resistor inside the 2.4 GHz tank loop, costing 1.5 to 3 dB at 2.4 GHz.
+     - high
+     - lna_bank_lo floats between X and VDD, each switch between two MIM units. The model and the trim law include the package.
+     - The bank floats and every row holds with the package. The trim law is fitted on the extracted banks without the package, and the model is pending.
+   * - R3-8
+     - No point of the re-size rule passed, and the sizing script read S11 at 5.2 GHz 3 dB better than the amplifier.
+     - medium
+     - Targets judged on the whole amplifier with the package and 20 % more Cgs at ss_hot and ss_cold, L3 and C3 re-tuned on the simulated input impedance at each point (``python3 -m lna.resize``).
+     - Ratio 32 with Cex of 60 fF holds at 3.38 mA (sweep in the design notes). Met.
+   * - R3-9
+     - 100 pF of MIM would take 89 % of the core.
+     - low
+     - MOS capacitance for the bulk.
+     - lna_decap is drawn in 9,552 um2. Met.

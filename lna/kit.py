@@ -39,7 +39,8 @@ def figures(log):
     check_log(log)
     if any(word in log for word in ("Error", "failed", "out of interval")):
         raise BenchError("ngspice reported an error or a failed measure")
-    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s+=\s+([-+0-9.eE]+)\s*$", log)}
+    # a max or min measure adds "at= <position>" after its value, a max_at "with= <value>"
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+)\s+=\s+([-+0-9.eE]+)(?:\s+(?:at|with)\s*=\s*\S+)?\s*$", log)}
 
 
 def kit_folder():

@@ -48,7 +48,7 @@ def write_variant(folder, point, stress_cgs=0.0, extracted=None):
     shutil.copytree(bench.BENCHES, folder / "benches")
     stage = folder / "cells" / "lna_stage.spice"
     text = stage.read_text()
-    text = substitute(text, r"(\.param nrep=\d+ ratio=)\d+", rf"\g<1>{point['ratio']}")
+    text = substitute(text, r"\.param nrep=\d+ ratio=\d+", f".param nrep={point.get('nrep', 3)} ratio={point['ratio']}")
     side = square_side(point["cex"])
     text = substitute(text, r"^xcex G S cap_cmim w=\S+ l=\S+", f"xcex G S cap_cmim w={side:.2f}u l={side:.2f}u")
     side = square_side(point["c3"])
@@ -151,18 +151,18 @@ def holds(found):
 
 
 def evaluate(args):
-    """One point of the sweep: (ratio, Ct, series resonance), Cex making up Ct with M1's Cgs."""
-    ratio, ct, f_series = args
+    """One point of the sweep: (ratio, Ct, series resonance, replica fingers), Cex making up Ct with M1's Cgs."""
+    ratio, ct, f_series, nrep = args
     tables = {"m1": gmid.load("tt"), "m2": gmid.load("tt", sizing.cascode_length())}
     finger_width = gmid.bench_parameters()["wf"]
     written, _ = sizing.netlist_design(tables, finger_width, "tt")
     copy = written["current"] / (written["ratio"] * sizing.IREF)
-    cgs = sizing.build(tables, written["replica_fingers"], written["cascode_fingers"], ratio, 0.0,
+    cgs = sizing.build(tables, nrep, written["cascode_fingers"], ratio, 0.0,
                        f_series, 1.0, finger_width, copy)["m1"]["cgs"]
     cex = ct - cgs
     start, score = None, None
     for ls_scale in (0.6, 0.7, 0.8, 0.9, 1.0, 1.1):
-        design = sizing.build(tables, written["replica_fingers"], written["cascode_fingers"], ratio, cex,
+        design = sizing.build(tables, nrep, written["cascode_fingers"], ratio, cex,
                               f_series, ls_scale, finger_width, copy)
         design["drain_conductance"] = written["drain_conductance"]
         if design["lg"] <= 0 or (design := sizing.resonate(design)) is None:
@@ -177,8 +177,8 @@ def evaluate(args):
     if start is None:
         return {"ratio": ratio, "cex": cex, "error": "no input network resonates both bands"}
     design = start
-    folder = BUILD / f"r{ratio}_ct{round(ct * 1e15)}_f{f_series / 1e9:.1f}"
-    point = {"ratio": ratio, "cex": cex, "lg": start["lg"], "l3": start["l3"], "c3": start["c3"], "ls": start["ls"]}
+    folder = BUILD / f"r{ratio}_n{nrep}_ct{round(ct * 1e15)}_f{f_series / 1e9:.1f}"
+    point = {"ratio": ratio, "nrep": nrep, "cex": cex, "lg": start["lg"], "l3": start["l3"], "c3": start["c3"], "ls": start["ls"]}
     try:
         point = retune(point, design, folder=folder)
         point["cgs_ff"] = design["m1"]["cgs"] * 1e15
@@ -197,8 +197,8 @@ def evaluate(args):
 
 def line(point):
     if "error" in point:
-        return f"ratio {point['ratio']}  Cex {point['cex'] * 1e15:.0f} fF  failed: {point['error']}"
-    text = (f"ratio {point['ratio']:2d}  Cex {point['cex'] * 1e15:3.0f} fF  Cgs {point['cgs_ff']:3.0f} fF  stage {point['tt']['stage_ma']:.2f} mA  "
+        return f"ratio {point['ratio']} x {point.get('nrep', 3)}  Cex {point['cex'] * 1e15:.0f} fF  failed: {point['error']}"
+    text = (f"ratio {point['ratio']:2d} x {point['nrep']}  Cex {point['cex'] * 1e15:3.0f} fF  Cgs {point['cgs_ff']:3.0f} fF  stage {point['tt']['stage_ma']:.2f} mA  "
             f"Lg {point['lg'] * 1e9:.3f}  L3 {point['l3'] * 1e9:.3f}  C3 {point['c3'] * 1e15:4.0f}  Ls {point['ls'] * 1e9:.3f}  ")
     for corner in ("tt",) + WORST:
         found = point[corner]
@@ -242,12 +242,13 @@ def main(argv=None):
     parser.add_argument("--ratios", type=int, nargs="+", default=[30, 33, 36, 39, 42])
     parser.add_argument("--ct", type=float, nargs="+", default=[345], help="Cgs + Cex, fF")
     parser.add_argument("--series", type=float, nargs="+", default=[3.5, 3.9, 4.3], help="series resonance of Lt with Ct, GHz")
+    parser.add_argument("--replica", type=int, nargs="+", default=[3], help="fingers of the replica MB1, M1 has ratio times as many")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     args = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     if args.extracted:
         return retune_extracted(Path(args.extracted).resolve(), args.jobs)
-    grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series]))
+    grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series], args.replica))
     with ProcessPoolExecutor(args.jobs) as pool:
         points = list(pool.map(evaluate, grid))
     print("S21/NF/S11 in dB per band (2.4, 5.2 GHz); ss corners with 20 % more Cgs from G to S; package in every run")

@@ -376,7 +376,10 @@ def main(argv):
     lines = [f"Corner {corner}. S11 -10% and +10% are the corner's MIM at 0.9 and 1.1 with 1.2 times Cgs. S21 is estimated "
              f"with {TANK_OHMS[F1]:.0f} and {TANK_OHMS[F2]:.0f} ohm tanks, the simulated conductance at D, "
              f"and {FOLLOWER_DB:.0f} dB of follower.", ""]
-    lines += ["Optimum of the sweep"] + describe(best) + table_lines(figures(best)) + [""]
+    lines += ["Optimum of the model's sweep. The stage as written was chosen on the whole amplifier with the package",
+              "and 20 % more Cgs at ss_hot and ss_cold (python3 -m lna.resize), because this model reads the",
+              "transistors' noise optimum and S11 at 5.2 GHz differently from the amplifier."]
+    lines += describe(best) + table_lines(figures(best)) + [""]
     lines += ["Netlist as written, model"] + describe(written) + table_lines(figures(written)) + [""]
 
     checked = run_bench("stage_ac", corner)

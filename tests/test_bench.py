@@ -71,3 +71,10 @@ def test_value_between_sweep_points():
     assert bench.at(frequency, values, 1.5) == pytest.approx(2 + 0j)
     with pytest.raises(bench.BenchError):
         bench.at(frequency, values, 3.5)
+
+
+def test_figures_read_measure_lines_with_their_position():
+    from lna import kit
+    found = kit.figures("z_peak_ohm          =  4.593315e+00 at=  5.787620e+08\n"
+                        "f_peak_hz           =  5.787620e+08 with=  4.593315e+00\nz_2g4_ohm = 3.1\n")
+    assert found == {"z_peak_ohm": 4.593315, "f_peak_hz": 5.78762e8, "z_2g4_ohm": 3.1}

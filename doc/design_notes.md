@@ -1,6 +1,6 @@
 # Design notes
 
-Each note below is a failure met while building the amplifier at tt, with its cause and the fix that went in. Figures name the bench that gave them.
+Each note below is a failure met while building the amplifier, with its cause and the fix that went in. Figures name the bench or run that gave them. The notes up to "Bench traps" come from the first build at tt on the schematic with an ideal supply, and the later ones from the package, the stage re-size and the layouts.
 
 ## Tank law built on a guessed drain capacitance
 
@@ -45,3 +45,54 @@ Adding the top level's wire estimates on X and D moved the code-4 peaks off band
 ## Bench traps
 
 A tone source written with a DC value and a SIN of zero offset loses its DC level in the transient, because the SIN's own offset replaces it. The follower bench now puts the level in a separate source. ngspice also keeps a vector's old value when a measure fails, so every bench figure goes through the driver's check for failed measures.
+
+## Package resonance without damping
+
+Once every bench fed VDD through a 1 nH bond wire, the IP's own decoupling set its stability. With the damping resistor of lna_decap cut to a tenth (0.33 ohm), mu fell to 0.58 at tt and to -0.99 with 2 nH in the supply (sparam bench, schematic). The bulk of about 98 pF of MOS capacitance is therefore damped by 3.3 ohm of rppd, near sqrt(1 nH / 100 pF), which gives the package resonance near 0.6 GHz a peak of 4.7 ohm at tt (decap_z bench, extracted) and keeps mu at 1.045 with 1 nH and with 2 nH.
+
+## Supply impedance costing 2.4 GHz gain
+
+With only the damped bulk and 5 pF of MIM, S21 at 2.4 GHz was 0.64 dB below that of an ideal supply at tt (15.22 against 15.86 dB, sparam bench, schematic), because the 3 ohm at VDD sits in the return of the stage's signal current and at the cascode gate. 22 pF of MIM recovered all but 0.2 dB but takes 14,000 um2. We took 9.6 pF (two 64 x 50 um MIMs, since one MIM may not exceed 5,625 um2 in this kit), which recovers about half.
+
+## Floating 2.4 GHz bank
+
+The first bank_lo had its units from X to VSS while L1 and the fixed MIM returned to VDD, so its circulating current crossed the supply. Each unit is now two MIMs in series with the switch between them, floating between X and VDD as bank_hi floats between X and D. With an ideal supply this costs 0.17 dB at 2.4 GHz at tt against the grounded bank (15.86 against 16.03 dB), for a tank that no longer depends on the supply's impedance.
+
+## Stage re-size on the whole amplifier
+
+The stage first ran at 4.41 mA, over the specification's "about 3 mA". The sizing model reads S11 at 5.2 GHz about 3 dB better than the amplifier and places the noise optimum differently from the transistors, so the re-size was judged on the whole amplifier (`python3 -m lna.resize`). For each mirror ratio and Ct = Cgs + Cex, the script picks Lg and Ls from the model's noise and gain search, re-tunes L3 and C3 so that the simulated input impedance is matched in both bands, and then runs the trimmed amplifier with the package at ss_hot and ss_cold with 20 % of Cgs added from G to S. A point holds when S21 is at least 12 dB, NF at most 4.0 dB and S11 at most -8.5 dB in both bands. Some points of the sweep (S21/NF/S11 in dB at 2.4 and 5.2 GHz, ss_hot):
+
+| Ratio | Stage | Cex | ss_hot, 2.4 GHz | ss_hot, 5.2 GHz | Holds |
+|---|---|---|---|---|---|
+| 28 | 2.95 mA | 100 fF | 11.4 / 4.01 / -12.2 | 12.9 / 3.97 / -10.5 | no |
+| 31 | 3.27 mA | 100 fF | 11.8 / 3.96 / -11.9 | 13.1 / 3.82 / -10.0 | no |
+| 32 | 3.38 mA | 60 fF | 12.6 / 3.87 / -12.0 | 13.7 / 3.66 / -10.2 | yes |
+| 32 | 3.37 mA | 100 fF | 11.9 / 3.91 / -12.2 | 13.2 / 3.78 / -9.9 | no |
+| 34 | 3.57 mA | 290 fF | 9.2 / 4.57 / -12.4 | 11.6 / 4.42 / -9.1 | no |
+| 40 | 4.18 mA | 290 fF | 11.1 / 3.62 / -13.6 | 12.1 / 4.38 / -9.3 | no |
+
+We took the lowest current that holds, a ratio of 32 (3.37 mA) with 60 fF of Cex, Lg 4.21 nH, L3 3.84 nH, C3 0.63 pF and Ls 0.174 nH. Supply power fell from 9.34 to 8.10 mW at tt.
+
+This choice does not place the noise optimum between the bands. At every current the sweep gives less gain and more noise as Cex grows, and a Ct near 0.45 pF, which the device's optimum noise resistance (about 1/(w Ct)) would need to meet 50 ohm at the mean band frequency, misses the gain target at ss_hot by about 3 dB at 3.6 mA and by 1 dB at 4.2 mA. The noise_parameters bench shows where the optimum sits (Gamma_opt at RFIN, tt, extracted, in the table of the README). Three attempts to move the optimum were recorded, each with the whole sweep on the amplifier. Raising Cex at ratios from 28 to 40 (Ct from 0.25 to 0.45 pF) lowered Gamma_opt at 2.4 GHz only from 0.58 to 0.44 before the gain at ss_hot fell below 12 dB. Holding Ct at 0.345 pF, the first landing's value, needed a ratio of 40 (4.2 mA) to hold the targets. A wider M1 at the same current (four and five replica fingers, ratios 28 and 32) moved Gamma_opt at 2.4 GHz to 0.45 at best and raised NF at 5.2 GHz at ss_hot to 4.0 dB or more. The placement therefore stays open in `signoff/pending` with its best figure.
+
+The first review's requirement of a Ct of at least 0.34 pF came from a hand estimate of the input network's loss that the amplifier runs do not bear out, since NF at ss_hot fell as Ct fell.
+
+## Input match after extraction
+
+With the stage drawn, G gained 35 fF and S 47 fF of wiring, and S11 at 2.4 GHz went from -16 to -9.9 dB at ss_hot (sparam bench, extracted stage, before the banks were drawn). The script re-tuned Lg and L3, which are off the core, on the extracted amplifier (`python3 -m lna.resize --extracted`). Its best match (Lg 4.44 nH, L3 3.14 nH) pushed NF at 5.2 GHz to 4.16 dB at ss_hot, so we took a fifth of the way from the old values towards it, Lg 4.26 nH and L3 3.70 nH, which holds S11 at -12.5 and -9.7 dB and NF at 3.76 and 3.98 dB at ss_hot.
+
+## Tank centres after extraction
+
+The extracted banks, stage and buffer added capacitance at X and D, so code 4 put the peaks at 2.347 and 4.987 GHz, 2.2 % and 4.1 % low (trim bench, every block extracted, tt). Both fixed MIMs were solved again on the extracted amplifier (44.25 um in lna_bank_lo, 14.45 um in lna_bank_hi), and the trim bench now reads 0.22 % and 0.01 % untrimmed at tt. Extraction also shrank the capacitance per code (289 to 268 fF in bank_lo, 33 to 29 fF in bank_hi), so the 5.2 GHz steps are now 1.8 to 2.3 % and the bank spans 14.5 % (`python3 -m lna.tank --extracted`). The corners still trim to within 1.3 %.
+
+## Two-tone transient on the extraction
+
+With every block extracted, the two-tone transient took about 5 minutes at tt in a full signoff run, over the 3 minutes planned. A 4 ps step with 5 ns of settling and three whole 2.5 ns periods gives the same tone gains within 0.003 dB in 73 s.
+
+## Probes on extracted devices
+
+The bias and buffer benches read saturation margins from device probes such as `@n.xdut.xm4_01...`, which do not exist in an extracted netlist, where devices are renumbered. The probes were dropped. The sink headroom is still printed as `m4_vds_v`.
+
+## Layout traps
+
+LVS of lna_bank_lo first failed because the netlist had the top plate of some MIM units on the switch node, while the drawing put every top plate under the P and N strips. The netlists now give every unit its top plate on P or N. The kit's cmim PCell insets its TopMetal1 plate by an amount that depends on the MIM size (0.145 um at 7.85 um, 0.35 um at 19.6 um, 0.565 um at 9.95 um), so spacing to the plate is read from the generated cell rather than assumed.

@@ -1,0 +1,48 @@
+# Crossings
+
+The four corners of the specification pair slow transistors with slow passives and fast with fast. The crossings below pair them the other way, put the fast transistors hot at the low supply, and move the bench reference current by 10 %. Each was run once, outside CI, with `make crossings` on 23 December 2026, on the netlists that signoff extracted from the six drawn blocks (`build/extracted`), with the package and the top level's wire estimates. For each crossing we ran every block's shortest bench and the trimmed sparam, noise and trim benches of the whole amplifier.
+
+| Crossing | MOS | VDD | Temperature | Resistors and capacitors | IREF |
+|---|---|---|---|---|---|
+| ss_cold_typ | ss | 1.08 V | -40 C | typ | 100 uA |
+| ff_hot_low | ff | 1.08 V | 85 C | typ | 100 uA |
+| ss_hot_bcs | ss | 1.08 V | 85 C | bcs | 100 uA |
+| ff_cold_wcs | ff | 1.32 V | -40 C | wcs | 100 uA |
+| tt_iref90 | tt | 1.20 V | 27 C | typ | 90 uA |
+| tt_iref110 | tt | 1.20 V | 27 C | typ | 110 uA |
+| ss_hot_iref90 | ss | 1.08 V | 85 C | wcs | 90 uA |
+| ff_cold_iref110 | ff | 1.32 V | -40 C | bcs | 110 uA |
+
+## Block benches
+
+The limits are the block budgets that each block's own configuration holds: copy error within 5 % (bias_dc), stage current from 2.5 to 4.5 mA (stage_dc), sink current from 2.4 to 3.6 mA (buffer_ac), bank Q at code 7 of at least 20 (bank_lo_ac, bank_hi_ac) and a VDD impedance peak of at most 6 ohm behind the package (decap_z). The copy error is referred to the crossing's own IREF.
+
+| Crossing | ISTG copy % | IBUF copy % | Stage mA | Sink mA | Q lo | Q hi | Z peak ohm |
+|---|---|---|---|---|---|---|---|
+| ss_cold_typ | -0.77 | -0.77 | 3.21 | 2.72 | 45.7 | 70.3 | 4.83 |
+| ff_hot_low | -0.10 | -0.10 | 3.46 | 3.05 | 41.7 | 64.0 | 4.69 |
+| ss_hot_bcs | -0.56 | -0.56 | 3.26 | 2.83 | 42.8 | 65.9 | 4.99 |
+| ff_cold_wcs | 0.96 | 0.96 | 3.55 | 3.23 | 56.8 | 87.5 | 4.59 |
+| tt_iref90 | 0.22 | 0.22 | 3.05 | 2.75 | 51.6 | 79.3 | 4.74 |
+| tt_iref110 | 0.10 | 0.10 | 3.67 | 3.31 | 51.6 | 79.3 | 4.74 |
+| ss_hot_iref90 | -0.51 | -0.51 | 2.94 | 2.57 | 35.1 | 54.0 | 4.91 |
+| ff_cold_iref110 | 0.88 | 0.88 | 3.86 | 3.53 | 69.0 | 105 | 4.59 |
+
+## Whole amplifier, trimmed
+
+S21, S11 and NF are in dB at 2.4 and 5.2 GHz, and the peak errors after trim in percent, with the codes that the trim procedure picked.
+
+| Crossing | S21 2.4 | S21 5.2 | S11 2.4 | S11 5.2 | mu | NF 2.4 | NF 5.2 | Peak error 2.4 | Peak error 5.2 | Codes |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_typ | 15.4 | 15.5 | -20.1 | -11.6 | 1.04 | 2.34 | 2.67 | 0.31 | 0.07 | 4 4 |
+| ff_hot_low | 14.2 | 13.8 | -18.5 | -12.0 | 1.05 | 3.33 | 3.91 | 0.08 | 0.21 | 4 4 |
+| ss_hot_bcs | 14.0 | 13.1 | -21.6 | -11.8 | 1.04 | 3.12 | 4.20 | 0.03 | 0.03 | 6 6 |
+| ff_cold_wcs | 15.8 | 16.2 | -11.7 | -9.32 | 1.05 | 2.60 | 2.56 | 1.13 | 1.14 | 3 2 |
+| tt_iref90 | 14.4 | 14.2 | -20.6 | -11.8 | 1.05 | 2.94 | 3.48 | 0.20 | 0.02 | 4 4 |
+| tt_iref110 | 15.8 | 15.6 | -19.7 | -11.9 | 1.04 | 2.82 | 3.20 | 0.24 | 0.02 | 4 4 |
+| ss_hot_iref90 | 12.1 | 12.4 | -12.7 | -9.71 | 1.06 | 3.85 | 4.16 | 0.67 | 0.99 | 2 2 |
+| ff_cold_iref110 | 17.5 | 16.9 | -26.1 | -11.8 | 1.03 | 2.05 | 2.64 | 0.50 | 0.27 | 6 6 |
+
+## Result
+
+No block stopped working and no figure missed a limit of the specification at any crossing, so no crossing was added as a corner of a configuration of its own. Two crossings miss the stretch NF of 4 dB at 5.2 GHz, ss_hot_bcs (4.20 dB) and ss_hot_iref90 (4.16 dB), against 3.98 dB at ss_hot. The stretch row gates nothing, and this is stated here rather than as a row. The two-tone transient was not run at the crossings, since its tone errors stay below 0.04 dB at every corner.
