@@ -6,20 +6,21 @@
 xrdamp VDD DAMP VSS rppd w=60u l=0.5u b=0
 
 * MOS bulk, 12 x 640 um2 at 12.7 fF/um2, about 98 pF
-* Fingers are 10 um wide and 8 um long, short enough that the inversion channel adds
-* well under an ohm to the damping resistor (the quasi-static model leaves it out).
-xmc01 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc02 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc03 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc04 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc05 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc06 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc07 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc08 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc09 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc10 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc11 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
-xmc12 VSS DAMP VSS VSS sg13_lv_nmos w=80u l=8u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.64u
+* The quasi-static model leaves out the inversion channel's own resistance, about
+* R_sq L / (12 W) a finger. Fingers 10 um wide and 4 um long keep it near 0.7 ohm for
+* the 192 fingers, so the damping stays near 4 ohm and the resonance's Q near 1.
+xmc01 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc02 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc03 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc04 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc05 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc06 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc07 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc08 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc09 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc10 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc11 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
+xmc12 VSS DAMP VSS VSS sg13_lv_nmos w=160u l=4u ng=16 ad=30.4p as=33.4p pd=166.08u ps=186.68u
 
 * Low-loss part, 9.6 pF of MIM straight across the supply
 * One MIM may not exceed 5625 um2 (MIM.g), so the 80 um square is drawn as two halves over the bulk.

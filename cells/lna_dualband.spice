@@ -18,9 +18,12 @@ xl1 VDD X ind_q10 l={l1}
 xl2 X D ind_q10 l={l2}
 
 * wire estimates
-* Floorplan: a core of about 300 x 250 um with the five inductors on its edges. Each
-* inductor lead is about 150 um of 5 um TopMetal2 (0.08 fF/um with fringe) plus its via
-* stack, 20 fF a net end. Nets between blocks inside the core run about 60 um on Metal3
+* Floorplan: a core of about 400 x 250 um with the five inductors on its edges. The two
+* banks (261 and 127 um wide, 109 um tall) sit side by side along the top edge, so X is
+* short and L1 and L2 land next to them. Stage, bias, decap and buffer form the bottom row,
+* with the stage on the input edge by Lg, L3 and Ls and the buffer on the output edge.
+* Each inductor lead is about 150 um of 5 um TopMetal2 (0.08 fF/um with fringe) plus its
+* via stack, 20 fF a net end. Nets between blocks inside the core run about 60 um on Metal3
 * to Metal5, 10 fF a net. These stay in every run, drawn blocks included, because no
 * extraction of a block reaches past its own pins.
 xwa A VSS cparasitic c=20f

@@ -141,4 +141,4 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - 100 pF of MIM would take 89 % of the core.
      - low
      - MOS capacitance for the bulk.
-     - lna_decap is drawn in 9,552 um2. Met.
+     - lna_decap is drawn in 9,970 um2. Met.

@@ -67,6 +67,29 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
 
 
+def strips(cell):
+    """x centres of a device cell's Metal1 contact strips, left to right."""
+    return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                   for p in cell.polygons if (p.layer, p.datatype) == METAL1})
+
+
+def fingers(cell):
+    """x spans of a device cell's poly fingers, left to right."""
+    return sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
+                   for p in cell.polygons if (p.layer, p.datatype) == GATPOLY})
+
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def via1_pair(cell, x, y):
+    """Two Via1 on a strip widened to 0.21 um, under a Metal2 strap."""
+    via1(cell, x, y - 0.24)
+    via1(cell, x, y + 0.24)
+    rect(cell, METAL1, x - 0.105, y - 0.385, x + 0.105, y + 0.385)
+
+
 def via_stack(cell, x, y, bottom, top, columns=1, rows=1):
     """Vias from metal index bottom to top (0 is Metal1) centred on (x, y), with landing pads.
 

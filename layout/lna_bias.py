@@ -18,16 +18,6 @@ BAR = (FINGER + 0.21, FINGER + 0.45)
 CAP_X, CAP_Y = 3.0, 8.0
 
 
-def strips(cell):
-    return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.METAL1})
-
-
-def fingers(cell):
-    return sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.GATPOLY})
-
-
 def gate_bar(top, x0, x1):
     """Poly bar joining the finger ends above the channel, contacted to a Metal1 bar."""
     draw.rect(top, draw.GATPOLY, x0, FINGER + 0.18, x1, FINGER + 0.48)
@@ -39,22 +29,11 @@ def gate_bar(top, x0, x1):
     draw.rect(top, draw.METAL1, x0, BAR[0], x1, BAR[1])
 
 
-def via1(top, x, y):
-    draw.rect(top, draw.VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via1_pair(top, x, y):
-    """Two Via1 on a strip widened to 0.21 um, under a Metal2 strap."""
-    via1(top, x, y - 0.24)
-    via1(top, x, y + 0.24)
-    draw.rect(top, draw.METAL1, x - 0.105, y - 0.385, x + 0.105, y + 0.385)
-
-
 library = gdstk.Library()
 top = library.new_cell("lna_bias")
 pmos = draw.device("pmos", model="sg13_lv_pmos", w=f"{W}u", l=f"{L}u", ng=str(NG))
 cap = draw.device("cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
-columns, gates = strips(pmos), fingers(pmos)
+columns, gates = draw.strips(pmos), draw.fingers(pmos)
 pitch = columns[-1] - columns[0]
 row_end = (len(ORDER) - 1) * pitch + columns[-1] + 0.15
 ntap = draw.device("ntap1", w=f"{row_end:.2f}u", l="1u")
@@ -78,7 +57,7 @@ for index, role in enumerate(ORDER):
         if role == "dummy" or k % 2 == 0:
             draw.rect(top, draw.METAL1, x - 0.08, RAIL[1], x + 0.08, 0)
         else:
-            via1_pair(top, x, STRAP[DRAIN[role]])
+            draw.via1_pair(top, x, STRAP[DRAIN[role]])
 first = pitch + columns[0] - 0.3
 last = (len(ORDER) - 2) * pitch + columns[-1] + 0.3
 for net, y in STRAP.items():
@@ -99,7 +78,7 @@ for index, role in enumerate(ORDER):
     if role == "mp0":
         x = index * pitch + (columns[1] + columns[2]) / 2
         draw.rect(top, draw.METAL2, x - 0.2, STRAP["IREF"], x + 0.2, bar_y + 0.2)
-        via1(top, x, bar_y)
+        draw.via1(top, x, bar_y)
 
 # MIM: bottom plate to VDD through the left dummy's gate bar, top plate to IREF past the right end
 stack_y = CAP_Y - 1.0

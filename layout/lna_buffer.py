@@ -26,16 +26,6 @@ SOURCE_X = (62.0, 63.6)
 IBUF_X = (40.7, 41.1)
 
 
-def strips(cell):
-    return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.METAL1})
-
-
-def fingers(cell):
-    return sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.GATPOLY})
-
-
 def gate_bar(top, x0, x1, edge):
     """Poly bar joining the finger ends below the channel, contacted to a Metal1 bar; returns the bar's y span."""
     draw.rect(top, draw.GATPOLY, x0, edge - 0.48, x1, edge - 0.18)
@@ -48,17 +38,6 @@ def gate_bar(top, x0, x1, edge):
     return edge - 0.45, edge - 0.21
 
 
-def via1(top, x, y):
-    draw.rect(top, draw.VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via1_pair(top, x, y):
-    """Two Via1 on a strip widened to 0.21 um, under a Metal2 strap."""
-    via1(top, x, y - 0.24)
-    via1(top, x, y + 0.24)
-    draw.rect(top, draw.METAL1, x - 0.105, y - 0.385, x + 0.105, y + 0.385)
-
-
 library = gdstk.Library()
 top = library.new_cell("lna_buffer")
 follower = draw.device("nmos", model="sg13_lv_nmos", w=f"{M3_W}u", l=f"{M3_L}u", ng=str(M3_NG))
@@ -68,7 +47,7 @@ filter_resistor = draw.device("rppd", w=f"{RG_W}u", l=f"{RG_L}u", b="0")
 filter_cap = draw.device("cmim", w=f"{CG_SIDE}u", l=f"{CG_SIDE}u")
 coupling = draw.device("cmim", w=f"{CC_SIDE}u", l=f"{CC_SIDE}u")
 
-unit_strips, unit_gates = strips(unit), fingers(unit)
+unit_strips, unit_gates = draw.strips(unit), draw.fingers(unit)
 pitch = unit_strips[-1] - unit_strips[0]
 row_end = ROW_X + (len(ORDER) - 1) * pitch + unit_strips[-1] + 0.15
 unit_top = ROW_Y + UNIT_W / UNIT_NG
@@ -96,7 +75,7 @@ for index, role in enumerate(ORDER):
         if role == "dummy" or k % 2 == 0:
             draw.rect(top, draw.METAL1, x - 0.08, unit_top, x + 0.08, rail[0])
         elif role == "m4":
-            via1_pair(top, x, strap)
+            draw.via1_pair(top, x, strap)
 draw.rect(top, draw.METAL2, ROW_X + pitch, strap - 0.5, SOURCE_X[1], strap + 0.5)
 
 # Sink gates: both M4 halves on one Metal2 bar that passes over the MB4 diode
@@ -106,7 +85,7 @@ for first, last in groups:
     bar = gate_bar(top, ROW_X + first * pitch + unit_gates[0][0], ROW_X + last * pitch + unit_gates[-1][1], ROW_Y)
 draw.rect(top, draw.METAL2, ROW_X + pitch, ROW_Y - 0.9, ROW_X + (len(ORDER) - 1) * pitch, ROW_Y - 0.13)
 for index in (2, middle - 2, middle + 2, len(ORDER) - 3):
-    via1(top, ROW_X + index * pitch + unit_strips[1], sum(bar) / 2)
+    draw.via1(top, ROW_X + index * pitch + unit_strips[1], sum(bar) / 2)
 
 for index, outer in ((0, unit_strips[0]), (len(ORDER) - 1, unit_strips[-1])):
     x = ROW_X + index * pitch + outer
@@ -136,7 +115,7 @@ draw.rect(top, draw.METAL1, x - 0.2, CG_Y + CG_SIDE - 0.1, x + 0.2, bar[1])
 draw.via_stack(top, x, CG_Y + CG_SIDE - 0.1, 0, 4)
 
 # Follower: drains up to the VDD rail, sources on a Metal2 strap to the SOURCE riser
-m3_strips, m3_gates = strips(follower), fingers(follower)
+m3_strips, m3_gates = draw.strips(follower), draw.fingers(follower)
 m3_top = M3_Y + M3_W / M3_NG
 vdd_rail = (m3_top + 0.40, m3_top + 1.30)
 for k, x in enumerate(m3_strips):
@@ -144,7 +123,7 @@ for k, x in enumerate(m3_strips):
     if k % 2 == 0:
         draw.rect(top, draw.METAL1, x - 0.08, m3_top, x + 0.08, vdd_rail[0])
     else:
-        via1_pair(top, x, M3_Y + 1.25)
+        draw.via1_pair(top, x, M3_Y + 1.25)
 draw.rect(top, draw.METAL1, M3_X, vdd_rail[0], M3_X + m3_strips[-1] + 0.15, vdd_rail[1])
 draw.rect(top, draw.METAL2, M3_X, M3_Y + 0.75, SOURCE_X[1], M3_Y + 1.75)
 m3_bar = gate_bar(top, M3_X + m3_gates[0][0], M3_X + m3_gates[-1][1], M3_Y)

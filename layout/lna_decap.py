@@ -7,7 +7,7 @@ import gdstk
 import draw
 
 # Sizes, equal to cells/lna_decap.spice
-MOS_W, MOS_L, MOS_NG = 80, 8, 8
+MOS_W, MOS_L, MOS_NG = 160, 4, 16
 UNITS_PER_ROW, PAIRS = 2, 3
 RD_W, RD_L = 60, 0.5
 MIM_W, MIM_L = 64, 50
@@ -16,16 +16,6 @@ FINGER = MOS_W / MOS_NG
 RAIL = 1.1
 RD_X, RD_Y = -1.5, 4.0
 MIM_X, MIM_Y, MIM_GAP = 0.6, 9.4, 2.0
-
-
-def strips(cell):
-    return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.METAL1})
-
-
-def fingers(cell):
-    return sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[1][0], 3))
-                   for p in cell.polygons if (p.layer, p.datatype) == draw.GATPOLY})
 
 
 def via1_row(top, x, y0, y1):
@@ -43,7 +33,7 @@ top = library.new_cell("lna_decap")
 mos = draw.device("nmos", model="sg13_lv_nmos", w=f"{MOS_W}u", l=f"{MOS_L}u", ng=str(MOS_NG))
 resistor = draw.device("rppd", w=f"{RD_W}u", l=f"{RD_L}u", b="0")
 mim = draw.device("cmim", w=f"{MIM_W}u", l=f"{MIM_L}u")
-columns, gates = strips(mos), fingers(mos)
+columns, gates = draw.strips(mos), draw.fingers(mos)
 pitch = columns[-1] - columns[0]
 spacing = columns[1] - columns[0]
 row_end = (UNITS_PER_ROW - 1) * pitch + columns[-1] + 0.15

@@ -2,7 +2,7 @@ import re
 
 from lna import kit
 
-STAGE_BENCHES = ("stage_op.sp", "stage_ac.sp", "drain_load.sp")
+STAGE_BENCHES = ("stage_op.sp", "stage_ac.sp", "stage_dc.sp", "drain_load.sp")
 
 
 def inductors(text, pattern):

@@ -28,7 +28,7 @@ supply --1 nH, 0.2 ohm (package)-- VDD --+-- lna_decap (3.3 ohm + 98 pF MOS, 9.6
 | lna_bank_lo | fixed MIM and 3-bit binary switched MIM of the 2.4 GHz tank, floating, each switch between two MIM units | P, N, T0, T1, T2, VDD, VSS | 28,413 um2 |
 | lna_bank_hi | the same for the 5.2 GHz tank | P, N, T0, T1, T2, VDD, VSS | 13,796 um2 |
 | lna_buffer | follower M3, sink M4 (30 units of MB4 with MB4 at the centre), Cc3 | IN, OUT, IBUF, VDD, VSS | 7,300 um2 |
-| lna_decap | damped MOS bulk for the package resonance and a low-loss MIM | VDD, VSS | 9,552 um2 |
+| lna_decap | damped MOS bulk for the package resonance and a low-loss MIM | VDD, VSS | 9,970 um2 |
 | ind_q10 | inductor model, L and Rs shunted by Rp, Q of 10.0 at 2.4 and 5.2 GHz | A, B, parameter l | not drawn |
 | lna_dualband | top level: the blocks, the five inductors and the wire estimates | RFIN, RFOUT, IREF, TRIM_LO0..2, TRIM_HI0..2, VDD, VSS | not drawn |
 
@@ -43,7 +43,7 @@ Every figure below comes from the extracted netlists of all six drawn blocks, wi
 | S21 at 2.4 GHz | at least 9 dB | 15.16 dB | 12.77 dB (ss_hot) |
 | S21 at 5.2 GHz | at least 9 dB | 14.97 dB | 13.15 dB (ss_hot) |
 | S21 at 2.4 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.67 dB |
-| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.46 dB |
+| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.47 dB |
 | NF at 2.4 GHz | at most 5 dB (stretch 4 dB) | 2.88 dB | 3.76 dB (ss_hot) |
 | NF at 5.2 GHz | at most 5 dB (stretch 4 dB) | 3.33 dB | 3.98 dB (ss_hot) |
 | S11 at 2.4 GHz | at most -7 dB | -20.1 dB | -12.2 dB (ss_cold) |

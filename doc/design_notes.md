@@ -50,6 +50,10 @@ A tone source written with a DC value and a SIN of zero offset loses its DC leve
 
 Once every bench fed VDD through a 1 nH bond wire, the IP's own decoupling set its stability. With the damping resistor of lna_decap cut to a tenth (0.33 ohm), mu fell to 0.58 at tt and to -0.99 with 2 nH in the supply (sparam bench, schematic). The bulk of about 98 pF of MOS capacitance is therefore damped by 3.3 ohm of rppd, near sqrt(1 nH / 100 pF), which gives the package resonance near 0.6 GHz a peak of 4.7 ohm at tt (decap_z bench, extracted) and keeps mu at 1.045 with 1 nH and with 2 nH.
 
+## Channel resistance of the MOS bulk
+
+The first lna_decap drew its bulk as 96 fingers 10 um wide and 8 um long. The quasi-static PSP model gives a MOS capacitor no channel resistance, but an inversion channel of about 3.9 kohm per square adds R_sq L / (12 W) a finger, 2.7 ohm for those 96 fingers, which would have nearly doubled the damping in silicon without any run showing it. The bulk is now 192 fingers 4 um long in the same gate area, which brings that estimate to 0.7 ohm, for 4 % more block area (9,970 um2).
+
 ## Supply impedance costing 2.4 GHz gain
 
 With only the damped bulk and 5 pF of MIM, S21 at 2.4 GHz was 0.64 dB below that of an ideal supply at tt (15.22 against 15.86 dB, sparam bench, schematic), because the 3 ohm at VDD sits in the return of the stage's signal current and at the cascode gate. 22 pF of MIM recovered all but 0.2 dB but takes 14,000 um2. We took 9.6 pF (two 64 x 50 um MIMs, since one MIM may not exceed 5,625 um2 in this kit), which recovers about half.
