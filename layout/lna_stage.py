@@ -151,26 +151,25 @@ def port(text, x0, y0, x1, y1):
     labels.append((TOPMETAL2, text, (x0 + x1) / 2, (y0 + y1) / 2))
 
 
+def interdigitated(main, replica, length):
+    """Dummies, half the main device, its replica, the other half, dummies."""
+    return [
+        Section(nmos(DUMMY_FINGERS, length)),
+        Section(nmos(main // 2, length)),
+        Section(nmos(replica, length)),
+        Section(nmos(main - main // 2, length), from_right=True),
+        Section(nmos(DUMMY_FINGERS, length)),
+    ]
+
+
 library = gdstk.Library("lna_stage")
 top = gdstk.Cell("lna_stage")
 library.add(top)
 
 # devices
 n_input, n_cascode = NREP * RATIO, NCAS * RATIO
-row_input = [
-    Section(nmos(DUMMY_FINGERS, L_INPUT)),
-    Section(nmos(n_input // 2, L_INPUT)),
-    Section(nmos(NREP, L_INPUT)),
-    Section(nmos(n_input - n_input // 2, L_INPUT), from_right=True),
-    Section(nmos(DUMMY_FINGERS, L_INPUT)),
-]
-row_cascode = [
-    Section(nmos(DUMMY_FINGERS, L_CASCODE)),
-    Section(nmos(n_cascode // 2, L_CASCODE)),
-    Section(nmos(NCAS, L_CASCODE)),
-    Section(nmos(n_cascode - n_cascode // 2, L_CASCODE), from_right=True),
-    Section(nmos(DUMMY_FINGERS, L_CASCODE)),
-]
+row_input = interdigitated(n_input, NREP, L_INPUT)
+row_cascode = interdigitated(n_cascode, NCAS, L_CASCODE)
 dummy_in_left, m1a, mb1, m1b, dummy_in_right = row_input
 dummy_cas_left, m2a, mb2, m2b, dummy_cas_right = row_cascode
 cex, c3, cc1 = (kit("cmim", w=um(side), l=um(side)) for side in (CEX_SIDE, C3_SIDE, CC1_SIDE))

@@ -148,12 +148,11 @@ def figures_noise(session):
 def figures_noise_parameters(session):
     """NFmin, Rn and Gamma_opt at RFIN in both bands, package and input network included (design figures)."""
     codes = session.trimmed().codes
-    sources = [0j] + [0.35 * np.exp(1j * np.pi * k / 3) for k in range(6)] + [0.6 * np.exp(1j * np.pi * (k + 0.5) / 3) for k in range(6)]
     found = {}
     for band, centre in BANDS.items():
         omega = 2 * np.pi * centre
         admittances, factors = [], []
-        for gamma in sources:
+        for gamma in rf.NOISE_SOURCES:
             z = 50 * (1 + gamma) / (1 - gamma)
             inductance = max(z.imag, 0.0) / omega + 1e-15
             capacitance = 1 / (omega * -z.imag) if z.imag < 0 else 1.0

@@ -170,8 +170,7 @@ def evaluate(args):
         rows = sizing.figures(design).values()
         if max(r["s11_db"] for r in rows) > -12:
             continue
-        nf_hot = max(r["nf_hot_db"] for r in rows)
-        trial = min(min(r["s21_db"] for r in rows), 16.5) - 0.5 * nf_hot - 4 * max(nf_hot - 4.2, 0)
+        trial = sizing.merit(rows)
         if score is None or trial > score:
             start, score = design, trial
     if start is None:

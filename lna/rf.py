@@ -49,6 +49,11 @@ def tone_amplitude(time, signal, frequency, start, period):
     return 2 * np.abs(np.sum(signal[chosen] * phase)) / np.count_nonzero(chosen)
 
 
+# source reflections for a noise-parameter fit: the match, and two rings around it
+NOISE_SOURCES = ([0j] + [0.35 * np.exp(1j * np.pi * k / 3) for k in range(6)]
+                 + [0.6 * np.exp(1j * np.pi * (k + 0.5) / 3) for k in range(6)])
+
+
 def noise_parameters(source_admittances, factors):
     """Fmin, Rn (ohm) and Yopt (S) from noise factors measured at four or more source admittances.
 

@@ -136,8 +136,7 @@ def evaluate(design, omega, t_res=T_ROOM, source=RS):
 
 def noise_parameters(design, omega):
     """NFmin (dB), Rn (ohm) and Gamma_opt at RFIN, from the model's noise factor at thirteen sources."""
-    gammas = [0j] + [0.35 * np.exp(1j * np.pi * k / 3) for k in range(6)] + [0.6 * np.exp(1j * np.pi * (k + 0.5) / 3) for k in range(6)]
-    sources = [RS * (1 + g) / (1 - g) for g in gammas]
+    sources = [RS * (1 + g) / (1 - g) for g in rf.NOISE_SOURCES]
     factors = [evaluate(design, omega, source=z)["factor"] for z in sources]
     f_min, rn, y_opt = rf.noise_parameters([1 / z for z in sources], factors)
     return 10 * np.log10(f_min), rn, (1 - RS * y_opt) / (1 + RS * y_opt)
@@ -236,6 +235,12 @@ def figures(design):
     return rows
 
 
+def merit(rows):
+    """Gain of the worse band less noise at 358 K, steeply so above 4.2 dB."""
+    nf_hot = max(r["nf_hot_db"] for r in rows)
+    return min(min(r["s21_db"] for r in rows), 16.5) - 0.5 * nf_hot - 4 * max(nf_hot - 4.2, 0)
+
+
 def search(tables, finger_width, copy, cascode_fingers, drain_conductance):
     """Joint sweep of M1 width, current, Cex, Lg and Ls, ranked on the worse band."""
     best = None
@@ -254,10 +259,7 @@ def search(tables, finger_width, copy, cascode_fingers, drain_conductance):
         if max(r["s11_db"] for r in rows) > -12 or s11_spread > -10:
             continue
 
-        # gain of the worse band, noise at 358 K (steeply above 4.2 dB), current
-        nf_hot = max(r["nf_hot_db"] for r in rows)
-        s21 = min(r["s21_db"] for r in rows)
-        score = min(s21, 16.5) - 0.5 * nf_hot - 4 * max(nf_hot - 4.2, 0) - design["current"] / 1e-3
+        score = merit(rows) - design["current"] / 1e-3
         if best is None or score > best[0]:
             best = (score, design)
     return best[1]
