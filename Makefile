@@ -29,12 +29,12 @@ build/gmid/%.npz: benches/gmid.sp lna/gmid.py lna/kit.py | $(PYTHON)
 
 sizing: build/sizing/report.txt
 
-build/sizing/report.txt: tables lna/sizing.py $(wildcard cells/*.spice) benches/stage_op.sp benches/stage_ac.sp
+build/sizing/report.txt: tables lna/sizing.py lna/model.py $(wildcard cells/*.spice) benches/stage_op.sp benches/stage_ac.sp
 	$(PYTHON) -m lna.sizing
 
 tanks: build/bank/report.txt
 
-build/bank/report.txt: lna/tank.py benches/drain_load.sp benches/bank_lo_ac.sp benches/bank_hi_ac.sp $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+build/bank/report.txt: lna/tank.py lna/model.py lna/tank_law.json benches/model_blocks.sp benches/model_passives.sp $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	mkdir -p build/bank
 	$(PYTHON) -m lna.tank --extracted --fit > $@.tmp && mv $@.tmp $@
 	cat $@
@@ -55,7 +55,7 @@ typical: | $(PYTHON)
 	$(PYTHON) -m lna.bench sparam --corner tt | grep -E '^(s21|s11|code)_'
 	$(PYTHON) -m lna.bench noise --corner tt | grep -E '^nf_'
 
-test: all pytest signoff
+test: all touchstone pytest signoff
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -64,6 +64,12 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# The trim's tank law, from the model on the extracted blocks at tt. The law is committed, so this
+# runs only when asked for, after the blocks or the model change.
+.PHONY: law
+law: $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.model law
+
 # outside CI
 crossings: | $(PYTHON)
 	$(PYTHON) -m lna.crossings
@@ -71,8 +77,26 @@ crossings: | $(PYTHON)
 resize: tables | $(PYTHON)
 	$(PYTHON) -m lna.resize
 
-plots: layout | $(PYTHON)
-	$(PYTHON) -m lna.plots
+plots: layout $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.plots && $(PYTHON) -m lna.plots --table
+
+# Touchstone views of the extracted amplifier, one per corner at its trimmed codes (CI)
+.PHONY: touchstone linearity rfcmim
+
+touchstone: | $(PYTHON)
+	$(MAKE) --no-print-directory -j $(JOBS) $(CORNERS:%=build/touchstone/lna_%.s2p)
+
+build/touchstone/lna_%.s2p: lna/views.py lna/bench.py lna/trim.py lna/tank.py lna/kit.py $(wildcard lna/model.py lna/tank_law.json) signoff/lna.toml \
+		benches/fixture.spice benches/response.sp benches/sparam.sp cells/lna_dualband.spice cells/ind_q10.spice \
+		$(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.views $*
+
+# outside CI, at tt and ss_hot on the extraction
+linearity: | $(PYTHON)
+	$(PYTHON) -m lna.linearity
+
+rfcmim: | $(PYTHON)
+	$(PYTHON) -m lna.views --rfcmim
 
 clean:
 	rm -rf build

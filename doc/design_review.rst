@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9). Status is as of the landing in which all six leaf blocks are drawn, where every figure comes from their extraction with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9). Status is final, as of the landing of the model, the trim law taken from it and the datasheet. Every figure comes from the extraction of all six leaf blocks with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A model with a tank Q of 10 and no drain capacitance reads S21 3 to 5 dB low at 5.2 GHz.
      - high
      - The model takes C and G at D and X and each bank code's capacitance and conductance.
-     - Rows model_s21_2g4 and model_s21_5g2. The model is not built yet and is pending.
+     - The model takes C and G of both banks at every code and the loads at D and X from block runs at each corner on the extraction. Rows model_s21_2g4 and model_s21_5g2 give 0.092 and 0.140 dB at ss_cold, the worst corner. Met.
    * - DR10
      - An untrimmed model bench compares on the tank skirts at ss, where a 2 % tank error reads 1.56 dB.
      - medium
      - The model bench trims first and compares at the picked codes.
-     - Model rows at ss_hot and ss_cold. Pending with the model.
+     - The model bench compares at the codes that the trim picked on the transistors (2 and 2 at ss_hot and ss_cold). Both model rows are met at every corner. Met.
    * - DR11
      - Inside a command bench, a failed measure keeps its old value and a fallen-back operating point goes unseen.
      - medium
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - The old lna_bank_lo put the damping resistor inside the 2.4 GHz tank loop, costing 1.5 to 3 dB at 2.4 GHz.
      - high
      - lna_bank_lo floats between X and VDD, each switch between two MIM units. The model and the trim law include the package.
-     - The bank floats and every row holds with the package. The trim law is fitted on the extracted banks without the package, and the model is pending.
+     - The bank floats and every row holds with the package. The model holds the package and the decap at VDD, and the trim law is the model's, fitted on the extracted blocks at tt (``make law``). Met.
    * - R3-8
      - No point of the re-size rule passed, and the sizing script read S11 at 5.2 GHz 3 dB better than the amplifier.
      - medium

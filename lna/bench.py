@@ -37,16 +37,19 @@ def read_columns(path, columns):
 class Session:
     """One bench run in one folder: the corner's header, the circuit's netlist, and fresh ngspice runs."""
 
-    def __init__(self, folder, header, netlist, stream=sys.stdout, benches=BENCHES):
+    def __init__(self, folder, header, netlist, stream=sys.stdout, benches=BENCHES, corner=None):
         self.folder, self.header, self.netlist, self.stream = Path(folder), Path(header), Path(netlist), stream
         self.benches = Path(benches)
+        self.corner = corner
         self.params = {}
         self.count = 0
+        self.responses = {}
 
     @classmethod
     def from_environment(cls, bench, corner="tt"):
         if "SIGNOFF_HEADER" in os.environ:
-            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       corner=os.environ.get("SIGNOFF_CORNER"))
 
         # by hand, outside signoff
         folder = ROOT / "build" / "bench" / corner / bench
@@ -54,7 +57,7 @@ class Session:
         kit.spiceinit(folder)
         (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
         (folder / "cells.spice").write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS))
-        return cls(folder, folder / "header.spice", folder / "cells.spice")
+        return cls(folder, folder / "header.spice", folder / "cells.spice", corner=corner)
 
     def compose(self, deck, params):
         """The deck with the header and netlist ahead of it, its includes made absolute, and params set last."""
@@ -90,10 +93,13 @@ class Session:
     # measurements
 
     def response(self, code_lo, code_hi):
-        """S21 from 1.6 to 7.5 GHz at one pair of codes."""
-        folder = self.run("response.sp", code_lo=code_lo, code_hi=code_hi)
-        frequency, real, imaginary = read_columns(folder / "response.dat", 3)
-        return frequency, real + 1j * imaginary
+        """S21 from 1.6 to 7.5 GHz at one pair of codes, run once a pair for the session's parameters."""
+        key = (code_lo, code_hi, tuple(sorted(self.params.items())))
+        if key not in self.responses:
+            folder = self.run("response.sp", code_lo=code_lo, code_hi=code_hi)
+            frequency, real, imaginary = read_columns(folder / "response.dat", 3)
+            self.responses[key] = (frequency, real + 1j * imaginary)
+        return self.responses[key]
 
     def sparameters(self, code_lo, code_hi, **params):
         folder = self.run("sparam.sp", code_lo=code_lo, code_hi=code_hi, **params)
@@ -102,8 +108,7 @@ class Session:
         return frequency, s11, s12, s21, s22
 
     def trimmed(self):
-        result = trim.trim(self.response, trim.TankLaw.from_sizing(), log=self.stream)
-        return result
+        return trim.trim(self.response, trim.TankLaw.from_model(), log=self.stream)
 
 
 def at(frequency, values, wanted):
@@ -202,8 +207,43 @@ def figures_twotone(session):
     return found
 
 
+def figures_model(session):
+    """The model built from this corner's block runs, against the transistors at the trimmed codes."""
+    from . import model
+    built = model.Model(model.simulate(session))
+    built.save(session.folder / "model_parameters.json")
+    codes = session.trimmed().codes
+    frequency, s11, _, s21, _ = session.sparameters(*codes)
+    found = {}
+    for band, centre in BANDS.items():
+        predicted = built.response([centre], *codes)
+        linearity = built.iip3(centre, *codes)
+        found[f"s21_model_{band}_db"] = float(rf.db20(predicted["s21"][0]))
+        found[f"s21_{band}_db"] = float(rf.db20(at(frequency, s21, centre)))
+        found[f"s21_error_{band}_db"] = abs(found[f"s21_model_{band}_db"] - found[f"s21_{band}_db"])
+        found[f"s11_model_{band}_db"] = float(rf.db20(predicted["s11"][0]))
+        found[f"s11_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
+        found[f"nf_model_{band}_db"] = float(predicted["nf_db"][0])
+        found[f"iip3_{band}_dbm"] = linearity["dbm"]
+        found[f"iip3_stage_{band}_dbm"] = linearity["stage_dbm"]
+        found[f"iip3_follower_{band}_dbm"] = linearity["follower_dbm"]
+    found["peak_lo_model_ghz"], found["peak_hi_model_ghz"] = (peak / 1e9 for peak in built.peaks(*codes))
+
+    # each bank against its code with the other at code 4, for the datasheet, and the transistors
+    # beside the model at tt alone, since every code costs a response run
+    for band, index in (("lo", 0), ("hi", 1)):
+        for code in model.CODES:
+            pair = (code, model.MID_CODE) if band == "lo" else (model.MID_CODE, code)
+            found[f"peak_{band}_code{code}_model_ghz"] = built.peaks(*pair)[index] / 1e9
+            if session.corner == "tt":
+                found[f"peak_{band}_code{code}_ghz"] = trim.peaks(*session.response(*pair))[index] / 1e9
+    found["code_lo"], found["code_hi"] = codes
+    found["ngspice_runs"] = session.count
+    return found
+
+
 FIGURES = {"sparam": figures_sparam, "noise": figures_noise, "trim": figures_trim, "twotone": figures_twotone,
-           "noise_parameters": figures_noise_parameters}
+           "noise_parameters": figures_noise_parameters, "model": figures_model}
 
 
 def report(found, stream=sys.stdout):
@@ -223,7 +263,7 @@ def main(argv=None):
     session = Session.from_environment(args.bench, args.corner)
     try:
         report(FIGURES[args.bench](session))
-    except (BenchError, trim.TrimError) as error:
+    except (BenchError, trim.TrimError, ValueError) as error:
         print(f"bench {args.bench} failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -33,18 +33,24 @@ def noise_figure_db(output_noise, gain, source_ohms=50.0):
     return 10 * np.log10(1 + np.asarray(output_noise) / source_noise)
 
 
-def tone_amplitude(time, signal, frequency, start, period):
-    """Peak amplitude of one tone over the whole periods that fit after start, on uniformly spaced samples."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if time.shape != signal.shape or time.ndim != 1 or time.size < 16:
-        raise ValueError("time and signal must be one-dimensional and of equal length")
+def whole_periods(time, start, period, least=8):
+    """Mask of the uniformly spaced samples in the whole periods that fit after start."""
     periods = int(np.floor((time[-1] - start) / period + 1e-9))
     if periods < 1:
         raise ValueError("the record holds no whole period after the start")
     chosen = (time >= start - 1e-15) & (time < start + periods * period - 1e-15)
     step = np.diff(time[chosen])
-    if step.size < 8 or np.ptp(step) > 1e-6 * step.mean():
+    if step.size < least or np.ptp(step) > 1e-6 * step.mean():
         raise ValueError("the samples in the window are not uniformly spaced")
+    return chosen
+
+
+def tone_amplitude(time, signal, frequency, start, period):
+    """Peak amplitude of one tone over the whole periods that fit after start, on uniformly spaced samples."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or time.size < 16:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    chosen = whole_periods(time, start, period)
     phase = np.exp(-2j * np.pi * frequency * time[chosen])
     return 2 * np.abs(np.sum(signal[chosen] * phase)) / np.count_nonzero(chosen)
 

@@ -8,13 +8,13 @@ import numpy as np
 from scipy.optimize import fsolve
 
 from lna import gmid, kit, rf
+from lna.model import RS, T_ROOM, evaluate, noise_parameters, optimum_resistance, stage_solve
+from lna.model import tank  # lna.resize takes the L3 tank from here
 
 F1, F2 = 2.4e9, 5.2e9
 W1, W2 = 2 * np.pi * F1, 2 * np.pi * F2
 WAV = (W1 + W2) / 2
-RS = 50.0
-K = rf.BOLTZMANN
-T_ROOM, T_HOT = 300.0, 358.0
+T_HOT = 358.0
 IREF = 100e-6
 MIM_DENSITY = 1.5e-3
 MIM_FRINGE = 40e-12
@@ -32,11 +32,6 @@ BENCHES = kit.ROOT / "benches"
 
 
 # Passives
-
-def tank(l3, c3, omega):
-    z_l = rf.inductor(l3, omega)
-    return z_l / (1 + 1j * omega * c3 * z_l)
-
 
 def mim_side(c):
     """Side of a square cap_cmim of capacitance c, fringe included."""
@@ -78,87 +73,7 @@ def device(table, density, width):
     return values
 
 
-# Stage model
-
-def stage_solve(design, omega, y_source, injections):
-    """Node voltages of G, S and M (M1 drain) for each set of injected currents.
-
-    M2 is a common-gate device with D at AC ground, its channel noise flowing from D into M."""
-    m1, ct, ls = design["m1"], design["ct"], design["ls"]
-    gm, gds, cgd, cgb = m1["gm"], m1["gds"], m1["cgd"], m1["cgb"]
-    gm2 = design["gm2"]
-    y_ct, y_gd = 1j * omega * ct, 1j * omega * cgd
-    y_ls = 1 / rf.inductor(ls, omega)
-    y_m = 1j * omega * design["cm"]
-    g = y_source + 1 / design["rbias"] + 1j * omega * cgb
-    matrix = np.array([
-        [g + y_ct + y_gd, -y_ct, -y_gd],
-        [-y_ct - gm, y_ct + y_ls + gm + gds, -gds],
-        [-y_gd + gm, -gm - gds, y_gd + gds + y_m + gm2],
-    ], dtype=complex)
-    return np.linalg.solve(matrix, np.array(injections, dtype=complex).T)
-
-
-def evaluate(design, omega, t_res=T_ROOM, source=RS):
-    """Input impedance, transconductance from the source EMF and noise factor at one frequency."""
-    z_series = 1 / (1j * omega * design["cc1"]) + rf.inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)
-    z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
-    z_in = z_series + z_probe
-    y_source = 1 / (source + z_series)
-    gm2 = design["gm2"]
-
-    # unit sources: source EMF, Rbias, Ls loss, M1 channel, M2 channel
-    y_ls = 1 / rf.inductor(design["ls"], omega)
-    injections = [[y_source, 0, 0], [1, 0, 0], [0, y_ls, 0], [0, 1, -1], [0, 0, 1]]
-    nodes = stage_solve(design, omega, y_source, injections)
-    output = -gm2 * nodes[2]
-    output[4] += 1
-
-    series_loss = (rf.inductor(design["lg"], omega) + tank(design["l3"], design["c3"], omega)).real
-    densities = np.array([
-        4 * K * t_res * series_loss,
-        4 * K * t_res / design["rbias"],
-        4 * K * t_res * rf.inductor(design["ls"], omega).real,
-        design["m1"]["sid"],
-        design["sid2"],
-    ])
-    shares = densities * np.abs(output) ** 2
-    source_noise = 4 * K * rf.T0 * source.real * abs(output[0]) ** 2
-    names = ("input network", "rbias", "ls", "m1", "m2")
-    return {
-        "zin": z_in,
-        "s11_db": rf.db20((z_in - RS) / (z_in + RS)),
-        "transconductance": abs(output[0]),
-        "factor": 1 + shares.sum() / source_noise,
-        "shares": dict(zip(names, shares / source_noise)),
-    }
-
-
-def noise_parameters(design, omega):
-    """NFmin (dB), Rn (ohm) and Gamma_opt at RFIN, from the model's noise factor at thirteen sources."""
-    sources = [RS * (1 + g) / (1 - g) for g in rf.NOISE_SOURCES]
-    factors = [evaluate(design, omega, source=z)["factor"] for z in sources]
-    f_min, rn, y_opt = rf.noise_parameters([1 / z for z in sources], factors)
-    return 10 * np.log10(f_min), rn, (1 - RS * y_opt) / (1 + RS * y_opt)
-
-
-def optimum_resistance(design, omega):
-    """Source resistance of least noise at omega, the source reactance tuned out and loss-free."""
-    z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
-    y_ls = 1 / rf.inductor(design["ls"], omega)
-    densities = np.array([4 * K * T_ROOM / design["rbias"], 4 * K * T_ROOM * rf.inductor(design["ls"], omega).real,
-                          design["m1"]["sid"], design["sid2"]])
-    factors = []
-    resistances = np.geomspace(5, 500, 181)
-    for r in resistances:
-        y_source = 1 / (r - 1j * z_probe.imag)
-        nodes = stage_solve(design, omega, y_source, [[y_source, 0, 0], [1, 0, 0], [0, y_ls, 0], [0, 1, -1], [0, 0, 1]])
-        output = -design["gm2"] * nodes[2]
-        output[4] += 1
-        noise = (densities * np.abs(output[1:]) ** 2).sum()
-        factors.append(1 + noise / (4 * K * rf.T0 * r * abs(output[0]) ** 2))
-    return resistances[int(np.argmin(factors))]
-
+# Stage, on the model's equations
 
 def resonate(design):
     """Exact L3 and C3 for this Lg, with every loss, so that Im(Zin) is zero at both bands."""

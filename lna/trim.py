@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import math
 import sys
 
 import numpy as np
@@ -54,19 +53,22 @@ def error_pct(frequency, band):
 
 @dataclasses.dataclass
 class TankLaw:
-    """Total tank capacitance C(k) = C0 + k Cu of each band, in farad, from the sizing."""
+    """Total tank capacitance C(k) = C0 + k Cu of each band, in farad, from the model."""
 
     capacitance: dict
 
     @classmethod
-    def from_sizing(cls):
-        from . import tank
-        return cls({band: tank.capacitance_law(band) for band in TARGETS})
+    def from_model(cls, path=None):
+        """The law that the model fitted on the extracted blocks at tt, as committed in lna/tank_law.json."""
+        from . import model
+        law = model.read_law(path or model.LAW_FILE)
+        return cls({band: (law[band]["c0"], law[band]["cu"]) for band in TARGETS})
 
     def ratio(self, band, code_from, code_to):
         """f(code_to) / f(code_from) of one tank."""
+        from . import model
         c0, cu = self.capacitance[band]
-        return math.sqrt((c0 + code_from * cu) / (c0 + code_to * cu))
+        return model.frequency_ratio({"c0": c0, "cu": cu}, code_from, code_to)
 
     def pick(self, band, frequency, code):
         """The code that the law puts nearest band centre, from a peak measured at code."""
@@ -133,14 +135,18 @@ def read_touchstone(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.trim", description="Both peaks of a measured S21, and the codes the law picks next.")
     parser.add_argument("touchstone")
-    parser.add_argument("--codes", nargs=2, type=int, default=START, metavar=("LO", "HI"), help="the codes it was measured at")
+    parser.add_argument("--codes", nargs=2, type=int, required=True, metavar=("LO", "HI"), help="the codes it was measured at")
     args = parser.parse_args(argv)
     try:
         found = peaks(*read_touchstone(args.touchstone))
-    except TrimError as error:
+        law = TankLaw.from_model()
+    except (TrimError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    law = TankLaw.from_sizing()
+    if any(code not in CODES for code in args.codes):
+        print(f"trim: codes run from {CODES[0]} to {CODES[-1]}", file=sys.stderr)
+        return 1
+    print(f"measured at codes {args.codes[0]} {args.codes[1]}")
     for frequency, band, code in zip(found, TARGETS, args.codes):
         print(f"{band} peak {frequency / 1e9:.4f} GHz, error {error_pct(frequency, band):+.2f} %, next code {law.pick(band, frequency, code)}")
     print("Measure again at the 5.2 GHz code before taking the 2.4 GHz one, because that bank loads the 2.4 GHz tank.")

@@ -1,0 +1,402 @@
+"""Large-signal figures of the extracted amplifier at its trimmed codes: two-tone IIP3, input P1dB and 5.2 GHz blocking."""
+
+import argparse
+import datetime
+import math
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import kit, model, rf, views
+from .bench import BANDS, Session, read_columns
+from .kit import BenchError
+from .trim import TrimError
+
+BUILD = kit.ROOT / "build" / "linearity"
+DECK = "linearity_tones.sp"
+CORNERS = ("tt", "ss_hot")
+WORKERS = 2
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+RELTOL = 1e-4
+
+# two tones 50 MHz apart, one common period of 20 ns after the settle
+SPACING = model.TONE_SPACING
+TWO_TONE_LEVELS = (-40.0, -35.0, -30.0)
+QUOTED_LEVEL = -35.0
+# The 2.4 GHz tanks ring for several nanoseconds after the tones start, and at -40 dBm that ring
+# still reached the IM3 bins after 5 ns, so both bands settle for 10 ns.
+TWO_TONE_SETTLE = 10e-9
+TWO_TONE_STEP = {"2g4": 8e-12, "5g2": 4e-12}
+SLOPE_TOLERANCE = 0.3
+FLOOR_TOLERANCE_DB = 0.5
+FLOOR_CORNER = "tt"
+TIGHT_RELTOL = 1e-5
+
+# single tone and blocker, two common periods of 2.4 and 5.2 GHz (2.5 ns each) after the settle
+SETTLE = 10e-9
+WINDOW = 5e-9
+COMMON_PERIOD = 2.5e-9
+COMPRESSION_STEP = {"2g4": 6.25e-12, "5g2": 6.25e-12}
+SMALL_LEVEL = -40.0
+COMPRESSION_LEVELS = (-26.0, -22.0, -18.0, -14.0, -10.0, -6.0)
+BLOCKER_FREQUENCY = 2.4e9
+DESIRED_FREQUENCY = 5.2e9
+BLOCKER_LEVELS = (-30.0, -25.0, -20.0, -15.0)
+BLOCKER_STEP = 6.25e-12
+
+
+def check_grids():
+    """Every settle and window must hold a whole number of steps, or the correlation leaks between tones."""
+    spans = [(TWO_TONE_STEP[band] * scale, (TWO_TONE_SETTLE, 1 / SPACING)) for band in BANDS for scale in (1.0, 0.5)]
+    spans += [(COMPRESSION_STEP[band], (SETTLE, COMMON_PERIOD, WINDOW)) for band in BANDS]
+    spans += [(BLOCKER_STEP, (SETTLE, COMMON_PERIOD, WINDOW))]
+    for step, times in spans:
+        for span in times:
+            if abs(span / step - round(span / step)) > 1e-6:
+                raise BenchError(f"{span * 1e9:g} ns is not a whole number of {step * 1e12:g} ps steps")
+
+
+def amplitude(level_dbm):
+    """Open-circuit peak voltage of a 50 ohm source with this available power."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def available_dbm(peak):
+    return 10 * math.log10(peak**2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def load_dbm(peak):
+    return 10 * math.log10(peak**2 / (2 * LOAD_OHMS) / 1e-3)
+
+
+class Corner:
+    """The trimmed amplifier at one corner, with a fresh session for every job."""
+
+    def __init__(self, name):
+        self.name = name
+        self.folder = BUILD / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        with open(self.folder / "trim.log", "w") as stream:
+            trim_session = views.extracted_session(self.folder / "trim", name, stream)
+            self.result = trim_session.trimmed()
+        self.header, self.netlist = trim_session.header, trim_session.netlist
+        self.codes = self.result.codes
+        self.runs = trim_session.count
+        self.lock = threading.Lock()
+
+    def session(self, job):
+        folder = self.folder / job
+        folder.mkdir(parents=True, exist_ok=True)
+        kit.spiceinit(folder)
+        session = Session(folder, self.header, self.netlist, stream=open(folder / "runs.log", "w"))
+        session.params = {"code_lo": self.codes[0], "code_hi": self.codes[1]}
+        return session
+
+    def tones(self, session, freq1, level1, freq2, level2, stop, step, reltol=RELTOL):
+        """One transient; returns time, source EMF and output voltage on a uniform grid."""
+        params = {"freq1": f"{freq1:.6g}", "amp1": f"{amplitude(level1) if level1 is not None else 0:.6g}",
+                  "freq2": f"{freq2:.6g}", "amp2": f"{amplitude(level2) if level2 is not None else 0:.6g}",
+                  "tstop": f"{stop:.6g}", "step": f"{step:.6g}", "reltol": f"{reltol:.6g}"}
+        try:
+            folder = session.run(DECK, **params)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice timed out in {session.folder}") from None
+        finally:
+            with self.lock:
+                self.runs += 1
+        return read_columns(folder / "tones.dat", 3)
+
+
+# measurements
+
+def tone_levels(record, frequency, start, period, stop=None):
+    """Available input power and output power of one tone, in dBm."""
+    time_axis, source, output = record
+    if stop is not None:
+        keep = time_axis <= stop + 1e-15
+        time_axis, source, output = time_axis[keep], source[keep], output[keep]
+    source_peak = rf.tone_amplitude(time_axis, source, frequency, start, period)
+    output_peak = rf.tone_amplitude(time_axis, output, frequency, start, period)
+    return (available_dbm(source_peak) if source_peak > 0 else -math.inf), load_dbm(output_peak)
+
+
+def two_tone(corner, band, level, step_scale=1.0, reltol=RELTOL, job=None):
+    f1 = BANDS[band]
+    f2 = f1 + SPACING
+    period = 1 / SPACING
+    session = corner.session(job or f"twotone_{band}_{-level:g}")
+    record = corner.tones(session, f1, level, f2, level, TWO_TONE_SETTLE + period, TWO_TONE_STEP[band] * step_scale, reltol)
+    pin1, out1 = tone_levels(record, f1, TWO_TONE_SETTLE, period)
+    pin2, out2 = tone_levels(record, f2, TWO_TONE_SETTLE, period)
+    _, low = tone_levels(record, 2 * f1 - f2, TWO_TONE_SETTLE, period)
+    _, high = tone_levels(record, 2 * f2 - f1, TWO_TONE_SETTLE, period)
+    pin, fundamental = (pin1 + pin2) / 2, (out1 + out2) / 2
+    return {"level": level, "pin": pin, "out": fundamental, "gain": fundamental - pin, "im3_low": low, "im3_high": high,
+            "iip3_low": pin + (fundamental - low) / 2, "iip3_high": pin + (fundamental - high) / 2}
+
+
+def slopes(points):
+    """IM3 slope in dB/dB of each product between neighbouring levels."""
+    found = []
+    for lower, upper in zip(points, points[1:]):
+        span = upper["pin"] - lower["pin"]
+        found.append({"levels": (lower["level"], upper["level"]),
+                      "low": (upper["im3_low"] - lower["im3_low"]) / span,
+                      "high": (upper["im3_high"] - lower["im3_high"]) / span,
+                      "fundamental": (upper["out"] - lower["out"]) / span})
+    return found
+
+
+def single_tone(corner, session, band, level):
+    frequency = BANDS[band]
+    record = corner.tones(session, frequency, level, 1e9, None, SETTLE + WINDOW, COMPRESSION_STEP[band])
+    pin, out = tone_levels(record, frequency, SETTLE, COMMON_PERIOD)
+    # drift of the slow bias nodes, from the two halves of the window
+    _, first = tone_levels(record, frequency, SETTLE, COMMON_PERIOD, stop=SETTLE + COMMON_PERIOD)
+    _, second = tone_levels(record, frequency, SETTLE + COMMON_PERIOD, COMMON_PERIOD)
+    return {"level": level, "pin": pin, "gain": out - pin, "drift": (second - first) / (COMMON_PERIOD * 1e9)}
+
+
+def compression(corner, band):
+    """Input P1dB from a rising single-tone sweep, refined once between the levels that bracket 1 dB."""
+    session = corner.session(f"compression_{band}")
+    reference = single_tone(corner, session, band, SMALL_LEVEL)
+    points = [reference | {"compression": 0.0}]
+    for level in COMPRESSION_LEVELS:
+        point = single_tone(corner, session, band, level)
+        points.append(point | {"compression": reference["gain"] - point["gain"]})
+        if points[-1]["compression"] >= 1:
+            break
+    else:
+        raise BenchError(f"{band}: no 1 dB compression up to {COMPRESSION_LEVELS[-1]:g} dBm")
+    middle = (points[-2]["level"] + points[-1]["level"]) / 2
+    point = single_tone(corner, session, band, middle)
+    points.append(point | {"compression": reference["gain"] - point["gain"]})
+    points.sort(key=lambda p: p["pin"])
+    crossing = next(index for index, p in enumerate(points) if p["compression"] >= 1)
+    below, above = points[crossing - 1], points[crossing]
+    weight = (1 - below["compression"]) / (above["compression"] - below["compression"])
+    p1db = below["pin"] + weight * (above["pin"] - below["pin"])
+    return {"points": points, "small_gain": reference["gain"], "p1db": p1db, "op1db": p1db + reference["gain"] - 1,
+            "drift": above["drift"]}
+
+
+def blocking(corner, level):
+    session = corner.session("blocker_off" if level is None else f"blocker_{-level:g}")
+    record = corner.tones(session, BLOCKER_FREQUENCY, level, DESIRED_FREQUENCY, SMALL_LEVEL, SETTLE + WINDOW, BLOCKER_STEP)
+    pin, out = tone_levels(record, DESIRED_FREQUENCY, SETTLE, COMMON_PERIOD)
+    return {"level": level, "gain": out - pin}
+
+
+def model_iip3(corner):
+    """IIP3 of the model helper's lna.model at the corner and codes of the transistor runs, in dBm."""
+    from . import model
+    built = model.at_corner(corner.name, extracted=True, folder=corner.folder / "model")
+    return {band: built.iip3(centre, *corner.codes)["dbm"] for band, centre in BANDS.items()}
+
+
+# scheduling and report
+
+def planned_runs(corners):
+    fixed = len(corners) * (2 * len(TWO_TONE_LEVELS) + len(BLOCKER_LEVELS) + 1) + (2 if FLOOR_CORNER in corners else 0)
+    chains = len(corners) * 2
+    return fixed + chains * 3, fixed + chains * (len(COMPRESSION_LEVELS) + 2)
+
+
+def jobs(corners):
+    """(key, callable) pairs, the longest first so that two workers stay busy to the end."""
+    found = []
+    for corner in corners.values():
+        if corner.name == FLOOR_CORNER:
+            for band in ("5g2", "2g4"):
+                found.append(((corner.name, "floor", band), lambda c=corner, b=band: two_tone(
+                    c, b, TWO_TONE_LEVELS[0], step_scale=0.5, reltol=TIGHT_RELTOL, job=f"floor_{b}")))
+    for band in ("5g2", "2g4"):
+        for corner in corners.values():
+            found.append(((corner.name, "compression", band), lambda c=corner, b=band: compression(c, b)))
+    for band in ("5g2", "2g4"):
+        for corner in corners.values():
+            for level in TWO_TONE_LEVELS:
+                found.append(((corner.name, "twotone", band, level), lambda c=corner, b=band, v=level: two_tone(c, b, v)))
+    for corner in corners.values():
+        for level in (None, *BLOCKER_LEVELS):
+            found.append(((corner.name, "blocker", level), lambda c=corner, v=level: blocking(c, v)))
+    return found
+
+
+def run_all(names):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        trims = {name: pool.submit(Corner, name) for name in names}
+        corners = {name: future.result() for name, future in trims.items()}
+        low, high = planned_runs(names)
+        print(f"linearity: trimmed {', '.join(f'{c.name} at codes {c.codes[0]} {c.codes[1]}' for c in corners.values())}; "
+              f"{low} to {high} transient runs follow on {WORKERS} workers", flush=True)
+        futures = {key: pool.submit(job) for key, job in jobs(corners)}
+        results, errors = {}, {}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except (BenchError, ValueError, OSError) as error:
+                errors[key] = str(error)
+                print(f"linearity: {' '.join(map(str, key))} failed: {error}", file=sys.stderr, flush=True)
+    return corners, results, errors
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def report(corners, results, errors, models, started, elapsed, command):
+    checks = []
+    lines = [
+        "Linearity of the concurrent 2.4/5.2 GHz LNA, extracted, at its trimmed codes",
+        "",
+        f"Run on {started:%Y-%m-%d} from {started:%H:%M} by {command}, {sum(c.runs for c in corners.values())} ngspice runs "
+        f"(trims included) on {WORKERS} workers in {elapsed / 60:.1f} min.",
+        "Netlists: the six blocks from build/extracted with the top level's inductors and wire estimates, the package "
+        "(1 nH, 0.2 ohm), a 50 ohm source and a 50 ohm load (benches/linearity_tones.sp). Input levels are the available "
+        "power of the source, per tone, and output levels the power in the load.",
+        "",
+    ]
+    lines += table(["Corner", "Codes lo hi", "S21 peaks at these codes (GHz)"],
+                   [[c.name, f"{c.codes[0]} {c.codes[1]}", f"{c.result.peaks[0] / 1e9:.4f} {c.result.peaks[1] / 1e9:.4f}"]
+                    for c in corners.values()])
+
+    lines += ["", "## Two-tone intermodulation", "",
+              f"Tones at 2.400 and 2.450 GHz, and at 5.200 and 5.250 GHz, of equal level. Amplitudes by correlation over one "
+              f"common period of {1e9 / SPACING:g} ns after {TWO_TONE_SETTLE * 1e9:g} ns of settling. Step "
+              f"{TWO_TONE_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and {TWO_TONE_STEP['5g2'] * 1e12:g} ps (5.2 GHz), reltol {RELTOL:g}. "
+              "IM3 low is 2f1 - f2, IM3 high 2f2 - f1.", ""]
+    rows, quoted = [], {}
+    for corner in corners.values():
+        for band in BANDS:
+            points = [results.get((corner.name, "twotone", band, level)) for level in TWO_TONE_LEVELS]
+            for point in points:
+                if point:
+                    rows.append([corner.name, band, f"{point['pin']:.2f}", f"{point['gain']:.2f}", f"{point['im3_low']:.2f}",
+                                 f"{point['im3_high']:.2f}", f"{point['iip3_low']:.2f}", f"{point['iip3_high']:.2f}"])
+            if not all(points):
+                checks.append((f"{corner.name} {band} two-tone runs", False, "a run failed"))
+                continue
+            for slope in slopes(points):
+                holds = all(abs(slope[side] - 3) <= SLOPE_TOLERANCE for side in ("low", "high"))
+                checks.append((f"{corner.name} {band} IM3 slope {slope['levels'][0]:g} to {slope['levels'][1]:g} dBm", holds,
+                               f"{slope['low']:.2f} and {slope['high']:.2f} dB/dB (fundamental {slope['fundamental']:.2f})"))
+            point = points[TWO_TONE_LEVELS.index(QUOTED_LEVEL)]
+            quoted[(corner.name, band)] = min(point["iip3_low"], point["iip3_high"])
+    lines += table(["Corner", "Band", "Pin dBm", "Gain dB", "IM3 low dBm", "IM3 high dBm", "IIP3 low dBm", "IIP3 high dBm"], rows)
+    lines += ["", f"IIP3 quoted from {QUOTED_LEVEL:g} dBm a tone, the lower of the two products:", ""]
+    lines += table(["Corner", "IIP3 2.4 GHz (dBm)", "IIP3 5.2 GHz (dBm)"],
+                   [[c.name] + [f"{quoted[(c.name, band)]:.2f}" if (c.name, band) in quoted else "not run" for band in BANDS]
+                    for c in corners.values()])
+
+    lines += ["", f"Numerical floor at {FLOOR_CORNER}, {TWO_TONE_LEVELS[0]:g} dBm a tone: the step halved and reltol "
+              f"{TIGHT_RELTOL:g} must move each IM3 product by at most {FLOOR_TOLERANCE_DB:g} dB.", ""]
+    rows = []
+    for band in BANDS:
+        tight = results.get((FLOOR_CORNER, "floor", band))
+        nominal = results.get((FLOOR_CORNER, "twotone", band, TWO_TONE_LEVELS[0]))
+        if FLOOR_CORNER not in corners:
+            continue
+        if not (tight and nominal):
+            checks.append((f"{FLOOR_CORNER} {band} numerical floor", False, "a run failed"))
+            continue
+        moves = {side: tight[side] - nominal[side] for side in ("im3_low", "im3_high", "out")}
+        rows.append([band, f"{TWO_TONE_STEP[band] * 1e12:g} / {TWO_TONE_STEP[band] * 0.5e12:g}",
+                     f"{nominal['im3_low']:.2f} / {tight['im3_low']:.2f}", f"{nominal['im3_high']:.2f} / {tight['im3_high']:.2f}",
+                     f"{moves['out']:+.3f}"])
+        holds = max(abs(moves["im3_low"]), abs(moves["im3_high"])) <= FLOOR_TOLERANCE_DB
+        checks.append((f"{FLOOR_CORNER} {band} numerical floor", holds,
+                       f"IM3 moved {moves['im3_low']:+.2f} and {moves['im3_high']:+.2f} dB"))
+    lines += table(["Band", "Step ps, nominal / tight", "IM3 low dBm", "IM3 high dBm", "Fundamental moved dB"], rows)
+
+    lines += ["", "## Input 1 dB compression", "",
+              f"One tone at band centre, rising from {SMALL_LEVEL:g} dBm (the small-signal reference) through "
+              f"{', '.join(f'{v:g}' for v in COMPRESSION_LEVELS)} dBm until the gain has fallen by 1 dB, then once between the two "
+              f"last levels, with linear interpolation between the points that bracket 1 dB. {SETTLE * 1e9:g} ns of settling, "
+              f"then {WINDOW * 1e9:g} ns. Step {COMPRESSION_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and "
+              f"{COMPRESSION_STEP['5g2'] * 1e12:g} ps (5.2 GHz). The drift column gives how fast the gain still moved over the "
+              "window at the first level past 1 dB, because the buffer's sink-gate filter and the gate bias settle over tens "
+              "of nanoseconds.", ""]
+    rows, sweeps = [], []
+    for corner in corners.values():
+        for band in BANDS:
+            found = results.get((corner.name, "compression", band))
+            if not found:
+                checks.append((f"{corner.name} {band} P1dB", False, errors.get((corner.name, "compression", band), "not run")))
+                continue
+            rows.append([corner.name, band, f"{found['small_gain']:.2f}", f"{found['p1db']:.2f}", f"{found['op1db']:.2f}",
+                         f"{found['drift']:+.4f}"])
+            sweeps.append(f"{corner.name} {band}: " + ", ".join(f"{p['pin']:.1f} dBm {p['compression']:+.2f} dB"
+                                                               for p in sorted(found["points"], key=lambda p: p["pin"])))
+    lines += table(["Corner", "Band", "Small-signal gain dB", "Input P1dB dBm", "Output P1dB dBm", "Drift dB/ns"], rows)
+    lines += ["", "Compression at each level:", ""] + sweeps
+
+    lines += ["", "## 5.2 GHz gain under a 2.4 GHz blocker", "",
+              f"A {SMALL_LEVEL:g} dBm tone at 5.2 GHz with a blocker at 2.4 GHz, {SETTLE * 1e9:g} ns of settling, then "
+              f"{WINDOW * 1e9:g} ns, step {BLOCKER_STEP * 1e12:g} ps.", ""]
+    rows = []
+    for corner in corners.values():
+        reference = results.get((corner.name, "blocker", None))
+        for level in (None, *BLOCKER_LEVELS):
+            found = results.get((corner.name, "blocker", level))
+            if not found:
+                checks.append((f"{corner.name} blocker {'off' if level is None else level}", False, errors.get((corner.name, "blocker", level), "not run")))
+                continue
+            change = f"{found['gain'] - reference['gain']:+.2f}" if reference else ""
+            rows.append([corner.name, "none" if level is None else f"{level:g}", f"{found['gain']:.2f}", change])
+    lines += table(["Corner", "Blocker dBm", "5.2 GHz gain dB", "Change dB"], rows)
+
+    lines += ["", "## Transistors against the model", ""]
+    for name, found in models.items():
+        if isinstance(found, str):
+            lines.append(f"{name}: the model's IIP3 was not computed: {found}")
+            checks.append((f"{name} model comparison", False, found))
+            continue
+        for band in BANDS:
+            if (name, band) in quoted:
+                lines.append(f"{name} {band}: model {found[band]:.2f} dBm, transistors {quoted[(name, band)]:.2f} dBm, "
+                             f"difference {found[band] - quoted[(name, band)]:+.2f} dB")
+
+    lines += ["", "## Checks", ""]
+    lines += [f"{'PASS' if holds else 'FAIL'}  {what}: {detail}" for what, holds, detail in checks]
+    if errors:
+        lines += ["", "## Failed runs", ""] + [f"{' '.join(map(str, key))}: {error}" for key, error in errors.items()]
+    return "\n".join(lines) + "\n", all(holds for _, holds, _ in checks) and not errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna.linearity", description=__doc__)
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    args = parser.parse_args(argv)
+    unknown = sorted(set(args.corners) - set(kit.corners()))
+    if unknown:
+        parser.error(f"no corner {', '.join(unknown)}")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    started, clock = datetime.datetime.now(), time.monotonic()
+    try:
+        check_grids()
+        corners, results, errors = run_all(args.corners)
+    except (BenchError, TrimError, OSError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    models = {}
+    for corner in corners.values():
+        try:
+            models[corner.name] = model_iip3(corner)
+        except Exception as error:  # the model is another helper's work in progress; any failure is reported
+            models[corner.name] = f"{type(error).__name__}: {error}"
+    command = "make linearity (python3 -m lna.linearity " + " ".join(args.corners) + ")"
+    text, passed = report(corners, results, errors, models, started, time.monotonic() - clock, command)
+    (BUILD / "report.txt").write_text(text)
+    print(text, end="")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,7 +36,7 @@ Each leaf block is drawn by a short gdstk script in `layout/` from the kit's PCe
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package, from `signoff run signoff/lna.toml` as `.ci/run` runs it, on 23 December 2026. Each row is met with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package, from `signoff run signoff/lna.toml` on 23 December 2026, except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
@@ -55,12 +55,20 @@ Every figure below comes from the extracted netlists of all six drawn blocks, wi
 | Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.036 dB | 0.036 dB (tt) |
 | Lower tone gain, two -40 dBm tones | at least 9 dB | 14.93 dB | 12.76 dB (ss_hot) |
 | Supply power, bias branch included | at most 15 mW at tt | 8.10 mW | |
+| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.062 dB | 0.092 dB (ss_cold) |
+| Model S21 against transistors, 5.2 GHz | within 1 dB | 0.102 dB | 0.140 dB (ss_cold) |
+| IIP3 at 2.4 GHz, model (stretch) | at least -18 dBm | -12.6 dBm | -13.6 dBm (ff_cold) |
+| IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -12.8 dBm | -13.7 dBm (ss_cold) |
 
 The untrimmed peak error, which the specification asks to be reported, is 0.22 % and 0.01 % at tt (both codes at 4) and reaches 4.8 % at 2.4 GHz and 3.8 % at 5.2 GHz at ff_cold, where the procedure picks codes 6 and 6. The stage takes 3.38 mA and the buffer with the two mirror copies 3.27 mA at tt (supply bench).
 
 These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 1.91 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`) are NFmin 1.94 dB, Rn 37.6 ohm and Gamma_opt 0.54 at 8 degrees at 2.4 GHz, and NFmin 3.28 dB, Rn 25.2 ohm and Gamma_opt 0.13 at 28 degrees at 5.2 GHz. The noise optimum therefore sits near the upper band and not between the bands, which the design notes explain. The crossings of process, passives, supply, temperature and reference current are in `doc/crossings.md`, and every one meets the specification's limits.
 
-The model rows, the IIP3 stretch rows, the second circuit fault and the datasheet are not built yet and are listed in `signoff/pending`, which CI prints.
+The one item left in `signoff/pending`, which CI prints, is the placement of the noise optimum between the bands, which three recorded attempts could not reach without missing the gain target at ss_hot.
+
+## Model
+
+`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss, the stage as a nodal solve of G, S and the cascode node together with D, X and VDD, both banks as pi sections at every code, the package and the decap at VDD, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the transistors on S21 within 0.14 dB at every corner, and its IIP3 lies 0.6 to 1.4 dB below a transistor two-tone at tt and ss_hot (`make linearity`, in the datasheet).
 
 ## Set-up
 
@@ -69,10 +77,12 @@ make
 make test
 ```
 
-`make` creates its own virtual environment in `build/venv` from `requirements.txt`, builds the gm/ID tables, the sizing report (`build/sizing/report.txt`), the six layouts (`build/gds`) and the tank law report from their extraction (`build/bank/report.txt`), and then runs the amplifier at tt on the schematic and prints S21, S11 and NF in both bands with the codes it trimmed to. `make test` runs pytest and then `signoff run` on every configuration in `signoff/`, and it is the test command that `.ci/run` calls. `make crossings` and `make resize` are the longer runs kept outside CI, and `make plots` draws the layout plots.
+`make` creates its own virtual environment in `build/venv` from `requirements.txt`, builds the gm/ID tables, the sizing report (`build/sizing/report.txt`), the six layouts (`build/gds`) and the tank law report from their extraction (`build/bank/report.txt`), and then runs the amplifier at tt on the schematic and prints S21, S11 and NF in both bands with the codes it trimmed to. `make test` also writes a two-port Touchstone file for each corner at its trimmed codes from the extraction (`make touchstone`, into `build/touchstone`), runs pytest, which reads them back through the trim procedure, and then runs `signoff run` on every configuration in `signoff/`. It is the test command that `.ci/run` calls.
 
-The project needs ngspice, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine (it is not part of this repository). Only a run whose last line reads SIGNOFF PASS is signed off. Until the open items are built, the run of `signoff/lna.toml` ends in SIGNOFF OPEN, while each block's own configuration ends in SIGNOFF PASS.
+These targets stay outside CI. `make crossings` runs the crossings of process, passives, supply, temperature and reference current, and `make resize` the stage sweep on the whole amplifier. `make linearity` runs the transistor two-tone, compression and blocker transients at tt and ss_hot (about 40 minutes), and `make rfcmim` the amplifier with the kit's RF MIM model on the RF-path capacitors. `make law` fits the trim's tank law with the model on the extracted blocks at tt and rewrites `lna/tank_law.json`. `make plots` draws the datasheet's plots and its results table from the last `signoff run signoff/lna.toml`.
+
+The project needs ngspice, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine (it is not part of this repository). Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/lna.toml` and each block's own configuration end in SIGNOFF PASS.
 
 ## Working on a block
 
-A block bench runs at one corner with `python3 -m lna.kit benches/buffer_ac.sp --corner ss_cold`, an amplifier bench with its trim on the schematic with `python3 -m lna.bench sparam --corner tt`, and any bench on the extraction with `signoff sim signoff/lna.toml sparam --corner tt`. `python3 -m lna.trim FILE.s2p` reads a measured Touchstone file and prints both peaks and the next codes. The design review of the plan is kept in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.md`.
+A block bench runs at one corner with `python3 -m lna.kit benches/buffer_ac.sp --corner ss_cold`, an amplifier bench with its trim on the schematic with `python3 -m lna.bench sparam --corner tt`, and any bench on the extraction with `signoff sim signoff/lna.toml sparam --corner tt`. `python3 -m lna.trim FILE.s2p --codes LO HI` reads a Touchstone file measured at those codes and prints both peaks and the next codes. The design review of the plan is kept in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.md`.

@@ -100,3 +100,19 @@ The bias and buffer benches read saturation margins from device probes such as `
 ## Layout traps
 
 LVS of lna_bank_lo first failed because the netlist had the top plate of some MIM units on the switch node, while the drawing put every top plate under the P and N strips. The netlists now give every unit its top plate on P or N. The kit's cmim PCell insets its TopMetal1 plate by an amount that depends on the MIM size (0.145 um at 7.85 um, 0.35 um at 19.6 um, 0.565 um at 9.95 um), so spacing to the plate is read from the generated cell rather than assumed.
+
+## Model against the transistors
+
+The first model held D at AC ground behind the stage's M1 equations and read S21 1.8 dB high at 2.4 GHz (model bench, tt, extracted). Three parts were missing. The bank runs drove the trim pins from ideal sources, while the fixture drives each pin through 1 kohm, which leaves the switch gates floating at RF. With the fixture's drive the Q of bank_lo at code 4, seen from N, falls from 71 to 48, and code 4's S21 peak comes out at 2.406 GHz, as the transistors give it. M1's bulk is on VSS, and without gmb the extracted gds came out negative. Last, the swing at D and VDD reaches G through M2's drain and gate, which moved Zin by 4 ohm. With these parts, and both banks as pi sections, the model's S21 agrees with the transistors within 0.14 dB at every corner.
+
+## Follower IIP3 from its third-order term alone
+
+The model's first IIP3 used each device's third-order coefficient alone and read -5.7 and -4.2 dBm at tt. At ss_hot the follower's b3 is nearly zero, yet `benches/buffer_im3.sp` still gives an intercept of 1.15 V at the follower's input. The follower's intercept is set by its second-order term fed back through its own loop, at the tone spacing (where Cc3 no longer ties the source to 50 ohm) and at twice the tone frequency. The model now adds (2/3) c2^2 (2 H(spacing) + H(2f)) to each device's third-order coefficient, with H from the follower's gain to its source and from the stage's own network at 2f. A pytest case checks the formula on a square-law follower against a time-domain solution. The model's IIP3 at tt is now -12.6 and -12.8 dBm, set by the follower.
+
+## Two-tone settling and window in the linearity runs
+
+With 5 ns of settling, the 2.4 GHz third-order product at -40 dBm a tone read -85.0 against -82.5 dBm, for a slope of 3.4 dB/dB (`make linearity`, tt, extracted). The tanks' start-up ring still reached the product's bins. With 10 ns the slope is 3.06 dB/dB, and 5.2 GHz was never affected. An 8 ps step does not divide the 2.5 ns correlation period, so the first compression sweeps stopped with no whole period in the window. The compression and blocker runs now take 6.25 ps, and the script checks every step against its windows before it runs anything.
+
+## Bias drift at large signal
+
+At -15 dBm and 2.4 GHz (tt) the gain fell 0.16 dB between 5 and 37.5 ns, with a time constant of about 40 ns, as the buffer's sink-gate node moved from 0.4765 to 0.4727 V. That node sits behind the sink's 20 ns gate filter (10 kohm, 2 pF), so it settles slowly once the large signal has moved the follower's operating point. P1dB is therefore read after 10 ns, and the drift left at that level is reported beside it.

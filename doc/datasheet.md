@@ -1,0 +1,172 @@
+# lna_dualband: concurrent 2.4/5.2 GHz low-noise amplifier, IHP SG13G2
+
+lna_dualband amplifies the 2.4 GHz and 5.2 GHz WLAN bands at the same time on one signal path from a 1.2 V supply. The input device is an inductively degenerated cascode with an added gate-source capacitor, and a series and parallel LC network ahead of its gate gives the two input resonances. The load is two parallel LC tanks in series, one per band. Each tank carries a 3-bit switched MIM bank, so both gain peaks can be trimmed back to band centre at every corner. A source follower drives the 50 ohm output, and a PMOS mirror sets both bias currents from one 100 uA reference. The five inductors (Lg, L3, Ls, L1, L2) sit outside the core, and the IP carries its own damped supply decoupling against the package.
+
+The six drawn blocks take 67,600 um2 (lna_stage 5,096, lna_bank_lo 28,413, lna_bank_hi 13,796, lna_buffer 7,300, lna_bias 3,030 and lna_decap 9,970 um2). The top level is not drawn. Its floorplan is a core of about 400 x 250 um with the inductors on its edges.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input, 50 ohm, both bands. DC-blocked on chip by a 4 pF MIM, so the pin has no DC path of its own. |
+| RFOUT | output | RF output into 50 ohm, from the source follower through a 6 pF MIM. The output resistance is about 33 ohm. |
+| IREF | bias | Reference current, 100 uA drawn out of the pin to VSS. The pin sits on a PMOS diode to VDD. |
+| TRIM_LO0, TRIM_LO1, TRIM_LO2 | input | Code of the 2.4 GHz bank, bit 0 first. Static CMOS levels, 0 V or VDD. |
+| TRIM_HI0, TRIM_HI1, TRIM_HI2 | input | Code of the 5.2 GHz bank, bit 0 first. Static CMOS levels, 0 V or VDD. |
+| VDD | supply | 1.2 V supply, through the package. |
+| VSS | ground | Ground. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply at the bench side of the bond wire | 1.08 | 1.20 | 1.32 | V |
+| Bond wire to VDD | | 1 nH and 0.2 ohm | | |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current drawn from IREF | | 100 | | uA |
+| Output resistance of the reference source | | 1 | | Mohm |
+| Source and load impedance | | 50 | | ohm |
+| Trim code of each bank | 0 | 4 | 7 | |
+
+Every bench feeds VDD from the bench supply through the package's bond wire of 1 nH and 0.2 ohm. The decoupling inside the IP is damped for this package, and the amplifier stays unconditionally stable with twice its inductance (least mu of 1.033 with 2 nH, sparam bench of the run named in the results table). The benches drive the trim pins from 0 V or VDD through 1 kohm, because the pins only reach MOS gates.
+
+The results below are given at four corners:
+
+| Corner | MOS | VDD | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+
+## Trim
+
+A bank code is TRIM_x0 + 2 TRIM_x1 + 4 TRIM_x2. A higher code switches in more capacitance and lowers that band's peak, by about 2 % a step in both bands at tt. Code 4 puts both peaks at band centre at tt. Process, temperature and supply move the peaks by up to about 5 % before trim, which is more than the 3 % that the specification allows after trim, so the codes must be set for every part.
+
+The trim procedure needs one S21 sweep over both bands for each step. S21 is measured at codes 4 and 4, and the peaks are taken below and above 3.5 GHz. The 5.2 GHz code is picked first from the tank law, because that bank loads the 2.4 GHz tank, and S21 is measured again. The 2.4 GHz code is then picked from the new sweep. Last, the four neighbouring pairs of codes are measured, and we keep the pair whose worse peak error is smaller. Five to seven sweeps are usually enough.
+
+`python3 -m lna.trim FILE.s2p --codes LO HI` reads a measured two-port Touchstone file taken at codes LO and HI and prints both peaks and the next codes. For example, the S21 of the ss_hot corner at codes 4 and 4 (from the trim bench of the run named in the results table, written out as Touchstone) gives:
+
+```
+$ python3 -m lna.trim ss_hot_code44.s2p --codes 4 4
+lo peak 2.3081 GHz, error -3.83 %, next code 3
+hi peak 5.0231 GHz, error -3.40 %, next code 2
+Measure again at the 5.2 GHz code before taking the 2.4 GHz one, because that bank loads the 2.4 GHz tank.
+```
+
+At this corner the neighbour search then settles on codes 2 and 2, which leave errors of 0.69 % and 1.00 %.
+
+## Results
+
+Every figure in the table comes from the extracted netlists of the six drawn blocks, with the top level's wire estimates, the off-core inductor models and the package, at the codes that the trim procedure picked at each corner. Rows marked model come from the Python model of gain, noise, IIP3 and tank detuning. The mismatch rows are 30 samples at tt, each trimmed on its own. A stretch row is reported and gates nothing.
+
+<!-- generated by python3 -m lna.plots --table; edit the generator, not this block -->
+
+Generated by `python3 -m lna.plots --table` from the run of `signoff run signoff/lna.toml` on 23 December 2026, which ended in SIGNOFF OPEN (build/signoff/lna).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.4 GHz | at least 9 dB | 15.16 | 12.77 | 14.31 | 16.87 | extracted | met |
+| S21 at 5.2 GHz | at least 9 dB | 14.97 | 13.15 | 15.08 | 16.31 | extracted | met |
+| S21 at 2.4 GHz over mismatch | at least 9 dB | 14.67 to 15.62 over 30 samples |  |  |  | extracted | met |
+| S21 at 5.2 GHz over mismatch | at least 9 dB | 14.47 to 15.46 over 30 samples |  |  |  | extracted | met |
+| Noise figure at 2.4 GHz | at most 5 dB | 2.88 | 3.76 | 2.65 | 2.09 | extracted | met |
+| Noise figure at 5.2 GHz | at most 5 dB | 3.33 | 3.98 | 2.66 | 2.73 | extracted | met |
+| Noise figure at 2.4 GHz, stretch | at most 4 dB (stretch) | 2.88 | 3.76 | 2.65 | 2.09 | extracted | met (stretch) |
+| Noise figure at 5.2 GHz, stretch | at most 4 dB (stretch) | 3.33 | 3.98 | 2.66 | 2.73 | extracted | met (stretch) |
+| S11 at 2.4 GHz | at most -7 dB | -20.10 | -12.51 | -12.16 | -24.99 | extracted | met |
+| S11 at 5.2 GHz | at most -7 dB | -11.85 | -9.67 | -9.43 | -11.75 | extracted | met |
+| Least mu from 0.1 to 15 GHz | at least 1 | 1.045 | 1.061 | 1.054 | 1.033 | extracted | met |
+| S21 peak error near 2.4 GHz after trim | at most 3 % | 0.22 | 0.69 | 1.09 | 0.48 | extracted | met |
+| S21 peak error near 5.2 GHz after trim | at most 3 % | 0.005 | 1.00 | 1.23 | 0.25 | extracted | met |
+| S21 peak error near 2.4 GHz before trim, reported | none, reported | 0.22 | 3.83 | 3.53 | 4.83 | extracted | measured (stretch) |
+| S21 peak error near 5.2 GHz before trim, reported | none, reported | 0.005 | 3.40 | 3.20 | 3.80 | extracted | measured (stretch) |
+| 2.4 GHz output tone against AC gain, magnitude | at most 1.5 dB | 0.028 | 0.015 | 0.021 | 0.032 | extracted | met |
+| 5.2 GHz output tone against AC gain, magnitude | at most 1.5 dB | 0.036 | 0.008 | 0.009 | 0.034 | extracted | met |
+| Lower of the two tone gains, typical | at least 9 dB | 14.93 |  |  |  | extracted | met |
+| Lower of the two tone gains | at least 9 dB | 14.93 | 12.76 | 14.28 | 16.28 | extracted | met |
+| Supply power from a transient, bias branch included | at most 15 mW | 8.10 |  |  |  | extracted | met |
+| Model S21 against transistors at 2.4 GHz, magnitude | at most 1 dB |  |  |  |  | model | not measured |
+| Model S21 against transistors at 5.2 GHz, magnitude | at most 1 dB |  |  |  |  | model | not measured |
+| IIP3 at 2.4 GHz from the model, stretch | at least -18 dBm (stretch) |  |  |  |  | model | not measured (stretch) |
+| IIP3 at 5.2 GHz from the model, stretch | at least -18 dBm (stretch) |  |  |  |  | model | not measured (stretch) |
+
+<!-- end of generated table -->
+
+At tt the amplifier draws 6.75 mA from the supply: 3.38 mA in the stage, 3.27 mA in the buffer and both mirror copies, and the 100 uA reference (supply bench of the same run). The noise parameters at RFIN at tt, from the fit behind the NFmin plot below, are NFmin 1.94 dB, Rn 37.6 ohm and Gamma_opt 0.54 at 8 degrees at 2.4 GHz, and NFmin 3.28 dB, Rn 25.2 ohm and Gamma_opt 0.13 at 28 degrees at 5.2 GHz, so the noise optimum sits near the upper band. At 2.4 GHz the 50 ohm source is therefore about 0.9 dB from NFmin.
+
+## Plots
+
+Every plot names the run that made it in its footer.
+
+![S21 at every corner](s21.png)
+
+S21 of the trimmed amplifier at every corner, with the codes that each corner was trimmed to.
+
+![S11 at every corner](s11.png)
+
+S11 at every corner. The 5.2 GHz match is the weaker one, and it is worst at the slow corners.
+
+![S22 at every corner](s22.png)
+
+S22 at every corner. No row judges it. With the follower's output resistance of about 33 ohm it stays between -8.4 and -10.8 dB at 2.4 GHz and between -11.3 and -14.1 dB at 5.2 GHz.
+
+![Noise figure at every corner](nf.png)
+
+Noise figure with a 50 ohm source at every corner, in 100 MHz steps from 2.4 to 5.2 GHz. The figure between the bands follows the gain notch and is clipped.
+
+![NFmin and Gamma_opt at tt](nfmin.png)
+
+NFmin and Gamma_opt at RFIN at tt. They come from a fit of the transistors' noise factor at 13 source reflections at each frequency, run by `python3 -m lna.plots` on the extracted netlists with the noise_source bench, and not from the model. The notch between the bands is left out.
+
+![Peak frequency against code](peak_code.png)
+
+S21 peak against bank code at every corner, from the S21 sweeps of the trim procedure. Where the run holds the model bench, the model's peak at every code is drawn beside the transistors' peak.
+
+![Two-tone output spectrum](twotone.png)
+
+Output spectrum at tt with a -40 dBm tone in each band, from the two-tone transient with a Hann window, in dBm into 50 ohm. The third-order products are marked.
+
+![S21 over mismatch](mismatch.png)
+
+S21 of 30 mismatch samples at tt, each trimmed on its own, against the amplifier without mismatch.
+
+The layout plots show each drawn block with its size and area:
+
+![lna_stage](layout_lna_stage.png)
+![lna_bank_lo](layout_lna_bank_lo.png)
+![lna_bank_hi](layout_lna_bank_hi.png)
+![lna_buffer](layout_lna_buffer.png)
+![lna_bias](layout_lna_bias.png)
+![lna_decap](layout_lna_decap.png)
+
+## Linearity
+
+The IIP3 rows of the results table come from the model, which takes each device's second- and third-order coefficients from DC sweeps of the stage and the buffer and feeds them through the amplifier's own network at the tones, at their 50 MHz spacing and at twice the tone frequency. The follower sets the intercept in both bands. A transistor two-tone on the extracted amplifier checks it. It was run on 23 December 2026 by `make linearity` at tt and ss_hot, at the codes that the trim picked (4 and 4 at tt, 2 and 2 at ss_hot), with tones 50 MHz apart at -40, -35 and -30 dBm each and 10 ns of settling before a 20 ns window. The third-order products rise by 3.01 to 3.17 dB per dB of input at every corner, band and step of level, and halving the time step with a tighter reltol moved them by 0.06 dB or less. The table quotes the lower of the two products at -35 dBm a tone.
+
+| Figure | tt, 2.4 GHz | tt, 5.2 GHz | ss_hot, 2.4 GHz | ss_hot, 5.2 GHz |
+|---|---|---|---|---|
+| IIP3, transistors | -11.8 dBm | -11.4 dBm | -10.3 dBm | -10.5 dBm |
+| IIP3, model | -12.6 dBm | -12.8 dBm | -10.8 dBm | -11.6 dBm |
+| Input P1dB, transistors | -21.8 dBm | -21.1 dBm | -20.2 dBm | -19.9 dBm |
+| Output P1dB, transistors | -7.7 dBm | -7.2 dBm | -8.4 dBm | -7.7 dBm |
+
+The model reads 0.6 to 1.4 dB below the transistors, so the IIP3 rows err on the safe side. Compression was found with one tone at band centre stepped up from -40 dBm. The buffer's sink-gate filter and the gate bias settle over tens of nanoseconds at large signal, so the gain still drifted by up to 0.0012 dB/ns at the compression point after 10 ns.
+
+A strong 2.4 GHz signal compresses the 5.2 GHz band, since both share one path. With a -40 dBm tone at 5.2 GHz, the table gives the 5.2 GHz gain without a blocker and its change with one (same run):
+
+| 2.4 GHz blocker | tt | ss_hot |
+|---|---|---|
+| none | 14.94 dB | 13.21 dB |
+| -30 dBm | -0.23 dB | -0.15 dB |
+| -25 dBm | -0.77 dB | -0.50 dB |
+| -20 dBm | -2.84 dB | -1.73 dB |
+| -15 dBm | -7.71 dB | -5.21 dB |
+
+## Caveats
+
+- The five inductors are lumped models with a Q of 10 at both band centres and no temperature coefficient. Their own capacitance, coupling to each other and to the core, and their pads are not modelled.
+- The cap_cmim model has no plate inductance and no substrate network, and the banks, Cc1, Cc3 and C3 are all MIM. With the kit's RF MIM model (cap_rfcmim) in place of cap_cmim for Cc1, C3, Cex and Cc3, the extracted amplifier loses 0.34 to 0.39 dB of S21 and gains 0.14 to 0.22 dB of NF at tt and ss_hot, and the trimmed codes and peak errors do not change (`make rfcmim`, 23 December 2026). NF at 5.2 GHz at ss_hot then reads 4.20 dB, within the 5 dB limit and over the 4 dB stretch target. That run counts the bottom plate's substrate capacitance twice, since the extraction holds it already, and Cex lies below the model's stated size range, so the figures are a pessimistic bound.
+- The ground is ideal, because VSS is the benches' node 0. Any inductance in the ground return adds to the 0.174 nH of Ls and moves the input match, so VSS needs a low-inductance connection to the board.
+- The top level is not drawn. Wire estimates on the nets between blocks and to the inductors stand in for its wiring.
+- No bench covers the antenna and density rules, ESD (no pin has protection), the two-tone transient at the crossings of process, passives, supply, temperature and reference current, or mismatch on any figure other than the two S21 rows.
