@@ -52,12 +52,20 @@ class Session:
                        corner=os.environ.get("SIGNOFF_CORNER"))
 
         # by hand, outside signoff
-        folder = ROOT / "build" / "bench" / corner / bench
+        return cls.by_hand(ROOT / "build" / "bench" / corner / bench, corner, [ROOT / "cells" / f"{name}.spice" for name in LEAF_CELLS])
+
+    @classmethod
+    def by_hand(cls, folder, corner, sources, stream=sys.stdout, options=False):
+        """A session outside signoff in folder: the corner's header, with the configuration's [spice]
+        options where asked, and the block netlists in sources."""
+        folder = Path(folder)
+        if missing := [str(path) for path in sources if not Path(path).exists()]:
+            raise BenchError(f"no netlist {', '.join(missing)}; run make first")
         folder.mkdir(parents=True, exist_ok=True)
         kit.spiceinit(folder)
-        (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
-        (folder / "cells.spice").write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in LEAF_CELLS))
-        return cls(folder, folder / "header.spice", folder / "cells.spice", corner=corner)
+        (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner) + (kit.spice_options() if options else ""))
+        (folder / "cells.spice").write_text("".join(Path(path).read_text() for path in sources))
+        return cls(folder, folder / "header.spice", folder / "cells.spice", stream=stream, corner=corner)
 
     def compose(self, deck, params):
         """The deck with the header and netlist ahead of it, its includes made absolute, and params set last."""

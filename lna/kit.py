@@ -69,6 +69,12 @@ def header(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
+def spice_options():
+    """The [spice] options of the amplifier's signoff configuration, as an .options line."""
+    options = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text()).get("spice", {}).get("options", "")
+    return f".options {options}\n" if options.strip() else ""
+
+
 def absolute_includes(text, folder):
     """The deck text with each .include resolved against the folder that the deck sits in."""
     return re.sub(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?",

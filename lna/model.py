@@ -833,13 +833,8 @@ def session_at(corner, folder, extracted=True):
     """A bench session by hand at one corner, on the extracted blocks or on the schematic."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit(folder)
-    (folder / "header.spice").write_text(f"* {corner}\n" + kit.header(corner))
     sources = [(ROOT / "build" / "extracted" if extracted else ROOT / "cells") / f"{block}.spice" for block in bench.LEAF_CELLS]
-    if missing := [path.name for path in sources if not path.exists()]:
-        raise kit.BenchError(f"no netlist {', '.join(missing)}; run make layout and signoff extract first")
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in sources))
-    return bench.Session(folder, folder / "header.spice", folder / "cells.spice", stream=open(folder / "runs.log", "w"))
+    return bench.Session.by_hand(folder, corner, sources, stream=open(folder / "runs.log", "w"))
 
 
 def at_corner(corner="tt", extracted=True, folder=None):

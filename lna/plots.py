@@ -249,11 +249,6 @@ def plot_noise(run):
 
 # NFmin from a fit over source reflections
 
-def spice_options():
-    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options")
-    return f".option {options}\n" if options else ""
-
-
 def extracted_netlist():
     return "".join(need(EXTRACTED / f"{block}.spice", "an extracted netlist").read_text() for block in bench.LEAF_CELLS)
 
@@ -285,7 +280,7 @@ def noise_parameters_at(frequency, codes, header, netlist):
 
 def noise_parameter_sweep(run):
     codes = run.codes("noise", "tt")
-    header = "* tt\n" + kit.header("tt") + spice_options()
+    header = "* tt\n" + kit.header("tt") + kit.spice_options()
     netlist = extracted_netlist()
     sources = [ROOT / "benches" / name for name in ("noise_source.sp", "fixture.spice")]
     sources += [ROOT / "cells" / name for name in ("lna_dualband.spice", "ind_q10.spice")]

@@ -8,7 +8,6 @@ import datetime
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +21,6 @@ from .trim import TrimError
 ROOT = kit.ROOT
 EXTRACTED = ROOT / "build" / "extracted"
 OUTPUT = ROOT / "build" / "touchstone"
-CONFIG = ROOT / "signoff" / "lna.toml"
 CODES_LINE = re.compile(r"(?im)^!\s*trim codes\s+lo\s+(\d)\s+hi\s+(\d)\s*$")
 
 RFCMIM = ROOT / "build" / "rfcmim"
@@ -37,26 +35,10 @@ RFCMIM_RANGE_UM = (7.0, 75.0)
 CAPACITOR_LINE = re.compile(r"(?im)^(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$")
 
 
-def spice_options():
-    """The [spice] options of the amplifier's signoff configuration, as an .options line."""
-    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
-    return f".options {options}\n" if options.strip() else ""
-
-
 def extracted_session(folder, corner, stream, netlists=EXTRACTED):
     """A bench session on the six extracted blocks at one corner, run in its own folder."""
-    folder = Path(folder).resolve()
     sources = [Path(netlists) / f"{name}.spice" for name in LEAF_CELLS]
-    missing = [str(path) for path in sources if not path.exists()]
-    if missing:
-        raise BenchError(f"no extraction in {', '.join(missing)}; run make first")
-    folder.mkdir(parents=True, exist_ok=True)
-    kit.spiceinit(folder)
-    header = folder / "header.spice"
-    header.write_text(f"* {corner}\n" + kit.header(corner) + spice_options())
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(path.read_text() for path in sources))
-    return Session(folder, header, netlist, stream=stream)
+    return Session.by_hand(Path(folder).resolve(), corner, sources, stream=stream, options=True)
 
 
 def write_touchstone(path, frequency, s11, s12, s21, s22, comments):
