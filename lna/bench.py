@@ -34,6 +34,13 @@ def read_columns(path, columns):
     return data.T
 
 
+def read_sparameters(path):
+    """Frequency, S11, S12, S21 and S22 from the sparam bench's data file."""
+    frequency, *parts = read_columns(path, 9)
+    s11, s12, s21, s22 = (parts[2 * n] + 1j * parts[2 * n + 1] for n in range(4))
+    return frequency, s11, s12, s21, s22
+
+
 class Session:
     """One bench run in one folder: the corner's header, the circuit's netlist, and fresh ngspice runs."""
 
@@ -111,9 +118,7 @@ class Session:
 
     def sparameters(self, code_lo, code_hi, **params):
         folder = self.run("sparam.sp", code_lo=code_lo, code_hi=code_hi, **params)
-        frequency, *parts = read_columns(folder / "sparam.dat", 9)
-        s11, s12, s21, s22 = (parts[2 * n] + 1j * parts[2 * n + 1] for n in range(4))
-        return frequency, s11, s12, s21, s22
+        return read_sparameters(folder / "sparam.dat")
 
     def trimmed(self):
         return trim.trim(self.response, trim.TankLaw.from_model(), log=self.stream)

@@ -192,8 +192,7 @@ def blocking(corner, level):
 
 
 def model_iip3(corner):
-    """IIP3 of the model helper's lna.model at the corner and codes of the transistor runs, in dBm."""
-    from . import model
+    """The model's IIP3 at the corner and codes of the transistor runs, in dBm."""
     built = model.at_corner(corner.name, extracted=True, folder=corner.folder / "model")
     return {band: built.iip3(centre, *corner.codes)["dbm"] for band, centre in BANDS.items()}
 

@@ -189,8 +189,7 @@ def band_lines(axes):
 
 
 def sparameters(folder):
-    frequency, *parts = bench.read_columns(need(folder / "sparam.dat", "S-parameter data"), 9)
-    s11, s12, s21, s22 = (parts[2 * n] + 1j * parts[2 * n + 1] for n in range(4))
+    frequency, s11, s12, s21, s22 = bench.read_sparameters(need(folder / "sparam.dat", "S-parameter data"))
     return frequency, {"S11": s11, "S12": s12, "S21": s21, "S22": s22}
 
 
