@@ -68,7 +68,7 @@ The one item left in `signoff/pending`, which CI prints, is the placement of the
 
 ## Model
 
-`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss, the stage as a nodal solve of G, S and the cascode node together with D, X and VDD, both banks as pi sections at every code, the package and the decap at VDD, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the transistors on S21 within 0.14 dB at every corner, and its IIP3 lies 0.6 to 1.4 dB below a transistor two-tone at tt and ss_hot (`make linearity`, in the datasheet).
+`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss, the stage as a nodal solve of G, S and the cascode node together with D, X and VDD, both banks as pi sections at every code, the package and the decap at VDD, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the extracted transistors on S21 within 0.14 dB at every corner (model bench of the `signoff run signoff/lna.toml` of 23 December 2026), and its IIP3 lies 0.6 to 1.4 dB below a transistor two-tone on the extraction at tt and ss_hot (`make linearity` of 23 December 2026, in the datasheet).
 
 ## Set-up
 
