@@ -56,7 +56,12 @@ def device(pcell, **params):
             python = os.environ.get("PYTHON_EXE")
             if not python:
                 raise RuntimeError("PYTHON_EXE must name a Python with the klayout module")
-            subprocess.run([python, str(Path(__file__).with_name("pcell.py")), str(path), name, pcell, *words], check=True)
+            # The kit's library writes its preprocessed modules under the temporary folder with fixed
+            # names, so each build gets its own folder and two builds on one machine don't collide.
+            scratch = BUILD / "tmp"
+            scratch.mkdir(parents=True, exist_ok=True)
+            subprocess.run([python, str(Path(__file__).with_name("pcell.py")), str(path), name, pcell, *words], check=True,
+                           env=os.environ | {"TMPDIR": str(scratch)})
     cells = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name]
     if len(cells) != 1:
         raise RuntimeError(f"{path} holds no cell {name}")
