@@ -142,9 +142,12 @@ def figures_sparam(session):
     found["mu_min"] = float(np.min(mu))
     found["mu_min_inband"] = float(np.min(mu[frequency >= 1e9]))
 
-    # design figure: the same amplifier behind twice the package's bond-wire inductance
+    # design figures: the same amplifier behind twice the bond wire's inductance, and with 0.5 nH
+    # in the IP's down-bonds
     frequency, *parameters = session.sparameters(*codes, lsupply="2n")
     found["mu_min_2nh"] = float(np.min(rf.mu_factor(*parameters)))
+    frequency, *parameters = session.sparameters(*codes, lground="0.5n")
+    found["mu_min_ground_0n5"] = float(np.min(rf.mu_factor(*parameters)))
     found["code_lo"], found["code_hi"] = codes
     return found
 
@@ -183,10 +186,31 @@ def figures_noise_parameters(session):
         gamma_opt = (1 - 50 * y_opt) / (1 + 50 * y_opt)
         found[f"nfmin_{band}_db"] = 10 * np.log10(f_min)
         found[f"nf50_{band}_db"] = 10 * np.log10(factors[0])
+        found[f"nf_above_nfmin_{band}_db"] = found[f"nf50_{band}_db"] - found[f"nfmin_{band}_db"]
         found[f"rn_{band}_ohm"] = rn
         found[f"gamma_opt_{band}_mag"] = abs(gamma_opt)
         found[f"gamma_opt_{band}_deg"] = np.degrees(np.angle(gamma_opt))
     found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+DRIVERS = ("1m", "1meg")
+
+
+def driver_shift(session, code_lo=4, code_hi=4):
+    """Peak frequency (%) and S21 (dB) at both band centres with the trim pins driven from 1 Mohm
+    against 1 mohm, at one pair of codes."""
+    measured = []
+    for resistance in DRIVERS:
+        folder = session.run("response.sp", code_lo=code_lo, code_hi=code_hi, rtrim=resistance)
+        frequency, real, imaginary = read_columns(folder / "response.dat", 3)
+        s21 = real + 1j * imaginary
+        measured.append((trim.peaks(frequency, s21), [rf.db20(at(frequency, s21, centre)) for centre in BANDS.values()]))
+    (peaks_low, gains_low), (peaks_high, gains_high) = measured
+    found = {}
+    for index, band in enumerate(BANDS):
+        found[f"driver_peak_shift_{band}_pct"] = abs(peaks_high[index] / peaks_low[index] - 1) * 100
+        found[f"driver_s21_shift_{band}_db"] = abs(gains_high[index] - gains_low[index])
     return found
 
 
@@ -196,6 +220,10 @@ def figures_trim(session):
     found |= {f"peak_error_{band}_pct": abs(error) for band, error in zip(BANDS, result.errors)}
     found["code_lo"], found["code_hi"] = result.codes
     found["measurements"] = result.measurements
+
+    # the banks' tuning against the trim pins' driver, at tt alone since it costs two runs
+    if session.corner == "tt":
+        found |= driver_shift(session)
     return found
 
 

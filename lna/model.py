@@ -46,8 +46,12 @@ def number(text):
 
 # Input network and stage
 
-def tank(l3, c3, omega):
-    z_l = rf.inductor(l3, omega)
+def coil(design, name, omega):
+    """An off-core inductor with the resistance of its leads."""
+    return rf.inductor(design[name], omega) + design.get(f"r_{name}", 0.0)
+
+
+def tank(z_l, c3, omega):
     return z_l / (1 + 1j * omega * c3 * z_l)
 
 
@@ -55,13 +59,13 @@ def stage_matrix(design, omega, y_source):
     """Node admittance matrix of G, S and M (M1 drain) with D, and VDD at M2's gate, at AC ground.
 
     M1's bulk is on VSS, so a voltage at S also turns on gmb."""
-    m1, ct, ls = design["m1"], design["ct"], design["ls"]
+    m1, ct = design["m1"], design["ct"]
     gm, cgd, cgb = m1["gm"], m1["cgd"], m1["cgb"]
     gmb = m1.get("gmb", 0.0)
     gm2 = design["gm2"]
     y_ct, y_gd = 1j * omega * ct, 1j * omega * cgd
     y_ds = m1["gds"] + 1j * omega * m1.get("cds", 0.0)
-    y_s = 1 / rf.inductor(ls, omega) + design.get("g_source", 0.0) + 1j * omega * design.get("cs", 0.0)
+    y_s = 1 / coil(design, "ls", omega) + design.get("g_source", 0.0) + 1j * omega * design.get("cs", 0.0)
     y_m = design.get("g_mid", 0.0) + 1j * omega * design["cm"]
     g = y_source + 1 / design["rbias"] + design.get("g_gate", 0.0) + 1j * omega * cgb
     return np.array([
@@ -79,10 +83,11 @@ def stage_solve(design, omega, y_source, injections):
 
 
 def amplifier_matrix(design, omega, y_source, network):
-    """Node admittance matrix of G, S, M, D, X and VDD: the stage, its couplings to D and to M2's
-    gate at VDD, and the output network's matrix of D, X and VDD (without the stage)."""
+    """Node admittance matrix of G, S, M, D, X, VDD and VSS: the stage, its couplings to D and to
+    M2's gate at VDD, and the output network's matrix of D, X, VDD and VSS (without the stage)."""
     cascode = design["cascode"]
-    matrix = np.zeros((6, 6), dtype=complex)
+    size = 3 + network.shape[0]
+    matrix = np.zeros((size, size), dtype=complex)
     matrix[:3, :3] = stage_matrix(design, omega, y_source)
     matrix[3:, 3:] = network
     d, v = 3, 5
@@ -102,8 +107,8 @@ def ladder(design, omega):
     """Series elements from RFIN to G, each with the shunt capacitance of the node ahead of it."""
     shunt = design.get("shunt", {})
     return [(shunt.get("rfin", 0.0), 1 / (1j * omega * design["cc1"])),
-            (shunt.get("a", 0.0), rf.inductor(design["lg"], omega)),
-            (shunt.get("b", 0.0), tank(design["l3"], design["c3"], omega))]
+            (shunt.get("a", 0.0), coil(design, "lg", omega)),
+            (shunt.get("b", 0.0), tank(coil(design, "l3", omega), design["c3"], omega))]
 
 
 def source_at_gate(design, omega, source):
@@ -152,7 +157,7 @@ def evaluate(design, omega, t_res=T_ROOM, source=RS, network=None, readout=(1, 0
     # Unit sources: source EMF, Rbias, Ls loss, M1 channel, M2 channel, and the output network at D.
     # Left out are M1's induced gate noise, the bias mirror's noise reaching G through Rbias and
     # the gate resistance of the drawn devices, beyond what the drain noise run holds.
-    y_ls = 1 / rf.inductor(design["ls"], omega)
+    y_ls = 1 / coil(design, "ls", omega)
     m2_channel = unit((2, 1)) if network is None else unit((2, 1), (3, -1))
     injections = [unit((0, emf * y_source)), unit((0, 1)), unit((1, y_ls)), unit((1, 1), (2, -1)), m2_channel]
     if network is not None:
@@ -171,7 +176,7 @@ def evaluate(design, omega, t_res=T_ROOM, source=RS, network=None, readout=(1, 0
     densities = [
         4 * K * t_res * network_loss / abs(emf) ** 2,
         4 * K * t_res / design["rbias"],
-        4 * K * t_res * rf.inductor(design["ls"], omega).real,
+        4 * K * t_res * coil(design, "ls", omega).real,
         design["m1"]["sid"],
         design["sid2"],
     ]
@@ -206,8 +211,8 @@ def noise_parameters(design, omega):
 def optimum_resistance(design, omega):
     """Source resistance of least noise at omega, the source reactance tuned out and loss-free."""
     z_probe = stage_solve(design, omega, 0.0, [[1, 0, 0]])[0, 0]
-    y_ls = 1 / rf.inductor(design["ls"], omega)
-    densities = np.array([4 * K * T_ROOM / design["rbias"], 4 * K * T_ROOM * rf.inductor(design["ls"], omega).real,
+    y_ls = 1 / coil(design, "ls", omega)
+    densities = np.array([4 * K * T_ROOM / design["rbias"], 4 * K * T_ROOM * coil(design, "ls", omega).real,
                           design["m1"]["sid"], design["sid2"]])
     factors = []
     resistances = np.geomspace(5, 500, 181)
@@ -262,28 +267,39 @@ class Banks:
 
 
 def network_matrix(output, code_lo, code_hi, f):
-    """Node admittance matrices of D, X and VDD at each frequency of f, or of D and X alone for an
-    ideal supply.
+    """Node admittance matrices of D, X, VDD and VSS at each frequency of f, or of D and X alone
+    for an ideal supply.
 
     VDD -- (L1 || bank_lo) -- X -- (L2 || bank_hi) -- D, with the loads at X and D. With a supply,
-    VDD is a node of its own, loaded by the package, the decap and the follower's drain, and the
-    follower draws its drain current from it in proportion to V(D)."""
+    VDD is a node of its own, fed through the bond wire and loaded by the follower's drain, and
+    the follower draws its drain current from it in proportion to V(D). VSS, the IP's ground
+    behind its down-bonds, holds the decap from VDD and the banks' and wires' shunts, so the
+    decap decouples VDD only as well as the down-bonds let it."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     w = 2 * np.pi * f
     banks = output["banks"]
     upper, shunt_v, shunt_x_lo = banks.y_lo(code_lo, f)
     lower, shunt_x, shunt_d = banks.y_hi(code_hi, f)
-    y_upper = upper + 1 / rf.inductor(output["l1"], w)
-    y_lower = lower + 1 / rf.inductor(output["l2"], w)
-    y_x = y_upper + y_lower + 1j * w * output["c_wire_x"] + shunt_x + shunt_x_lo
-    y_d = y_lower + 1j * w * output["c_wire_d"] + shunt_d + between(output["frequency"], output["y_load"], f)
+    y_upper = upper + 1 / coil(output, "l1", w)
+    y_lower = lower + 1 / coil(output, "l2", w)
+    to_ground_x = 1j * w * output["c_wire_x"] + shunt_x + shunt_x_lo
+    to_ground_d = 1j * w * output["c_wire_d"] + shunt_d
+    y_x = y_upper + y_lower + to_ground_x
+    y_d = y_lower + to_ground_d + between(output["frequency"], output["y_load"], f)
     if output.get("y_supply") is None:
         matrix = np.array([[y_d, -y_lower], [-y_lower, y_x]])
     else:
         grid = output["frequency"]
         y_follower, y_supply = between(grid, output["y_follower"], f), between(grid, output["y_supply"], f)
         y_back = between(grid, output["y_follower_back"], f)
-        matrix = np.array([[y_d, -y_lower, y_back], [-y_lower, y_x, -y_upper], [y_follower, -y_upper, y_upper + y_supply + shunt_v]])
+        y_bond, y_decap, y_ground = (between(grid, output[name], f) for name in ("y_bond", "y_decap", "y_ground"))
+        zero = 0 * w
+        matrix = np.array([
+            [y_d, -y_lower, y_back, -to_ground_d],
+            [-y_lower, y_x, -y_upper, -to_ground_x],
+            [y_follower, -y_upper, y_upper + y_supply + y_bond + y_decap + shunt_v, -y_decap - shunt_v],
+            [-to_ground_d, -to_ground_x, -y_decap - shunt_v, to_ground_d + to_ground_x + shunt_v + y_decap + y_ground + zero],
+        ])
     return np.moveaxis(matrix, -1, 0)
 
 
@@ -293,7 +309,7 @@ def drain_network(output, code_lo, code_hi, f):
     injection = np.zeros(matrix.shape[:2], dtype=complex)
     injection[:, 0] = 1.0
     voltages = np.linalg.solve(matrix, injection[..., None])[..., 0]
-    supply = voltages[:, 2] if voltages.shape[1] == 3 else np.zeros(voltages.shape[0], dtype=complex)
+    supply = voltages[:, 2] if voltages.shape[1] >= 3 else np.zeros(voltages.shape[0], dtype=complex)
     return voltages[:, 0], supply
 
 
@@ -423,7 +439,7 @@ def dbm(amplitude, resistance=RS):
 # Parameter set
 
 SCALARS = ("temperature", "stage_current", "gate_voltage", "follower_vgs", "rbias",
-           "lg", "l3", "ls", "l1", "l2", "l_bond", "r_bond",
+           "lg", "l3", "ls", "l1", "l2", "r_lg", "r_l3", "r_ls", "r_l1", "r_l2", "l_bond", "r_bond", "l_ground", "r_ground",
            "wire_a", "wire_b", "wire_g", "wire_s", "wire_x", "wire_d", "wire_scale",
            "m1_a1", "m1_a2", "m1_a3", "follower_b1", "follower_b2", "follower_b3")
 REAL = ("gm", "gmb", "gds", "cds", "ct", "cgd", "cgb", "cs", "cm", "g_gate", "g_source", "g_mid", "sid", "follower_noise",
@@ -513,7 +529,7 @@ def top_level():
     if not line:
         raise ParameterError(f"{TOP.name} has no inductor parameters")
     values = {name: number(value) for name, value in re.findall(r"(\w+)=(\S+)", line[1])}
-    wires = dict(re.findall(r"^xw\w*\s+(\w+)\s+vss\s+cparasitic\s+c=(\S+)", text, re.M | re.I))
+    wires = dict(re.findall(r"^xw\w*\s+(\w+)\s+vss(?:_stage)?\s+cparasitic\s+c=(\S+)", text, re.M | re.I))
     wires = {node.lower(): value for node, value in wires.items()}
     for node in ("a", "b", "g", "s", "x", "d"):
         if node not in wires:
@@ -522,15 +538,23 @@ def top_level():
     missing = {"lg", "l3", "ls", "l1", "l2"} - set(values)
     if missing:
         raise ParameterError(f"{TOP.name} has no value of {', '.join(sorted(missing))}")
-    return {name: values[name] for name in ("lg", "l3", "ls", "l1", "l2")} | {f"wire_{node}": values[f"wire_{node}"] for node in "abgsxd"}
+    leads = {name.lower(): number(value) for name, value in re.findall(r"^xr(l\w+)\s+\S+\s+\S+\s+rparasitic\s+r=(\S+)", text, re.M | re.I)}
+    if missing := {"lg", "l3", "ls", "l1", "l2"} - set(leads):
+        raise ParameterError(f"{TOP.name} has no lead resistance of {', '.join(sorted(missing))}")
+    return ({name: values[name] for name in ("lg", "l3", "ls", "l1", "l2")} | {f"r_{name}": leads[name] for name in ("lg", "l3", "ls", "l1", "l2")}
+            | {f"wire_{node}": values[f"wire_{node}"] for node in "abgsxd"})
+
+
+def fixture_parameters(text):
+    return {name: value for line in re.findall(r"^\.param\s+(.*)$", text, re.M) for name, value in re.findall(r"(\w+)=(\S+)", line)}
 
 
 def package():
-    """Bond wire inductance and resistance of the fixture, with its default parameters."""
+    """Bond wire and down-bond inductance and resistance of the fixture, with its default parameters."""
     text = FIXTURE.read_text()
-    params = {name: value for line in re.findall(r"^\.param\s+(.*)$", text, re.M) for name, value in re.findall(r"(\w+)=(\S+)", line)}
+    params = fixture_parameters(text)
     found = {}
-    for element, name in (("lbond", "l_bond"), ("rbond", "r_bond")):
+    for element, name in (("lbond", "l_bond"), ("rbond", "r_bond"), ("ldownbond", "l_ground"), ("rdownbond", "r_ground")):
         line = re.search(rf"^{element}\s+\S+\s+\S+\s+(\S+)", text, re.M)
         if not line:
             raise ParameterError(f"{FIXTURE.name} has no {element}")
@@ -541,10 +565,12 @@ def package():
 
 def trim_resistance():
     """Series resistance from each trim level to its pin in the fixture, which the banks are measured with."""
-    found = set(re.findall(r"^rt(?:lo|hi)\d\s+\S+\s+\S+\s+(\S+)", FIXTURE.read_text(), re.M))
+    text = FIXTURE.read_text()
+    found = set(re.findall(r"^rt(?:lo|hi)\d\s+\S+\s+\S+\s+(\S+)", text, re.M))
     if len(found) != 1:
         raise ParameterError(f"{FIXTURE.name} does not give every trim pin one series resistance")
-    return number(found.pop())
+    value = found.pop().strip("{}")
+    return number(fixture_parameters(text).get(value, value))
 
 
 def corner_temperature(header):
@@ -719,6 +745,7 @@ class Model:
         m1["cgb"] = self.value("cgb", f) + scale * p["wire_g"]
         return {
             "m1": m1, "ct": self.value("ct", f), "ls": p["ls"], "lg": p["lg"], "l3": p["l3"],
+            "r_ls": p["r_ls"], "r_lg": p["r_lg"], "r_l3": p["r_l3"],
             "cc1": self.value("cc1", f), "c3": self.value("c3", f), "rbias": p["rbias"],
             "g_gate": self.value("g_gate", f), "g_source": self.value("g_source", f), "g_mid": self.value("g_mid", f),
             "gm2": self.value("gm2", f), "cm": self.value("cm", f),
@@ -736,16 +763,17 @@ class Model:
         p, scale = self.parameters, self.parameters["wire_scale"]
         banks = Banks(self.frequency, *({kind + side: p[f"{band}_{kind}{side}"] for kind in "cg" for side in ("", "p", "n")}
                                         for band in ("lo", "hi")))
-        supply = self.supply() + p["follower_supply"]
-        return {"banks": banks, "l1": p["l1"], "l2": p["l2"], "c_wire_x": scale * p["wire_x"], "c_wire_d": scale * p["wire_d"],
+        supply = p["follower_supply"]
+        return {**self.package(), "banks": banks, "l1": p["l1"], "l2": p["l2"], "r_l1": p["r_l1"], "r_l2": p["r_l2"], "c_wire_x": scale * p["wire_x"], "c_wire_d": scale * p["wire_d"],
                 "frequency": self.frequency, "y_load": p["follower_input"] + (p["y_drain"] if stage else 0),
                 "y_supply": supply + (p["y_cascode"] if stage else 0), "y_follower": p["follower_drain"],
                 "y_follower_back": p["follower_supply_input"]}
 
-    def supply(self):
-        """Package and decap from VDD to ground."""
+    def package(self):
+        """Bond wire from VDD to the board, the decap from VDD to VSS and the down-bonds from VSS to the board."""
         p = self.parameters
-        return 1 / (p["r_bond"] + 2j * np.pi * self.frequency * p["l_bond"]) + p["y_decap"]
+        s = 2j * np.pi * self.frequency
+        return {"y_bond": 1 / (p["r_bond"] + s * p["l_bond"]), "y_decap": p["y_decap"], "y_ground": 1 / (p["r_ground"] + s * p["l_ground"])}
 
     def stage(self, f, code_lo, code_hi):
         """evaluate() with the output network at each frequency of f, kept for later calls."""
@@ -754,12 +782,12 @@ class Model:
         if key not in self.cache:
             t_res = self.parameters["temperature"]
             networks = network_matrix(self.output(stage=False), code_lo, code_hi, f)
-            readouts = zip(self.value("follower_gain", f), 0 * f, self.value("follower_supply_gain", f))
+            readouts = zip(self.value("follower_gain", f), 0 * f, self.value("follower_supply_gain", f), 0 * f)
 
             # The tanks, banks, package and decap are passive, so their noise at D is that of
             # the real part of their admittance there.
             passive = dict(self.output(stage=False), y_load=0 * self.frequency, y_follower=0 * self.frequency,
-                           y_follower_back=0 * self.frequency, y_supply=self.supply())
+                           y_follower_back=0 * self.frequency, y_supply=0 * self.frequency)
             tanks = 4 * K * t_res * (1 / drain_impedance(passive, code_lo, code_hi, f)).real
             follower = self.value("follower_noise", f)
             self.cache[key] = [evaluate(self.design(x), 2 * np.pi * x, t_res, network=network, readout=readout,

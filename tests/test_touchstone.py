@@ -7,7 +7,8 @@ import pytest
 
 from lna import kit, views
 
-# the specification's trim budget, in percent of band centre
+# The design's worst-corner target for the peak error after trim, in percent of band centre. It
+# is tighter than the specification's 3 %, so a view that drifts towards the limit fails here first.
 BUDGET_PCT = 2.0
 PEAK_LINE = re.compile(r"(?m)^(lo|hi) peak ([0-9.]+) GHz, error ([-+0-9.]+) %, next code (\d)$")
 
