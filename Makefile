@@ -50,10 +50,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 # the 5.2 GHz bank is drawn by the 2.4 GHz bank's script
 build/gds/lna_bank_hi.gds: layout/lna_bank_lo.py
 
-# the amplifier at tt, trimmed, on the schematic
-typical: | $(PYTHON)
-	$(PYTHON) -m lna.bench sparam --corner tt | grep -E '^(s21|s11|code)_'
-	$(PYTHON) -m lna.bench noise --corner tt | grep -E '^nf_'
+# the amplifier at tt, trimmed, on the extraction of every block, as signed off
+typical: $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	signoff sim signoff/lna.toml sparam noise --corner tt --samples 0 --out build/typical | grep -E '^(sparam|noise) tt:'
 
 test: all touchstone pytest signoff
 
@@ -81,7 +80,7 @@ plots: layout $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m lna.plots && $(PYTHON) -m lna.plots --table
 
 # Touchstone views of the extracted amplifier, one per corner at its trimmed codes (CI)
-.PHONY: touchstone linearity rfcmim
+.PHONY: touchstone linearity rfcmim rc
 
 touchstone: | $(PYTHON)
 	$(MAKE) --no-print-directory -j $(JOBS) $(CORNERS:%=build/touchstone/lna_%.s2p)
@@ -91,12 +90,17 @@ build/touchstone/lna_%.s2p: lna/views.py lna/bench.py lna/trim.py lna/tank.py ln
 		$(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m lna.views $*
 
-# outside CI, at tt and ss_hot on the extraction
+# outside CI, at every corner on the extraction
 linearity: | $(PYTHON)
 	$(PYTHON) -m lna.linearity
 
 rfcmim: | $(PYTHON)
 	$(PYTHON) -m lna.views --rfcmim
+
+# outside CI: the stage, banks and buffer extracted with wiring resistance, and the RF model on
+# M1, M2 and M3, against the capacitance-only extraction at tt and ss_hot
+rc: layout $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.rc
 
 clean:
 	rm -rf build

@@ -16,8 +16,8 @@ from .trim import TrimError
 
 BUILD = kit.ROOT / "build" / "linearity"
 DECK = "linearity_tones.sp"
-CORNERS = ("tt", "ss_hot")
-WORKERS = 2
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+WORKERS = 4
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 RELTOL = 1e-4

@@ -1,6 +1,7 @@
 """Stage re-size on the whole amplifier: M1's ratio and Cex swept, the input network re-tuned on the simulated input."""
 
 import argparse
+import csv
 import io
 import itertools
 import json
@@ -20,6 +21,11 @@ BANDS = bench.BANDS
 STRESS_CGS = 0.2
 WORST = ("ss_hot", "ss_cold")
 TARGETS = {"s21_db": 12.0, "nf_db": 4.0, "s11_db": -8.5}
+
+# the specification's limits, which each point of the sweep is judged on at every corner
+LIMITS = {"s21_db": 9.0, "nf_db": 5.0, "s11_db": -7.0}
+RECORDS = kit.ROOT / "doc" / "resize_sweep.csv"
+RECORDS_GENERATOR = "python3 -m lna.resize --records (the stage re-size on the schematic with the package, every corner)"
 SCALE = {"lg": 1e-9, "l3": 1e-9, "ls": 1e-9, "c3": 1e-12}
 
 
@@ -52,7 +58,7 @@ def write_variant(folder, point, stress_cgs=0.0, extracted=None):
     side = square_side(point["cex"])
     text = substitute(text, r"^xcex G S cap_cmim w=\S+ l=\S+", f"xcex G S cap_cmim w={side:.2f}u l={side:.2f}u")
     side = square_side(point["c3"])
-    text = substitute(text, r"^xc3 B G cap_cmim w=\S+ l=\S+", f"xc3 B G cap_cmim w={side:.2f}u l={side:.2f}u")
+    text = substitute(text, r"^xc3 (\w+ \w+) cap_cmim w=\S+ l=\S+", rf"xc3 \1 cap_cmim w={side:.2f}u l={side:.2f}u")
     if stress_cgs:
         text = substitute(text, r"^\.ends lna_stage", f"cstress G S {stress_cgs:.4g}\n.ends lna_stage")
     stage.write_text(text)
@@ -145,14 +151,21 @@ def judge(point, corner, folder, stress_cgs, extracted=None):
     return found
 
 
+def meets(found):
+    """Whether a corner's figures meet the specification's limits in both bands, mu included."""
+    return found["mu_min"] > 1 and all(found[band]["s21_db"] >= LIMITS["s21_db"] and found[band]["nf_db"] <= LIMITS["nf_db"]
+                                       and found[band]["s11_db"] <= LIMITS["s11_db"] for band in BANDS)
+
+
 def holds(found):
     return all(found[band]["s21_db"] >= TARGETS["s21_db"] and found[band]["nf_db"] <= TARGETS["nf_db"]
                and found[band]["s11_db"] <= TARGETS["s11_db"] for band in BANDS)
 
 
 def evaluate(args):
-    """One point of the sweep: (ratio, Ct, series resonance, replica fingers), Cex making up Ct with M1's Cgs."""
-    ratio, ct, f_series, nrep = args
+    """One point of the sweep: (ratio, Ct, series resonance, replica fingers, records), Cex making up Ct
+    with M1's Cgs. With records, the point is judged on the specification's limits at every corner."""
+    ratio, ct, f_series, nrep, records = args
     tables = {"m1": gmid.load("tt"), "m2": gmid.load("tt", sizing.cascode_length())}
     finger_width = gmid.bench_parameters()["wf"]
     written, _ = sizing.netlist_design(tables, finger_width, "tt")
@@ -181,6 +194,12 @@ def evaluate(args):
     try:
         point = retune(point, design, folder=folder)
         point["cgs_ff"] = design["m1"]["cgs"] * 1e15
+        if records:
+            for corner in kit.corners():
+                point[corner] = judge(point, corner, folder / corner, 0.0)
+            point["meets"] = all(meets(point[corner]) for corner in kit.corners())
+            point["noise_parameters"] = bench.figures_noise_parameters(session(folder / "noise_parameters", point, "tt"))
+            return point
         stress = STRESS_CGS * design["m1"]["cgs"]
         point["tt"] = judge(point, "tt", folder / "tt", 0.0)
         for corner in WORST:
@@ -208,6 +227,40 @@ def line(point):
     found = point["noise_parameters"]
     return text + "| holds | Gopt " + " ".join(
         f"{found[f'gamma_opt_{b}_mag']:.2f}/{found[f'gamma_opt_{b}_deg']:.0f} NFmin {found[f'nfmin_{b}_db']:.2f}" for b in BANDS)
+
+
+def record_row(point):
+    """One row of the sweep's records: the point, its worst figures over the corners and its noise optimum at tt."""
+    row = {"ratio": point["ratio"], "replica_fingers": point.get("nrep", 3), "cex_ff": round(point["cex"] * 1e15, 1)}
+    if "error" in point:
+        return row | {"error": point["error"]}
+    corners = list(kit.corners())
+    row |= {"cgs_ff": round(point["cgs_ff"], 1), "lg_nh": round(point["lg"] * 1e9, 3), "l3_nh": round(point["l3"] * 1e9, 3),
+            "c3_ff": round(point["c3"] * 1e15, 1), "ls_nh": round(point["ls"] * 1e9, 3),
+            "stage_ma_tt": round(point["tt"]["stage_ma"], 3), "power_mw_tt": round(point["tt"]["supply_ma"] * kit.corners()["tt"]["vdd"], 2)}
+    for band in BANDS:
+        worst = {"s21_db": min, "nf_db": max, "s11_db": max}
+        for figure, pick in worst.items():
+            value, corner = pick((point[c][band][figure], c) for c in corners)
+            row[f"{figure[:-3]}_{band}_worst_db"] = round(value, 2)
+            row[f"{figure[:-3]}_{band}_worst_corner"] = corner
+    row["mu_min"] = round(min(point[c]["mu_min"] for c in corners), 4)
+    found = point["noise_parameters"]
+    for band in BANDS:
+        row[f"nf_above_nfmin_{band}_db"] = round(found[f"nf_above_nfmin_{band}_db"], 3)
+        row[f"gamma_opt_{band}_mag"] = round(found[f"gamma_opt_{band}_mag"], 3)
+    row["meets_specification"] = "yes" if point["meets"] else "no"
+    return row
+
+
+def write_records(points, path=RECORDS):
+    rows = [record_row(point) for point in points]
+    names = list(dict.fromkeys(name for row in rows for name in row))
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by {RECORDS_GENERATOR}\n")
+        writer = csv.DictWriter(handle, fieldnames=names)
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def netlist_point():
@@ -243,11 +296,20 @@ def main(argv=None):
     parser.add_argument("--series", type=float, nargs="+", default=[3.5, 3.9, 4.3], help="series resonance of Lt with Ct, GHz")
     parser.add_argument("--replica", type=int, nargs="+", default=[3], help="fingers of the replica MB1, M1 has ratio times as many")
     parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--records", action="store_true",
+                        help=f"judge each point on the specification's limits at every corner and write {RECORDS.relative_to(kit.ROOT)}")
     args = parser.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     if args.extracted:
         return retune_extracted(Path(args.extracted).resolve(), args.jobs)
-    grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series], args.replica))
+    grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series], args.replica,
+                                  [args.records]))
+    if args.records:
+        with ProcessPoolExecutor(args.jobs) as pool:
+            points = list(pool.map(evaluate, grid))
+        write_records(points)
+        print(RECORDS.read_text(), end="")
+        return 0
     with ProcessPoolExecutor(args.jobs) as pool:
         points = list(pool.map(evaluate, grid))
     print("S21/NF/S11 in dB per band (2.4, 5.2 GHz); ss corners with 20 % more Cgs from G to S; package in every run")
