@@ -51,7 +51,9 @@ def coil(design, name, omega):
     return rf.inductor(design[name], omega) + design.get(f"r_{name}", 0.0)
 
 
-def tank(z_l, c3, omega):
+def tank(l3, c3, omega, lead=0.0):
+    """L3, with its leads' resistance, in parallel with C3."""
+    z_l = rf.inductor(l3, omega) + lead
     return z_l / (1 + 1j * omega * c3 * z_l)
 
 
@@ -108,7 +110,7 @@ def ladder(design, omega):
     shunt = design.get("shunt", {})
     return [(shunt.get("rfin", 0.0), 1 / (1j * omega * design["cc1"])),
             (shunt.get("a", 0.0), coil(design, "lg", omega)),
-            (shunt.get("b", 0.0), tank(coil(design, "l3", omega), design["c3"], omega))]
+            (shunt.get("b", 0.0), tank(design["l3"], design["c3"], omega, design.get("r_l3", 0.0)))]
 
 
 def source_at_gate(design, omega, source):

@@ -119,8 +119,11 @@ def retune(point, design, corner="tt", rounds=3, folder=None, free=("l3", "c3"),
                 gammas.append(abs((z - 50) / (z + 50)))
             return max(gammas) + 0.1 * sum(gammas)
 
+        # Each value stays within a factor of two of where it starts. Unbounded, the search can run
+        # off to an L3 of henries, where the tank is C3 alone and the ladder model no longer holds.
         start = [point[name] / SCALE[name] for name in free]
-        best = minimize(worst, start, method="Nelder-Mead", options={"xatol": 1e-4, "fatol": 1e-5, "maxiter": 2000})
+        bounds = [(value / 2, value * 2) for value in start]
+        best = minimize(worst, start, method="Nelder-Mead", bounds=bounds, options={"xatol": 1e-4, "fatol": 1e-5, "maxiter": 2000})
         point.update({name: value * SCALE[name] for name, value in zip(free, best.x)})
     run = session(Path(folder) / "retuned", point, corner, extracted=extracted)
     measured = input_impedance(run, point)
