@@ -11,6 +11,13 @@ xm1 mid G S VSS sg13_lv_nmos w={wf*n1} l={lf} ng={n1}
 + as={wf*(2*zend+(n1-2)/2*zmid)} ad={wf*zmid/2*n1}
 + ps={2*(wf*(2+(n1-2)/2)+2*zend+(n1-2)/2*zmid)} pd={(wf+zmid)*n1}
 
+* cascode gate capacitor, 4 x 240 um2 at about 12.7 fF/um2 to VSS, right at M2's gate bar
+* Fingers 1 um long keep the inversion channel's R_sq L / (12 W) near 0.3 ohm for all 40.
+xmc1 VSS VDD VSS VSS sg13_lv_nmos w=240u l=1u ng=10 ad=45.6p as=52.8p pd=243.8u ps=292.4u
+xmc2 VSS VDD VSS VSS sg13_lv_nmos w=240u l=1u ng=10 ad=45.6p as=52.8p pd=243.8u ps=292.4u
+xmc3 VSS VDD VSS VSS sg13_lv_nmos w=240u l=1u ng=10 ad=45.6p as=52.8p pd=243.8u ps=292.4u
+xmc4 VSS VDD VSS VSS sg13_lv_nmos w=240u l=1u ng=10 ad=45.6p as=52.8p pd=243.8u ps=292.4u
+
 * cascode as wide as M1, which keeps the drain capacitance near 190 fF. Its 0.2 um gate has a lower
 * threshold than 0.13 um in this kit, so M1 keeps 0.43 V of VDS at 1.08 V and -40 C.
 xm2 D VDD mid VSS sg13_lv_nmos w={wf*n2} l={lc} ng={n2}
@@ -35,11 +42,11 @@ xrbias ISTG G VSS rppd w=0.5u l=58u b=0
 * Concurrent Dual-Band CMOS Low Noise Amplifier", IEEE Access, 2017, sections III.A and III.B)
 xcex G S cap_cmim w=6.25u l=6.25u
 
-* input DC block, 4 pF so that its reactance is small in both bands
-xcc1 RFIN A cap_cmim w=51.6u l=51.6u
+* input DC block, 4 pF so that its reactance is small in both bands, bottom plate on RFIN
+xcc1 A RFIN cap_cmim w=51.6u l=51.6u
 
-* parallel capacitor of the L3 tank, 0.63 pF
-xc3 B G cap_cmim w=20.4u l=20.4u
+* parallel capacitor of the L3 tank, 0.63 pF, bottom plate on B
+xc3 G B cap_cmim w=20.4u l=20.4u
 
 
 .ends lna_stage

@@ -127,3 +127,31 @@ def save(library, name):
     path = GDS / f"{name}.gds"
     library.write_gds(str(path))
     return path
+
+
+# size, pitch and default inset of the cuts on each via level, Via1 first
+CUTS = [(0.19, 0.48, 0.05)] * 4 + [(0.42, 0.84, 0.42), (0.9, 1.98, 0.55)]
+
+
+def via_array(cell, level, x0, y0, x1, y1, inset=None, pitch=None):
+    """Fills a rectangle with as many cuts of via level (0 is Via1) as fit, centred, and returns the count.
+
+    Draws no metal: the rectangle must lie inside both metals. The default pitch keeps the spacing
+    of large arrays, and the inset is the larger metal enclosure of that level."""
+    size, default_pitch, default_inset = CUTS[level]
+    pitch = default_pitch if pitch is None else pitch
+    inset = default_inset if inset is None else inset
+    x0, x1, y0, y1 = min(x0, x1) + inset, max(x0, x1) - inset, min(y0, y1) + inset, max(y0, y1) - inset
+    if x1 - x0 < size - 1e-9 or y1 - y0 < size - 1e-9:
+        return 0
+    columns = int((x1 - x0 - size) / pitch + 1e-9) + 1
+    rows = int((y1 - y0 - size) / pitch + 1e-9) + 1
+    # Cut centres on the 5 nm grid, so that rounding never closes the spacing.
+    left = round(((x0 + x1) / 2 - (columns - 1) * pitch / 2) / 0.005)
+    bottom = round(((y0 + y1) / 2 - (rows - 1) * pitch / 2) / 0.005)
+    step = round(pitch / 0.005)
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = (left + i * step) * 0.005, (bottom + j * step) * 0.005
+            rect(cell, VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    return columns * rows

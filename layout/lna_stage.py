@@ -1,11 +1,12 @@
-"""Layout of lna_stage: M1 and M2 with their replicas, Rbias, Cex, Cc1 and C3."""
+"""Layout of lna_stage: M1 and M2 with their replicas, the cascode gate capacitor, Rbias, Cex, Cc1 and C3."""
 
 import math
 
 import gdstk
 
 import draw
-from draw import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, VIA1, VIA2, rect
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, rect,
+                  via_array)
 
 # sizes, kept equal to cells/lna_stage.spice
 RATIO = 32
@@ -19,26 +20,31 @@ C3_SIDE = 20.4
 CC1_SIDE = 51.6
 RBIAS_W = 0.5
 RBIAS_L = 58.0
+DECAP_W = 24.0
+DECAP_L = 1.0
+DECAP_NG = 10
+DECAP_UNITS = 4
 
 # drawing choices
 DUMMY_FINGERS = 2
 RBIAS_SEGMENTS = 2
 SECTION_GAP = 0.3
-ROW_GAP = 1.3
-STRIPE = 0.5
-BUS_PITCH = 4.0
+TAP = 0.78
+TAP_SPACE = 0.9
 PORT = 3.0
 TM1_SPACE = 1.64
+WIDE_SPACE = 0.6
 
-# gate bar offsets from the active edge: poly, contacts, Metal1, taps
-POLY_BAR = (0.17, 0.48)
-CONT_BAR = (0.25, 0.41)
-METAL_BAR = (0.20, 0.46)
-BAR_Y = 0.33
+# Via1 and Via2 along a 2 um strip, four at the pitch of large arrays
+STRIP_VIAS = [0.145 + 0.48 * k for k in range(4)]
 
 
 def um(value):
     return f"{round(value, 4):g}u"
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 cells = {}
@@ -51,8 +57,8 @@ def kit(pcell, **params):
     return cells[key]
 
 
-def nmos(fingers, length):
-    return kit("nmos", model="sg13_lv_nmos", w=um(fingers * FINGER_W), l=um(length), ng=str(fingers))
+def nmos(fingers, length, width=FINGER_W):
+    return kit("nmos", model="sg13_lv_nmos", w=um(fingers * width), l=um(length), ng=str(fingers))
 
 
 def boxes(cell, layer):
@@ -65,13 +71,16 @@ class Section:
     def __init__(self, cell, from_right=False):
         self.cell = cell
         self.width = max(box[1][0] for box in boxes(cell, draw.ACTIV))
+        self.height = max(box[1][1] for box in boxes(cell, draw.ACTIV))
         self.from_right = from_right
 
-    def place(self, top, x, y):
-        self.x0, self.x1, self.y0 = x, x + self.width, y
+    def place(self, x, y):
+        x, y = snap(x), snap(y)
+        self.x0, self.x1, self.y0, self.y1 = x, x + self.width, y, y + self.height
         self.centre = x + self.width / 2
         top.add(gdstk.Reference(self.cell, (x, y)))
         self.fingers = sorted(x + (box[0][0] + box[1][0]) / 2 for box in boxes(self.cell, GATPOLY))
+        self.finger_half = (boxes(self.cell, GATPOLY)[0][1][0] - boxes(self.cell, GATPOLY)[0][0][0]) / 2
         strips = sorted(x + (box[0][0] + box[1][0]) / 2 for box in boxes(self.cell, METAL1))
         self.strips = strips[::-1] if self.from_right else strips
 
@@ -86,10 +95,10 @@ def row_span(sections):
     return sum(widths) + SECTION_GAP * (len(widths) - 1), sum(widths[:middle]) + SECTION_GAP * middle + widths[middle] / 2
 
 
-def place_row(top, sections, y, x_centre):
+def place_row(sections, y, x_centre):
     x = x_centre - row_span(sections)[1]
     for section in sections:
-        section.place(top, x, y)
+        section.place(x, y)
         x += section.width + SECTION_GAP
 
 
@@ -100,47 +109,60 @@ def cap_plates(cell):
     return (*m5[0], *m5[1]), (*tm1[0], *tm1[1])
 
 
-def place_cap(top, cell, x, y):
+def place_cap(cell, x, y):
     """Places a cmim with the lower left corner of its Metal5 plate at (x, y) and returns both plates."""
     m5, tm1 = cap_plates(cell)
-    dx, dy = x - m5[0], y - m5[1]
+    dx, dy = snap(x - m5[0]), snap(y - m5[1])
     top.add(gdstk.Reference(cell, (dx, dy)))
-    return (x, y, m5[2] + dx, m5[3] + dy), (tm1[0] + dx, tm1[1] + dy, tm1[2] + dx, tm1[3] + dy)
+    return (m5[0] + dx, m5[1] + dy, m5[2] + dx, m5[3] + dy), (tm1[0] + dx, tm1[1] + dy, tm1[2] + dx, tm1[3] + dy)
 
 
-def via(layer, x, y):
-    rect(top, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+cuts = {}
 
 
-def strip_vias(xs, y):
+def vias(name, level, x0, y0, x1, y1, **options):
+    """Via array counted under a connection's name for the resistance table."""
+    count = via_array(top, level, x0, y0, x1, y1, **options)
+    cuts.setdefault(name, {}).setdefault(level, 0)
+    cuts[name][level] += count
+    return count
+
+
+def plane(layers, x0, y0, x1, y1):
+    for layer in layers:
+        rect(top, layer, x0, y0, x1, y1)
+
+
+def strip_vias(name, xs, y0, levels=(0,)):
+    """Via1 (and Via2 above it) four times along each 2 um strip, on Metal1 widened to 0.21 um."""
     for x in xs:
-        rect(top, METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        via(VIA1, x, y)
+        rect(top, METAL1, x - 0.105, y0, x + 0.105, y0 + FINGER_W)
+        for level in levels:
+            for dy in STRIP_VIAS:
+                vias(name, level, x - 0.095, y0 + dy - 0.095, x + 0.095, y0 + dy + 0.095, inset=0)
 
 
-def gate_bar(fingers, edge, side):
-    """Poly bar beyond the channel on one side (+1 above, -1 below), a contact on every finger."""
-    x0, x1 = min(fingers) - 0.15, max(fingers) + 0.15
-    rect(top, GATPOLY, x0, edge + side * POLY_BAR[0], x1, edge + side * POLY_BAR[1])
-    for x in fingers:
-        rect(top, CONT, x - 0.08, edge + side * CONT_BAR[0], x + 0.08, edge + side * CONT_BAR[1])
-    rect(top, METAL1, x0, edge + side * METAL_BAR[0], x1, edge + side * METAL_BAR[1])
+def gate_bar(name, fingers, half, edge, side, rows=2):
+    """Poly bar beyond the channel on one side (+1 above, -1 below), contacts all along it.
+
+    Two rows of contacts at the least pitch and Metal1 over them, so the bar adds next to nothing
+    to the gate resistance. One row is enough for the dummies."""
+    x0, x1 = min(fingers) - half - 0.085, max(fingers) + half + 0.085
+    depth = 1.03 if rows == 2 else 0.48
+    rect(top, GATPOLY, x0, edge + side * 0.17, x1, edge + side * depth)
+    count = int((x1 - x0 - 0.3) / 0.34) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.34 / 2
+    centres = (0.39, 0.81) if rows == 2 else (0.325,)
+    for i in range(count):
+        x = snap(start + i * 0.34)
+        for centre in centres:
+            y = edge + side * centre
+            rect(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    cuts.setdefault(name, {}).setdefault("cont", 0)
+    cuts[name]["cont"] += count * len(centres)
+    metal = (0.25, 0.95) if rows == 2 else (0.2, 0.46)
+    rect(top, METAL1, x0, edge + side * metal[0], x1, edge + side * metal[1])
     return x0, x1
-
-
-def bar_tap(x, y, top_level):
-    """Via1 straight onto a 0.26 um Metal1 bar, so that no wider Metal1 pad comes near the strips."""
-    via(VIA1, x, y)
-    draw.via_stack(top, x, y, 1, top_level)
-
-
-def bus_stacks(xs, y, keep_out):
-    placed = []
-    for x in xs:
-        if all(abs(x - other) > 1.2 for other in keep_out) and (not placed or x - placed[-1] >= BUS_PITCH):
-            draw.via_stack(top, x, y, 1, 5)
-            placed.append(x)
-    return placed
 
 
 labels = []
@@ -149,6 +171,14 @@ labels = []
 def port(text, x0, y0, x1, y1):
     rect(top, TOPMETAL2, x0, y0, x1, y1)
     labels.append((TOPMETAL2, text, (x0 + x1) / 2, (y0 + y1) / 2))
+
+
+def pad_stack(name, x0, y0, x1, y1, bottom, top_level):
+    """Metal pads and full via arrays from metal index bottom to top_level over one rectangle."""
+    for level in range(bottom, top_level):
+        rect(top, draw.METALS[level], x0, y0, x1, y1)
+        vias(name, level, x0, y0, x1, y1)
+    rect(top, draw.METALS[top_level], x0, y0, x1, y1)
 
 
 def interdigitated(main, replica, length):
@@ -172,204 +202,284 @@ row_input = interdigitated(n_input, NREP, L_INPUT)
 row_cascode = interdigitated(n_cascode, NCAS, L_CASCODE)
 dummy_in_left, m1a, mb1, m1b, dummy_in_right = row_input
 dummy_cas_left, m2a, mb2, m2b, dummy_cas_right = row_cascode
+decaps = [Section(nmos(DECAP_NG, DECAP_L, DECAP_W)) for _ in range(DECAP_UNITS)]
 cex, c3, cc1 = (kit("cmim", w=um(side), l=um(side)) for side in (CEX_SIDE, C3_SIDE, CC1_SIDE))
 rbias = kit("rppd", w=um(RBIAS_W), l=um(RBIAS_L / RBIAS_SEGMENTS), b="0",
             NumberOfSegments=str(RBIAS_SEGMENTS), SegmentConnection="Serial", SegmentSpacing="2u")
 
-# rows
-# Cc1 sits at the left, C3 at the right with Cex below it, and both rows run under them flush
-# with the right edge, so that M1b lies under Cex and the G and S ports. Each row is centred on
-# its replica, MB1 among the fingers of M1 and MB2 among those of M2.
-(cex_m5, cex_tm1), (c3_m5, c3_tm1), (cc1_m5, _) = (cap_plates(cell) for cell in (cex, c3, cc1))
-cex_size, c3_size, cc1_size = (m5[2] - m5[0] for m5 in (cex_m5, c3_m5, cc1_m5))
-spans = [row_span(row) for row in (row_input, row_cascode)]
-width = max(cc1_size + 0.6 + c3_size, max(span[0] for span in spans) + 2.3)
-centre = min(width - 1.2 - (span[0] - span[1]) for span in spans)
-# The tap's pSD, 0.03 um beyond its 0.78 um active, ends on the bottom edge.
-y_cascode = 0.03 + 0.78 + 0.9
-y_input = y_cascode + FINGER_W + ROW_GAP
+# floorplan, bottom up
+# tap row, the cascode gate capacitor between two gate bars, the cascode row, the tap bar between
+# the rows, the input row and its gate bar, the tap row above it, Rbias, then Cc1 and C3.
+ring_x0 = 3.0
+rows_x0 = ring_x0 + TAP + TAP_SPACE
+span_cascode = row_span(row_cascode)
+centre = snap(rows_x0 + span_cascode[1])
+y_decap = 2.2
+y_cascode = snap(y_decap + DECAP_W + 1.2)
 cascode_top = y_cascode + FINGER_W
+y_ring_mid = cascode_top + 0.75
+y_input = cascode_top + 2.3
 input_top = y_input + FINGER_W
-place_row(top, row_cascode, y_cascode, centre)
-place_row(top, row_input, y_input, centre)
-row_left = min(dummy_cas_left.x0, dummy_in_left.x0)
-row_right = max(dummy_cas_right.x1, dummy_in_right.x1)
+y_ring_top = input_top + 1.33
 
-# substrate tap under the cascode row
-tap_top = y_cascode - 0.9
-tap = kit("ptap1", w=um(row_right - row_left + 1.0), l="0.78u")
-top.add(gdstk.Reference(tap, (row_left - 0.2, tap_top - 0.78)))
+place_row(row_cascode, y_cascode, centre)
+place_row(row_input, y_input, centre)
+decap_span = sum(section.width for section in decaps) + SECTION_GAP * (len(decaps) - 1)
+x = centre - decap_span / 2
+for section in decaps:
+    section.place(x, y_decap)
+    x += section.width + SECTION_GAP
+rows_x1 = max(dummy_cas_right.x1, dummy_in_right.x1)
+ring_x1 = rows_x1 + TAP_SPACE + TAP
 
-# Rbias, folded in two segments, its terminals above MB1 and its body over M1a
+# substrate ring
+# Rows along the bottom, between the rows and above the input row, joined by two columns, so the
+# ring closes round M1 and its own tap bar runs under M2 and the capacitor too.
+ring_width = ring_x1 - ring_x0
+for y in (0.03, y_ring_mid, y_ring_top):
+    top.add(gdstk.Reference(kit("ptap1", w=um(ring_width), l=um(TAP)), (ring_x0, snap(y))))
+    rect(top, METAL1, ring_x0 + 0.14, y + 0.09, ring_x1 - 0.14, y + TAP - 0.09)
+for y0, y1 in ((0.03 + TAP, y_ring_mid), (y_ring_mid + TAP, y_ring_top)):
+    column = kit("ptap1", w=um(TAP), l=um(y1 - y0))
+    for x in (ring_x0, ring_x1 - TAP):
+        top.add(gdstk.Reference(column, (x, snap(y0))))
+        rect(top, METAL1, x + 0.14, y0 - 0.3, x + TAP - 0.14, y1 + 0.3)
+
+# Rbias above the top ring row, body to the left, both terminals at MB1's centre line
 # A quarter turn counterclockwise maps (x, y) to (-y, x), so the terminals face right.
 rbias_m1 = sorted(boxes(rbias, METAL1), key=lambda box: (box[0][1], box[0][0]))
-g_term = (mb1.centre, input_top + 1.8)
-istg_term = (mb1.centre, g_term[1] + rbias_m1[1][0][0] - rbias_m1[0][0][0])
 term_x = -(rbias_m1[0][0][1] + rbias_m1[0][1][1]) / 2
-term_y = (rbias_m1[0][0][0] + rbias_m1[0][1][0]) / 2
-top.add(gdstk.Reference(rbias, (g_term[0] - term_x, g_term[1] - term_y), rotation=math.pi / 2))
+rbias_y = snap(y_ring_top + TAP + 0.5 + 0.2)
+rbias_dx = snap(mb1.centre + 1.0 - term_x)
+top.add(gdstk.Reference(rbias, (rbias_dx, rbias_y), rotation=math.pi / 2))
+rbias_terms = [(rbias_dx + term_x, rbias_y + (box[0][0] + box[1][0]) / 2) for box in rbias_m1[:2]]
+rbias_top = rbias_y + max(box[1][0] for box in boxes(rbias, draw.PSD))
 
 # capacitors
-# Every TopMetal1 stack keeps TM1.b (1.64 um) from the top plates, whose inset differs with size.
-cap_bottom = input_top + 4.5
-cex_right = min(width - 2.6, width - 2.5 - TM1_SPACE - 0.06 + cex_m5[2] - cex_tm1[2])
-cc1_plate, cc1_top = place_cap(top, cc1, 0.0, cap_bottom)
-cex_plate, cex_top = place_cap(top, cex, cex_right - cex_size, cap_bottom)
-g_y = cex_top[3] - 2.05
-assert g_y - 1.99 >= cex_top[1], "Cex is too small for its TopVia2 array"
-c3_bottom = max(cex_plate[3] + 0.6, g_y + 1.0 + TM1_SPACE + 0.06 - (c3_tm1[1] - c3_m5[1]))
-c3_plate, c3_top = place_cap(top, c3, width - c3_size, c3_bottom)
-height = max(cc1_top[3] + TM1_SPACE + 0.06 + 1.0 + PORT / 2, c3_plate[3])
+# Cc1 at the left and C3 at the right over the rows, Cex right of the ring beside the input row.
+(cex_m5, cex_tm1), (c3_m5, c3_tm1), (cc1_m5, cc1_tm1) = (cap_plates(cell) for cell in (cex, c3, cc1))
+cex_size, c3_size, cc1_size = (m5[2] - m5[0] for m5 in (cex_m5, c3_m5, cc1_m5))
+g5_top = input_top + 2.4
+cex_plate, cex_top = place_cap(cex, ring_x1 + WIDE_SPACE, g5_top - cex_size)
+rfin_pad = 4.0
+caps_y = snap(max(rbias_top + 0.3, g5_top + WIDE_SPACE))
+cc1_x = rfin_pad + TM1_SPACE - (cc1_tm1[0] - cc1_m5[0]) + 0.1
+cc1_plate, cc1_top = place_cap(cc1, cc1_x, caps_y)
+c3_plate, c3_top = place_cap(c3, cc1_plate[2] + WIDE_SPACE + 0.4, caps_y)
+b_pad = (snap(c3_top[2] + TM1_SPACE), snap(c3_top[2] + TM1_SPACE + 4.0))
+width = max(b_pad[1], cex_plate[2] + 0.5)
+height = max(cc1_plate[3], c3_plate[3])
 
 for cell in cells.values():
     library.add(cell)
 
-# stripes
-# Metal2 runs in two narrow stripes over each row, the lower one on odd strips and the upper
-# one on even strips. Stripes as wide as the finger allows added about 10 fF from S and from D
-# to mid.
-low = (0.1, 0.1 + STRIPE)
-high = (FINGER_W - 0.1 - STRIPE, FINGER_W - 0.1)
-low_y, high_y = sum(low) / 2, sum(high) / 2
-stripes = {}
-for name, section, parity, band in (
-    ("s_a", m1a, 0, high), ("mid_a_in", m1a, 1, low),
-    ("s_b", m1b, 0, high), ("mid_b_in", m1b, 1, low),
-    ("rmid_in", mb1, 1, low),
-    ("mid_a_cas", m2a, 0, high), ("d_a", m2a, 1, low),
-    ("mid_b_cas", m2b, 0, high), ("d_b", m2b, 1, low),
-    ("rmid_cas", mb2, 0, high), ("istg_cas", mb2, 1, low),
-):
-    xs = section.strips_of(parity)
-    y0, y1 = section.y0 + band[0], section.y0 + band[1]
-    strip_vias(xs, (y0 + y1) / 2)
-    stripes[name] = (min(xs) - 0.15, y0, max(xs) + 0.15, y1)
-    rect(top, METAL2, *stripes[name])
+# S: input row sources to the S port
+# Every source strip takes four Via1 up to a Metal2 plate over its half of the row, and full
+# arrays go on up to TopMetal2, which carries the current to the port.
+s_strips = m1a.strips_of(0) + m1b.strips_of(0)
+s_halves = [(min(section.strips_of(0)) - 0.105, max(section.strips_of(0)) + 0.105) for section in (m1a, m1b)]
+strip_vias("S", s_strips, y_input)
+s_high = input_top - 0.25
+for x0, x1 in s_halves:
+    rect(top, METAL2, x0, y_input, x1, input_top)
+    plane([METAL3, METAL4], x0, y_input, x1, s_high)
+    for level in (1, 2, 3):
+        vias("S", level, x0, y_input, x1, s_high)
+s5 = (s_halves[0][0], cascode_top + WIDE_SPACE, cex_plate[0] + 1.0, s_high)
+rect(top, METAL5, *s5)
+s_tm1 = (s_halves[0][0], cascode_top + 0.3, cex_top[0] - TM1_SPACE, s_high)
+rect(top, TOPMETAL1, *s_tm1)
+vias("S", 4, s5[0], s5[1], s_tm1[2], s5[3])
+s_tm2 = (s_halves[0][0], s_tm1[1], width, s_high)
+rect(top, TOPMETAL2, *s_tm2)
+vias("S", 5, *s_tm1)
+port("S", width - PORT, s_tm2[1], width, s_tm2[3])
 
-# S is one stripe across M1a, MB1 and M1b, since MB1's sources go down to VSS on Metal1.
-rect(top, METAL2, stripes["s_a"][0], y_input + high[0], stripes["s_b"][2], y_input + high[1])
+# mid: input row drains down to Metal1 buses, across the tap bar on Metal2, and up from the cascode row
+mid_in = (y_input - 0.62, y_input - 0.22)
+mid_cas = (cascode_top + 0.22, cascode_top + 0.62)
+mid_plates = []
+for section_in, section_cas in ((m1a, m2a), (m1b, m2b)):
+    xs_in, xs_cas = section_in.strips_of(1), section_cas.strips_of(0)
+    for x in xs_in:
+        rect(top, METAL1, x - 0.08, mid_in[0], x + 0.08, y_input)
+    for x in xs_cas:
+        rect(top, METAL1, x - 0.08, cascode_top, x + 0.08, mid_cas[1])
+    rect(top, METAL1, min(xs_in) - 0.08, mid_in[0], max(xs_in) + 0.08, mid_in[1])
+    rect(top, METAL1, min(xs_cas) - 0.08, mid_cas[0], max(xs_cas) + 0.08, mid_cas[1])
+    mid_plate = (min(min(xs_in), min(xs_cas)) - 0.08, cascode_top + 0.3, max(max(xs_in), max(xs_cas)) + 0.08, y_input - 0.3)
+    rect(top, METAL2, *mid_plate)
+    mid_plates.append(mid_plate)
+    vias("mid", 0, min(xs_in) - 0.08, mid_in[0], max(xs_in) + 0.08, mid_in[1])
+    vias("mid", 0, min(xs_cas) - 0.08, mid_cas[0], max(xs_cas) + 0.08, mid_cas[1])
+# the two halves of mid meet on Metal3 over rmid
+jumper = (mid_plates[0][2] - 3.0, cascode_top + 0.3, mid_plates[1][0] + 3.0, y_input - 0.3)
+rect(top, METAL3, *jumper)
+vias("mid", 1, jumper[0], jumper[1], mid_plates[0][2], jumper[3])
+vias("mid", 1, mid_plates[1][0], jumper[1], jumper[2], jumper[3])
 
-# mid and rmid across the row gap
-plates = {}
-for name, lower, upper in (("a", "mid_a_cas", "mid_a_in"), ("b", "mid_b_cas", "mid_b_in"), ("r", "rmid_cas", "rmid_in")):
-    x0 = max(stripes[lower][0], stripes[upper][0])
-    x1 = min(stripes[lower][2], stripes[upper][2])
-    plates[name] = (x0, stripes[lower][1], x1, stripes[upper][3])
-    rect(top, METAL2, *plates[name])
-gap_y = (cascode_top + y_input) / 2
-rect(top, METAL3, plates["a"][2] - 0.6, gap_y - 0.25, plates["b"][0] + 0.6, gap_y + 0.25)
-via(VIA2, plates["a"][2] - 0.3, gap_y)
-via(VIA2, plates["b"][0] + 0.3, gap_y)
+# rmid: MB1's drains down and MB2's sources up, on Metal2 between the mid plates
+rmid_in, rmid_cas = mb1.strips_of(1), mb2.strips_of(0)
+for x in rmid_in:
+    rect(top, METAL1, x - 0.105, y_input - 0.545, x + 0.105, y_input)
+    vias("rmid", 0, x - 0.095, y_input - 0.495, x + 0.095, y_input - 0.305, inset=0)
+for x in rmid_cas:
+    rect(top, METAL1, x - 0.105, cascode_top, x + 0.105, cascode_top + 0.545)
+    vias("rmid", 0, x - 0.095, cascode_top + 0.305, x + 0.095, cascode_top + 0.495, inset=0)
+rect(top, METAL2, min(rmid_in + rmid_cas) - 0.105, cascode_top + 0.255, max(rmid_in + rmid_cas) + 0.105, y_input - 0.255)
 
-# gate bars
-g_bar_y = input_top + BAR_Y
-gate_bar(m1a.fingers, input_top, 1)
-gate_bar(m1b.fingers, input_top, 1)
-gate_bar(mb1.fingers, input_top, 1)
-vdd_bar = gate_bar(m2a.fingers + mb2.fingers + m2b.fingers, cascode_top, 1)
-
-# dummies and MB1's sources on VSS
-# The input row's dummy bars and MB1's sources meet a Metal1 rail under the row, and the
-# cascode row's dummies go down to the substrate tap.
+# dummies and MB1's sources on the tap bar between the rows
+ring_mid_metal = (y_ring_mid + 0.09, y_ring_mid + 0.69)
+# Each dummy and its bar sit on one Metal1 block down to the tap bar.
 for dummy in (dummy_in_left, dummy_in_right):
-    gate_bar(dummy.fingers, y_input, -1)
-for x in dummy_in_left.strips + mb1.strips_of(0) + dummy_in_right.strips:
-    rect(top, METAL1, x - 0.08, y_input - METAL_BAR[1], x + 0.08, y_input)
-for dummy in (dummy_cas_left, dummy_cas_right):
-    gate_bar(dummy.fingers, y_cascode, -1)
+    gate_bar("dummy", dummy.fingers, dummy.finger_half, y_input, -1, rows=1)
     for x in dummy.strips:
-        rect(top, METAL1, x - 0.08, y_cascode - METAL_BAR[1], x + 0.08, y_cascode)
-    rect(top, METAL1, min(dummy.strips) - 0.08, tap_top - 0.4, max(dummy.strips) + 0.08, y_cascode - METAL_BAR[0])
-rail_top = y_input - METAL_BAR[0]
-rect(top, METAL1, dummy_in_left.x0, y_input - METAL_BAR[1], row_right + 0.8, rail_top)
-rect(top, METAL1, row_right + 0.3, tap_top - 0.4, row_right + 0.8, rail_top)
+        rect(top, METAL1, x - 0.08, y_input - 0.3, x + 0.08, y_input)
+    rect(top, METAL1, min(dummy.strips) - 0.08, ring_mid_metal[1] - 0.1, max(dummy.strips) + 0.08, y_input - 0.2)
+for x in mb1.strips_of(0):
+    rect(top, METAL1, x - 0.08, ring_mid_metal[1] - 0.1, x + 0.08, y_input)
+for dummy in (dummy_cas_left, dummy_cas_right):
+    gate_bar("dummy", dummy.fingers, dummy.finger_half, cascode_top, 1, rows=1)
+    for x in dummy.strips:
+        rect(top, METAL1, x - 0.08, cascode_top, x + 0.08, cascode_top + 0.3)
+    rect(top, METAL1, min(dummy.strips) - 0.08, cascode_top + 0.2, max(dummy.strips) + 0.08, ring_mid_metal[0] + 0.1)
 
-# VDD, the cascode gates, left of the rows
-vdd = (row_left - 0.5, cascode_top + BAR_Y)
-rect(top, METAL1, vdd[0] - 0.2, cascode_top + METAL_BAR[0], vdd_bar[0], cascode_top + METAL_BAR[1])
-draw.via_stack(top, *vdd, 0, 3)
-rect(top, METAL4, vdd[0] - 0.45, vdd[1] - 0.45, vdd[0] + 0.45, vdd[1] + 0.45)
+istg_x = mb1.centre
 
-# G across MB1, which has a gate bar of its own
-jumper = (input_top + 0.85, input_top + 1.15)
-g_left, g_right = m1a.fingers[-1], min(m1b.fingers)
-for x in (g_left, g_right):
-    via(VIA1, x, g_bar_y)
-    rect(top, METAL2, x - 0.15, g_bar_y - 0.145, x + 0.15, jumper[1])
-rect(top, METAL2, g_left - 0.15, jumper[0], g_right + 0.15, jumper[1])
-via(VIA1, *g_term)
-rect(top, METAL2, g_term[0] - 0.15, jumper[0], g_term[0] + 0.15, g_term[1] + 0.145)
+# G: gate bars of both halves of M1, every via level in two rows along them
+g_bars = [gate_bar("G", section.fingers, section.finger_half, input_top, 1) for section in (m1a, m1b)]
+g_strip = (input_top + 0.25, input_top + 0.95)
+for x0, x1 in g_bars:
+    plane([METAL2, METAL3, METAL4], x0, g_strip[0], x1, g_strip[1])
+    for level in range(4):
+        vias("G", level, x0, g_strip[0], x1, g_strip[1], pitch=0.41)
+g5 = (g_bars[0][0], g_strip[0], cex_plate[0] - WIDE_SPACE, g5_top)
+rect(top, METAL5, *g5)
+g_tm1_low = s_high + TM1_SPACE
+g_tm1_top = cc1_top[1] - TM1_SPACE
+rect(top, TOPMETAL1, g_bars[0][0], g_tm1_low, width, g_tm1_top)
+vias("G", 4, g5[0] + 0.32, g_tm1_low + 0.32, g5[2] - 0.32, g5[3], inset=0.1)
 
-# ISTG: MB1's gate, MB2's drain and Rbias on one Metal4 line
-istg_low = y_cascode + low_y
-bar_tap(mb1.centre, g_bar_y, 3)
-bar_tap(*istg_term, 3)
-draw.via_stack(top, mb2.centre, istg_low, 1, 3)
-rect(top, METAL4, mb1.centre - 0.2, istg_low - 0.2, mb1.centre + 0.2, istg_term[1] + 0.2)
+# Cex: bottom plate on S, top plate on the G TopMetal1
+rect(top, TOPMETAL1, cex_top[0], cex_top[1], cex_top[2], g_tm1_top)
 
-# G trunk from M1b's bar to C3's bottom plate, passing left of Cex
-g_trunk = cex_plate[0] - 1.1
-assert m1b.x0 + 0.5 < g_trunk < m1b.x1 - 0.5, "M1b must lie under the G trunk"
-bar_tap(g_trunk, g_bar_y, 4)
-rect(top, METAL5, g_trunk - 0.5, g_bar_y - 0.2, g_trunk + 0.5, c3_plate[1] + 0.5)
+# G port and C3: the G TopMetal1 widens at the right edge and runs up onto C3's top plate
+rect(top, TOPMETAL1, cc1_top[2] + TM1_SPACE, g_tm1_low, width, c3_top[1] - TM1_SPACE)
+rect(top, TOPMETAL1, c3_plate[0] + 1.2, g_tm1_low, c3_plate[2] - 1.2, c3_top[1] + 2.0)
+g_port = (width - 4.0, s_tm2[3] + 2.0, width, c3_top[1] - TM1_SPACE)
+vias("G", 5, *g_port)
+port("G", *g_port)
 
-# G port from Cex's top plate, with a stack down to C3's bottom plate
-cex_x = (cex_top[0] + cex_top[2]) / 2
-draw.via_stack(top, cex_x, g_y, 5, 6, columns=2, rows=2)
-draw.via_stack(top, width - 1.5, g_y, 4, 6)
-rect(top, METAL5, width - 2.0, g_y - 0.31, width - 1.0, c3_plate[1] + 0.5)
-port("G", cex_x - 1.99, g_y - 1.99, width, g_y + 1.99)
+# Rbias: G terminal on the G Metal5, ISTG terminal on the ISTG line
+draw.via_stack(top, rbias_terms[0][0], rbias_terms[0][1], 0, 4, rows=2)
+rect(top, METAL5, rbias_terms[0][0] - 0.31, g5[3] - 0.5, rbias_terms[0][0] + 0.31, rbias_terms[0][1] + 0.5)
 
-# S strap from the stripe straight up to Cex's bottom plate
-s_y = y_input + high_y
-s_strap = (cex_plate[0] + 0.5, cex_plate[0] + 2.5)
-assert s_strap[1] < m1b.x1 - 0.5, "M1b must lie under the S strap"
-draw.via_stack(top, sum(s_strap) / 2, s_y, 1, 3, columns=4)
-rect(top, METAL4, s_strap[0], s_y - 0.2, s_strap[1], cap_bottom + 1.5)
-draw.via_stack(top, sum(s_strap) / 2, cap_bottom + 1.0, 3, 4, columns=4, rows=2)
+# ISTG: MB1's gate bar, MB2's drains and Rbias on one Metal4 line
+mb1_bar = gate_bar("ISTG", mb1.fingers, mb1.finger_half, input_top, 1)
+plane([METAL2, METAL3], mb1_bar[0], g_strip[0], mb1_bar[1], g_strip[1])
+for level in (0, 1):
+    vias("ISTG", level, mb1_bar[0], g_strip[0], mb1_bar[1], g_strip[1], pitch=0.41)
+vias("ISTG", 2, istg_x - 0.3, g_strip[0], istg_x + 0.3, g_strip[1], pitch=0.41)
+istg_strips = mb2.strips_of(1)
+strip_vias("ISTG", istg_strips, y_cascode, levels=(0, 1))
+for x in istg_strips:
+    rect(top, METAL2, x - 0.105, y_cascode, x + 0.105, cascode_top)
+rect(top, METAL3, min(istg_strips) - 0.105, y_cascode, max(istg_strips) + 0.105, cascode_top)
+vias("ISTG", 2, istg_x - 0.3, y_cascode, istg_x + 0.3, cascode_top, pitch=0.41)
+draw.via_stack(top, rbias_terms[1][0], rbias_terms[1][1], 0, 3, rows=2)
+rect(top, METAL4, istg_x - 0.3, y_cascode, istg_x + 0.3, rbias_terms[1][1] + 0.3)
+rect(top, METAL4, istg_x - 0.3, rbias_terms[1][1] - 0.3, rbias_terms[1][0] + 0.2, rbias_terms[1][1] + 0.3)
+labels.append((METAL4, "ISTG", istg_x, (cascode_top + y_input) / 2))
 
-# S and D current on TopMetal1
-# Each stripe carries only the fingers between two stacks, and the thick TopMetal1 carries the
-# stage current to the port, which keeps the narrow stripes within their current density.
-s_xs = [x for x in m1a.strips_of(1) + m1b.strips_of(1) if not s_strap[0] - 1.2 < x < s_strap[1] + 1.2]
-s_stacks = bus_stacks(sorted(s_xs), s_y, [mb1.centre, g_trunk])
-rect(top, TOPMETAL1, s_stacks[0] - 0.9, s_y - 0.9, width - 0.5, s_y + 0.9)
-draw.via_stack(top, width - 1.5, s_y, 5, 6)
-port("S", width - PORT, s_y - PORT / 2, width, s_y + PORT / 2)
+# D: cascode drains through plates on every level, down to the D port under the capacitor
+d_strips = m2a.strips_of(1) + m2b.strips_of(1)
+d_halves = [(min(section.strips_of(1)) - 0.105, max(section.strips_of(1)) + 0.105) for section in (m2a, m2b)]
+strip_vias("D", d_strips, y_cascode, levels=(0,))
+d_gap = (min(istg_strips) - 0.5, max(istg_strips) + 0.5)
+for x0, x1 in ((d_halves[0][0], d_gap[0]), (d_gap[1], d_halves[1][1])):
+    plane([METAL2, METAL3, METAL4], x0, y_cascode, x1, cascode_top)
+    for level in (1, 2, 3):
+        vias("D", level, x0, y_cascode, x1, cascode_top)
+rect(top, METAL5, d_halves[0][0], y_cascode, d_halves[1][1], cascode_top)
+d_port = (istg_x - PORT / 2, 0.0, istg_x + PORT / 2, 4.0)
+rect(top, METAL5, d_port[0], d_port[1], d_port[2], cascode_top)
+pad_stack("D", *d_port, 4, 6)
+port("D", *d_port)
 
-d_y = y_cascode + low_y
-d_xs = [x for name, section in (("d_a", m2a), ("d_b", m2b))
-        for x in section.strips_of(0) if stripes[name][0] < x < stripes[name][2]]
-d_stacks = bus_stacks(sorted(d_xs), d_y, [mb2.centre])
-rect(top, TOPMETAL1, d_stacks[0] - 0.9, d_y - 0.9, d_stacks[-1] + 0.9, d_y + 0.9)
-draw.via_stack(top, mb2.centre, d_y, 5, 6)
-port("D", mb2.centre - PORT / 2, 0.0, mb2.centre + PORT / 2, d_y + 1.0)
+# cascode gate bar, shared with the top end of the capacitor's fingers
+decap_top = y_decap + DECAP_W
+vdd_fingers = m2a.fingers + mb2.fingers + m2b.fingers
+vdd_bar = gate_bar("VDD", vdd_fingers, m2a.finger_half, y_cascode, -1)
+decap_fingers = [x for section in decaps for x in section.fingers]
+assert vdd_bar[0] < min(decap_fingers) - 0.5 and max(decap_fingers) + 0.5 < vdd_bar[1], "capacitor wider than M2"
+vdd_strip = (decap_top + 0.25, y_cascode - 0.25)
+rect(top, METAL2, vdd_bar[0], vdd_strip[0], vdd_bar[1], vdd_strip[1])
+vias("VDD", 0, vdd_bar[0], vdd_strip[0], vdd_bar[1], vdd_strip[1], pitch=0.41)
+vias("VDD", 1, vdd_bar[0], vdd_strip[0], vdd_bar[1], y_cascode - 0.65, pitch=0.41)
 
-# B from C3's top plate
-b_y = (c3_top[1] + c3_top[3]) / 2
-draw.via_stack(top, c3_top[2] - 1.05, b_y, 5, 6, rows=3)
-port("B", c3_top[2] - 2.05, b_y - 2.98, width, b_y + 2.98)
+# capacitor fingers fed from below as well, through islands between the strips
+# The fingers are 24 um long, so a second feed quarters the gate poly's share of the resistance.
+decap_poly = (y_decap - 1.03, y_decap - 0.17)
+rect(top, GATPOLY, min(decap_fingers) - decaps[0].finger_half, decap_poly[0],
+     max(decap_fingers) + decaps[0].finger_half, decap_poly[1])
+island = (y_decap - 0.95, y_decap - 0.25)
+for x in decap_fingers:
+    for y in (y_decap - 0.81, y_decap - 0.39):
+        rect(top, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(top, METAL1, x - 0.2, island[0], x + 0.2, island[1])
+    rect(top, METAL2, x - 0.2, island[0], x + 0.2, island[1])
+    for level in (0, 1):
+        vias("VDD", level, x - 0.2, island[0], x + 0.2, island[1], inset=0.005, pitch=0.41)
+cuts["VDD"]["cont"] += 2 * len(decap_fingers)
 
-# RFIN from Cc1's top plate
-rfin_y = (cc1_top[1] + cc1_top[3]) / 2
-draw.via_stack(top, cc1_top[0] + 1.05, rfin_y, 5, 6, rows=3)
-port("RFIN", 0.0, rfin_y - 2.98, cc1_top[0] + 2.05, rfin_y + 2.98)
+# capacitor strips: Metal2 along each for its length, Metal1 down to the tap row
+tap_metal_top = 0.03 + 0.69
+for section in decaps:
+    for x in section.strips:
+        rect(top, METAL1, x - 0.105, y_decap, x + 0.105, decap_top)
+        rect(top, METAL2, x - 0.105, y_decap, x + 0.105, decap_top)
+        vias("decap strips", 0, x - 0.095, y_decap + 0.05, x + 0.095, decap_top - 0.05, inset=0)
+        rect(top, METAL1, x - 0.08, tap_metal_top - 0.1, x + 0.08, y_decap)
 
-# A from Cc1's bottom plate
-a_x = cc1_plate[2] - PORT
-rect(top, METAL5, a_x - PORT / 2, cc1_plate[3] - 0.5, a_x + PORT / 2, height)
-draw.via_stack(top, a_x, height - PORT / 2, 4, 6)
-port("A", a_x - PORT / 2, height - PORT, a_x + PORT / 2, height)
+# VDD: Metal3 over the capacitor joins both bars and reaches the port at the left edge
+# The plate stops 0.6 um short of the cascode row's Metal3 (M3.f), so one row of Via2 on the bar.
+vdd_plane = (0.0, island[0], vdd_bar[1], y_cascode - 0.6)
+rect(top, METAL3, *vdd_plane)
+vdd_port = (0.0, island[0] + 2.0, 2.6, vdd_strip[1] - 2.0)
+rect(top, METAL4, *vdd_port)
+vias("VDD port", 2, *vdd_port)
+labels.append((METAL4, "VDD", 1.3, (vdd_port[1] + vdd_port[3]) / 2))
+
+# B: C3's bottom plate out to the right edge
+b_ext = (c3_plate[2] - 1.0, c3_plate[1], width, c3_plate[3])
+rect(top, METAL5, *b_ext)
+b_rect = (b_pad[0], c3_plate[1] + 2.0, width, c3_plate[3] - 2.0)
+rect(top, TOPMETAL1, *b_rect)
+vias("B", 4, *b_rect)
+vias("B", 5, *b_rect)
+port("B", *b_rect)
+
+# RFIN: Cc1's bottom plate out to the left edge
+rfin_rect = (0.0, cc1_plate[1] + 2.0, rfin_pad, cc1_plate[1] + 14.0)
+rect(top, METAL5, 0.0, rfin_rect[1], cc1_plate[0] + 1.0, rfin_rect[3])
+rect(top, TOPMETAL1, *rfin_rect)
+vias("RFIN", 4, *rfin_rect)
+vias("RFIN", 5, *rfin_rect)
+port("RFIN", *rfin_rect)
+
+# A: Cc1's top plate straight up to the top edge
+a_rect = (cc1_top[2] - 14.0, cc1_top[3] - 4.5, cc1_top[2] - 2.0, height)
+rect(top, TOPMETAL1, a_rect[0], a_rect[1], a_rect[2], cc1_top[3])
+vias("A", 5, a_rect[0], a_rect[1], a_rect[2], cc1_top[3])
+port("A", *a_rect)
 
 # labels
-labels += [
-    (METAL4, "ISTG", mb1.centre, (g_bar_y + g_term[1]) / 2),
-    (METAL4, "VDD", *vdd),
-    (METAL1, "VSS", (row_left + row_right) / 2, tap_top - 0.39),
-]
+labels.append((METAL1, "VSS", (ring_x0 + ring_x1) / 2, 0.42))
 for metal, text, x, y in labels:
     draw.label(top, metal, text, x, y)
 
 path = draw.save(library, "lna_stage")
 (x0, y0), (x1, y1) = top.bounding_box()
 print(f"{path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+for name, levels in cuts.items():
+    print(name, {str(level): count for level, count in levels.items()})
