@@ -274,23 +274,26 @@ for cell in cells.values():
     library.add(cell)
 
 # S: input row sources to the S port
-# Every source strip takes four Via1 up to a Metal2 plate over its half of the row, and full
-# arrays go on up to TopMetal2, which carries the current to the port.
+# Every source strip takes four Via1 and four Via2 through a Metal2 strap of its own, and full
+# arrays go on up to TopMetal2, which carries the current to the port. A Metal2 plate over the
+# row would add about 30 fF from G to S through the gate fingers' edges.
 s_strips = m1a.strips_of(0) + m1b.strips_of(0)
 s_halves = [(min(section.strips_of(0)) - 0.105, max(section.strips_of(0)) + 0.105) for section in (m1a, m1b)]
-strip_vias("S", s_strips, y_input)
+strip_vias("S", s_strips, y_input, levels=(0, 1))
+for x in s_strips:
+    rect(top, METAL2, x - 0.105, y_input, x + 0.105, input_top)
 s_high = input_top - 0.25
 for x0, x1 in s_halves:
-    rect(top, METAL2, x0, y_input, x1, input_top)
     plane([METAL3, METAL4], x0, y_input, x1, s_high)
-    for level in (1, 2, 3):
+    for level in (2, 3):
         vias("S", level, x0, y_input, x1, s_high)
 s5 = (s_halves[0][0], cascode_top + WIDE_SPACE, cex_plate[0] + 1.0, s_high)
 rect(top, METAL5, *s5)
 s_tm1 = (s_halves[0][0], cascode_top + 0.3, cex_top[0] - TM1_SPACE, s_high)
 rect(top, TOPMETAL1, *s_tm1)
 vias("S", 4, s5[0], s5[1], s_tm1[2], s5[3])
-s_tm2 = (s_halves[0][0], s_tm1[1], width, s_high)
+# TopMetal2 reaches down over the cascode row, so the run to the port stays near 0.05 ohm.
+s_tm2 = (s_halves[0][0], y_cascode - 6.0, width, s_high)
 rect(top, TOPMETAL2, *s_tm2)
 vias("S", 5, *s_tm1)
 port("S", width - PORT, s_tm2[1], width, s_tm2[3])
@@ -348,12 +351,17 @@ istg_x = mb1.centre
 
 # G: gate bars of both halves of M1, every via level in two rows along them
 g_bars = [gate_bar("G", section.fingers, section.finger_half, input_top, 1) for section in (m1a, m1b)]
+# Via2 and up sit 0.5 um further from the row, since the plates of S and G face each other along
+# the whole row on every level and the coupling adds straight to Cex.
 g_strip = (input_top + 0.25, input_top + 0.95)
+g_upper = (input_top + 0.75, input_top + 1.3)
 for x0, x1 in g_bars:
-    plane([METAL2, METAL3, METAL4], x0, g_strip[0], x1, g_strip[1])
-    for level in range(4):
-        vias("G", level, x0, g_strip[0], x1, g_strip[1], pitch=0.41)
-g5 = (g_bars[0][0], g_strip[0], cex_plate[0] - WIDE_SPACE, g5_top)
+    rect(top, METAL2, x0, g_strip[0], x1, g_upper[1])
+    vias("G", 0, x0, g_strip[0], x1, g_strip[1], pitch=0.41)
+    plane([METAL3, METAL4], x0, g_upper[0], x1, g_upper[1])
+    for level in (1, 2, 3):
+        vias("G", level, x0, g_upper[0], x1, g_upper[1])
+g5 = (g_bars[0][0], g_upper[0], cex_plate[0] - WIDE_SPACE, g5_top)
 rect(top, METAL5, *g5)
 g_tm1_low = s_high + TM1_SPACE
 g_tm1_top = cc1_top[1] - TM1_SPACE
@@ -366,7 +374,7 @@ rect(top, TOPMETAL1, cex_top[0], cex_top[1], cex_top[2], g_tm1_top)
 # G port and C3: the G TopMetal1 widens at the right edge and runs up onto C3's top plate
 rect(top, TOPMETAL1, cc1_top[2] + TM1_SPACE, g_tm1_low, width, c3_top[1] - TM1_SPACE)
 rect(top, TOPMETAL1, c3_plate[0] + 1.2, g_tm1_low, c3_plate[2] - 1.2, c3_top[1] + 2.0)
-g_port = (width - 4.0, s_tm2[3] + 2.0, width, c3_top[1] - TM1_SPACE)
+g_port = (cc1_top[2] + TM1_SPACE, s_tm2[3] + 2.0, width, c3_top[1] - TM1_SPACE)
 vias("G", 5, *g_port)
 port("G", *g_port)
 
@@ -394,11 +402,13 @@ labels.append((METAL4, "ISTG", istg_x, (cascode_top + y_input) / 2))
 # D: cascode drains through plates on every level, down to the D port under the capacitor
 d_strips = m2a.strips_of(1) + m2b.strips_of(1)
 d_halves = [(min(section.strips_of(1)) - 0.105, max(section.strips_of(1)) + 0.105) for section in (m2a, m2b)]
-strip_vias("D", d_strips, y_cascode, levels=(0,))
+strip_vias("D", d_strips, y_cascode, levels=(0, 1))
+for x in d_strips:
+    rect(top, METAL2, x - 0.105, y_cascode, x + 0.105, cascode_top)
 d_gap = (min(istg_strips) - 0.5, max(istg_strips) + 0.5)
 for x0, x1 in ((d_halves[0][0], d_gap[0]), (d_gap[1], d_halves[1][1])):
-    plane([METAL2, METAL3, METAL4], x0, y_cascode, x1, cascode_top)
-    for level in (1, 2, 3):
+    plane([METAL3, METAL4], x0, y_cascode, x1, cascode_top)
+    for level in (2, 3):
         vias("D", level, x0, y_cascode, x1, cascode_top)
 rect(top, METAL5, d_halves[0][0], y_cascode, d_halves[1][1], cascode_top)
 d_port = (istg_x - PORT / 2, 0.0, istg_x + PORT / 2, 4.0)
