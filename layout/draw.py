@@ -117,6 +117,24 @@ def via_stack(cell, x, y, bottom, top, columns=1, rows=1):
             rect(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
+def via_array(cell, level, x0, y0, x1, y1):
+    """Fills the rectangle with cuts of one via level (0 is Via1) at the pitch of via_stack, centred,
+    and returns the number of cuts. The metal above and below is the caller's; keep the rectangle
+    inside both by the enclosure rules."""
+    size, pitch = (0.19, 0.48) if level < 4 else (0.42, 0.84) if level == 4 else (0.9, 1.98)
+    columns = int((abs(x1 - x0) - size) / pitch + 1e-6) + 1
+    rows = int((abs(y1 - y0) - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        return 0
+    left = (x0 + x1) / 2 - (columns - 1) * pitch / 2
+    bottom = (y0 + y1) / 2 - (rows - 1) * pitch / 2
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = left + i * pitch, bottom + j * pitch
+            rect(cell, VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+    return columns * rows
+
+
 def label(cell, metal, text, x, y):
     """Port label on the metal's own layer with datatype 25, in the block's top cell."""
     cell.add(gdstk.Label(text, (x, y), layer=metal[0], texttype=25))
