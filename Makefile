@@ -98,5 +98,10 @@ linearity: | $(PYTHON)
 rfcmim: | $(PYTHON)
 	$(PYTHON) -m lna.views --rfcmim
 
+# outside CI: every device's terminal voltages under a rising tone, extracted, at tt and ff_cold
+.PHONY: ratings
+ratings: $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.ratings
+
 clean:
 	rm -rf build
