@@ -102,5 +102,10 @@ rfcmim: | $(PYTHON)
 rc: layout $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m lna.rc
 
+# outside CI: every device's terminal voltages under a rising tone, extracted, at tt and ff_cold
+.PHONY: ratings
+ratings: $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+	$(PYTHON) -m lna.ratings
+
 clean:
 	rm -rf build

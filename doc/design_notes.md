@@ -116,3 +116,17 @@ With 5 ns of settling, the 2.4 GHz third-order product at -40 dBm a tone read -8
 ## Bias drift at large signal
 
 At -15 dBm and 2.4 GHz (tt) the gain fell 0.16 dB between 5 and 37.5 ns, with a time constant of about 40 ns, as the buffer's sink-gate node moved from 0.4765 to 0.4727 V. That node sits behind the sink's 20 ns gate filter (10 kohm, 2 pF), so it settles slowly once the large signal has moved the follower's operating point. P1dB is therefore read after 10 ns, and the drift left at that level is reported beside it.
+
+## Ground shared by the stage and the output
+
+Once the fixture put the IP's ground behind down-bonds of its own, apart from both ports and from Ls, one VSS for every block was no longer stable. With 0.5 nH in that ground, mu fell to 0.66 at 5.55 GHz at tt (sparam bench, schematic, with the VDD runs of the top level). The follower's output current and the decap's current return through the down-bonds, and the stage's bulk and its wiring to VSS put that ground's swing back into S. A run that moved each block in turn onto a ground of its own showed which one mattered: the stage alone on its own ground brought mu back to 1.045 (bias 0.66, buffer 0.82, decap 0.99). The stage therefore has a ground pin of its own (VSS_STAGE), with its own down-bonds in the fixture, and its cascode gate capacitor returns there too. The sparam bench prints the least mu with 0.5 nH in each down-bond, and every corner now holds it above 1.
+
+The schematic joins the two grounds only through the board. In silicon both tap one substrate, so some of that coupling comes back through the substrate resistance, which no run here holds.
+
+## Model with the decap behind the down-bonds
+
+The model first put the decap in series with the down-bonds as one branch from VDD to the board. It read S21 at 5.2 GHz 1.15 dB below the transistors at tt (model bench, schematic), against 0.30 dB with the down-bonds shorted. The banks' switch nodes and the wires at X and D return to VSS, and VSS is held to VDD by the decap much more firmly than to the board, so their shunts sat on the wrong node. The model now solves VSS as a node of its own beside D, X and VDD, with the decap from VDD to VSS, the shunts to VSS and the down-bonds to the board, and agrees within 0.27 dB at tt on the schematic.
+
+## Re-tune of the input network running off
+
+With the records of the stage re-size run again on the new fixture, the search for L3 and C3 on the simulated input impedance ran off to an L3 of several henries and a negative C3 within three rounds, where the ladder model no longer holds. The cause was in the model, whose L3 tank had lost its inductance argument when the leads' resistance was added, so the search saw a tank that L3 did not change. The tank takes L3 again, with the leads as an extra series term, and the search is held within a factor of two of where it starts, so a fault of this kind stops at a bound rather than at a point no layout could draw.
