@@ -22,7 +22,7 @@ from .trim import TrimError
 BUILD = kit.ROOT / "build" / "ratings"
 DECK = "ratings.sp"
 CORNERS = ("tt", "ff_cold")
-LEVELS = (-20.0, -15.0, -10.0, -5.0, 0.0)
+LEVELS = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 WORKERS = 3
 SOURCE_OHMS = 50.0
 
