@@ -17,6 +17,15 @@ vholdp pb vdd dc 0
 vdriven nb vdd dc 0 ac 1
 xdriven_n pb nb t0 t1 t2 vdd 0 lna_bank_hi
 
+* the N-driven copy again with its pins behind 1 Mohm, so that a gate which takes its RF termination
+* from the pin shows up
+rpin0 t0 tf0 1meg
+rpin1 t1 tf1 1meg
+rpin2 t2 tf2 1meg
+vholdf pf vdd dc 0
+vdrivef nf vdd dc 0 ac 1
+xfloat_n pf nf tf0 tf1 tf2 vdd 0 lna_bank_hi
+
 .control
 set num_threads=1
 op
@@ -49,5 +58,17 @@ meas ac g_p_5g2_us find g_p at=5.2e9
 meas ac g_n_2g4_us find g_n at=2.4e9
 meas ac g_n_5g2_us find g_n at=5.2e9
 meas ac q_n_5g2 find q_n at=5.2e9
+
+* pins from 0 ohm against 1 Mohm, capacitance and Q seen from N with P held
+let c_nn = imag(y22)/w*1e15
+let yf = -i(vdrivef)
+let c_nn_pin1meg = imag(yf)/w*1e15
+let q_n_pin1meg = imag(yf)/real(yf)
+meas ac c_nn_5g2_ff find c_nn at=5.2e9
+meas ac c_nn_5g2_pin1meg_ff find c_nn_pin1meg at=5.2e9
+meas ac q_n_5g2_pin1meg find q_n_pin1meg at=5.2e9
+let c_pin_shift_pct = 100*abs(c_nn_5g2_pin1meg_ff/c_nn_5g2_ff - 1)
+let q_pin_shift_pct = 100*abs(q_n_5g2_pin1meg/q_n_5g2 - 1)
+print c_pin_shift_pct q_pin_shift_pct
 .endc
 .end

@@ -13,6 +13,13 @@ vt2 t2 0 {vdd*bit2}
 vdrive n vdd dc 0 ac 1
 xdut vdd n t0 t1 t2 vdd 0 lna_bank_lo
 
+* a copy with its pins behind 1 Mohm, so that a gate which takes its RF termination from the pin shows up
+rpin0 t0 tf0 1meg
+rpin1 t1 tf1 1meg
+rpin2 t2 tf2 1meg
+vdrivef nf vdd dc 0 ac 1
+xfloat vdd nf tf0 tf1 tf2 vdd 0 lna_bank_lo
+
 .control
 set num_threads=1
 op
@@ -26,5 +33,15 @@ meas ac c_5g2_ff find c at=5.2e9
 meas ac g_2g4_us find g at=2.4e9
 meas ac g_5g2_us find g at=5.2e9
 meas ac q_2g4 find q at=2.4e9
+
+* pins from 0 ohm against 1 Mohm
+let yf = -i(vdrivef)
+let cf = imag(yf)/(2*pi*frequency)*1e15
+let qf = imag(yf)/real(yf)
+meas ac c_2g4_pin1meg_ff find cf at=2.4e9
+meas ac q_2g4_pin1meg find qf at=2.4e9
+let c_pin_shift_pct = 100*abs(c_2g4_pin1meg_ff/c_2g4_ff - 1)
+let q_pin_shift_pct = 100*abs(q_2g4_pin1meg/q_2g4 - 1)
+print c_pin_shift_pct q_pin_shift_pct
 .endc
 .end

@@ -12,7 +12,8 @@ xcfix P N cap_cmim w=14.45u l=14.45u  $ puts code 4 on 5.2 GHz with L2 = 1.1 nH 
 * bit 0
 xc0p P a0 cap_cmim w=8u l=8u  $ two units in series give the step, about 5 % of the tank capacitance
 xc0n N b0 cap_cmim w=8u l=8u  $ two units in series give the step, about 5 % of the tank capacitance
-xsw0 a0 T0 b0 VSS sg13_lv_nmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u  $ 18 ohm on, branch Q near 35 at 5.2 GHz
+xsw0 a0 g0 b0 VSS sg13_lv_nmos w=36u l=0.13u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u  $ 18 ohm on, branch Q near 35 at 5.2 GHz
+xrg0 g0 T0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, far above the gate reactance, so the gate floats at RF whatever drives the pin; bit 2 settles in 0.12 us
 xra0 a0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, far above the switch node reactance, so it adds little loss
 xrb0 b0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, as on the other terminal
 xpi0 tb0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ small inverter, it only biases the rppd
@@ -23,7 +24,8 @@ xc1p P a1 cap_cmim w=7.9u l=7.9u  $ two units on each side
 xc1q P a1 cap_cmim w=7.9u l=7.9u  $ two units on each side
 xc1n N b1 cap_cmim w=7.9u l=7.9u  $ two units on each side
 xc1o N b1 cap_cmim w=7.9u l=7.9u  $ two units on each side
-xsw1 a1 T1 b1 VSS sg13_lv_nmos w=72u l=0.13u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u  $ twice bit 0, same branch Q
+xsw1 a1 g1 b1 VSS sg13_lv_nmos w=72u l=0.13u ng=12 ad=13.68p as=15.48p pd=76.56u ps=89.16u  $ twice bit 0, same branch Q
+xrg1 g1 T1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xra1 a1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb1 b1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi1 tb1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0
@@ -38,7 +40,8 @@ xc2n N b2 cap_cmim w=7.85u l=7.85u  $ four units on each side
 xc2o N b2 cap_cmim w=7.85u l=7.85u  $ four units on each side
 xc2t N b2 cap_cmim w=7.85u l=7.85u  $ four units on each side
 xc2u N b2 cap_cmim w=7.85u l=7.85u  $ four units on each side
-xsw2 a2 T2 b2 VSS sg13_lv_nmos w=144u l=0.13u ng=24 ad=27.36p as=29.16p pd=153.12u ps=165.72u  $ four times bit 0, same branch Q
+xsw2 a2 g2 b2 VSS sg13_lv_nmos w=144u l=0.13u ng=24 ad=27.36p as=29.16p pd=153.12u ps=165.72u  $ four times bit 0, same branch Q
+xrg2 g2 T2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xra2 a2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb2 b2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi2 tb2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0

@@ -13,7 +13,8 @@ xcfix N P cap_cmim w=44.25u l=44.25u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH
 * bit 0
 xc0n N a0 cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
 xc0p P b0 cap_cmim w=19.7u l=19.7u  $ two units in series give the step, about 5 % of the tank capacitance
-xsw0 a0 T0 b0 VSS sg13_lv_nmos w=60u l=0.13u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u  $ 11 ohm on, branch Q near 20 at 2.4 GHz
+xsw0 a0 g0 b0 VSS sg13_lv_nmos w=60u l=0.13u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u  $ 11 ohm on, branch Q near 20 at 2.4 GHz
+xrg0 g0 T0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, far above the gate reactance, so the gate floats at RF whatever drives the pin; bit 2 settles in 0.4 us
 xra0 a0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, far above the switch node reactance, so it adds little loss
 xrb0 b0 tb0 VSS rppd w=0.5u l=96u b=0  $ 49 kohm, as on the other terminal
 xpi0 tb0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ small inverter, it only biases the rppd
@@ -24,7 +25,8 @@ xc1n N a1 cap_cmim w=19.6u l=19.6u  $ two units on each side
 xc1o N a1 cap_cmim w=19.6u l=19.6u  $ two units on each side
 xc1p P b1 cap_cmim w=19.6u l=19.6u  $ two units on each side
 xc1q P b1 cap_cmim w=19.6u l=19.6u  $ two units on each side
-xsw1 a1 T1 b1 VSS sg13_lv_nmos w=120u l=0.13u ng=20 ad=22.8p as=24.6p pd=127.6u ps=140.2u  $ twice bit 0, same branch Q
+xsw1 a1 g1 b1 VSS sg13_lv_nmos w=120u l=0.13u ng=20 ad=22.8p as=24.6p pd=127.6u ps=140.2u  $ twice bit 0, same branch Q
+xrg1 g1 T1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xra1 a1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb1 b1 tb1 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi1 tb1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0
@@ -39,7 +41,8 @@ xc2p P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
 xc2q P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
 xc2t P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
 xc2u P b2 cap_cmim w=19.6u l=19.6u  $ four units on each side
-xsw2 a2 T2 b2 VSS sg13_lv_nmos w=240u l=0.13u ng=40 ad=45.6p as=47.4p pd=255.2u ps=267.8u  $ four times bit 0, same branch Q
+xsw2 a2 g2 b2 VSS sg13_lv_nmos w=240u l=0.13u ng=40 ad=45.6p as=47.4p pd=255.2u ps=267.8u  $ four times bit 0, same branch Q
+xrg2 g2 T2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xra2 a2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb2 b2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi2 tb2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0

@@ -127,3 +127,17 @@ def save(library, name):
     path = GDS / f"{name}.gds"
     library.write_gds(str(path))
     return path
+
+
+def via_fill(cell, bottom, top, x0, y0, x1, y1):
+    """The largest via_stack array whose pads all fit inside the box (x0, y0)-(x1, y1); returns its cuts a level."""
+    pitch = max(0.48 if level < 4 else 0.84 if level == 4 else 1.98 for level in range(bottom, top))
+    pad = max(0.40 if level < 4 else 1.64 if level == 4 else 2.0 for level in range(bottom, top))
+    columns = int((abs(x1 - x0) - pad) / pitch + 1e-6) + 1
+    rows = int((abs(y1 - y0) - pad) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no via fits in {x0}, {y0}, {x1}, {y1}")
+    # centre on the 5 nm grid, so that every cut edge is on it too
+    x, y = round((x0 + x1) / 0.01) * 0.005, round((y0 + y1) / 0.01) * 0.005
+    via_stack(cell, x, y, bottom, top, columns=columns, rows=rows)
+    return columns * rows

@@ -8,11 +8,10 @@ FIXED_SIDE = 14.45
 UNIT_SIDE = {0: 8.0, 1: 7.9, 2: 7.85}
 SWITCH = {0: (36, 6), 1: (72, 12), 2: (144, 24)}
 
-# Array pitch and TopMetal2 strip height
+# Array pitch
 DUMMY_SIDE = 7.85
 PITCH = 10.4
-STRIP = 4.8
 
 if __name__ == "__main__":
-    bank = draw_bank("lna_bank_hi", "P", "N", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, STRIP)
+    bank = draw_bank("lna_bank_hi", "P", "N", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, False)
     draw.save(bank, "lna_bank_hi")

@@ -13,19 +13,20 @@ RPPD_W, RPPD_L = 0.5, 96
 PMOS_W, NMOS_W = 1, 0.5
 
 # Array: nine columns by four rows, the middle two rows active, split by the switch channel.
-# STRIP is the TopMetal2 height about an active row's centre, and each strip also runs out to
-# the outer edge of its row.
+# The largest bit sits next to the fixed MIM, so the most current takes the shortest strip.
 DUMMY_SIDE = 19.6
 PITCH = 22.0
-STRIP = 15.0
 BITS = [None, 2, 2, 2, 2, 1, 1, 0, None]
 
 # Channel heights, from the switch Activ bottom at y = 0
 FINGER = 6.0
 UPPER_EDGE = FINGER + 4.0
 LOWER_EDGE = -3.3
-BAR_A = (FINGER + 0.9, FINGER + 1.5)
-BAR_B = (-1.2, -0.6)
+BAR_ROWS = 10
+BAR_HEIGHT = 0.40 + 0.48 * (BAR_ROWS - 1)
+BAR_A = (FINGER + 0.9, FINGER + 0.9 + BAR_HEIGHT)
+BAR_B = (-0.6 - BAR_HEIGHT, -0.6)
+STRAP = 2.5
 GATE_Y = FINGER + 0.33
 TAP_Y = -2.4
 TRACK = {"a2": 0.05, "b2": 0.75, "a1": 1.45, "b1": 2.15, "a0": 2.85, "b0": 3.55}
@@ -34,6 +35,22 @@ TRIM = {2: 4.2, 1: 4.9, 0: 5.6}
 # Dummy ties and fixed MIM ties sit this far outside the MIM edge, so their TopMetal1
 # pads keep 1.64 um from the top plates, whose inset in the PCell varies with the side.
 TIE = 2.8
+
+# Fixed MIM ring: TopMetal1 from RING_INNER to RING beyond the MIM edge, on Metal5 throughout.
+# TopMetal2 of the two nets keeps SPACE apart, and the port pads take the left edge.
+RING_INNER = 1.7
+RING = 8.2
+SPACE = 2.0
+SPINE = 4.0
+ARRAY_GAP = 1.6
+SLIT_FREE = 28.0
+
+
+def plate_inset(cell):
+    """Inset of a cmim cell's TopMetal1 plate from its MIM edge."""
+    mim = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == draw.MIM][0]
+    plate = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == draw.TOPMETAL1][0]
+    return plate[0][0] - mim[0][0]
 
 
 def switch_wiring(top, x0, fingers, trim_y):
@@ -45,15 +62,15 @@ def switch_wiring(top, x0, fingers, trim_y):
     # from 44 to 92 fF in the extraction.
     for i in range(fingers + 1):
         cx = x0 + 0.15 + 0.51 * i
-        y0 = FINGER - 1.5 if i % 2 else 0
-        rect(top, draw.METAL1, cx - 0.105, y0, cx + 0.105, y0 + 1.5)
-        for j in range(3):
+        y0 = FINGER - STRAP if i % 2 else 0
+        rect(top, draw.METAL1, cx - 0.105, y0, cx + 0.105, y0 + STRAP)
+        for j in range(5):
             cy = y0 + 0.27 + 0.48 * j
             rect(top, draw.VIA1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         if i % 2:
             rect(top, draw.METAL2, cx - 0.13, y0 + 0.05, cx + 0.13, BAR_A[1])
         else:
-            rect(top, draw.METAL2, cx - 0.13, BAR_B[0], cx + 0.13, 1.45)
+            rect(top, draw.METAL2, cx - 0.13, BAR_B[0], cx + 0.13, STRAP - 0.05)
 
     rect(top, draw.GATPOLY, x0 + 0.24, FINGER + 0.18, x0 + width - 0.24, FINGER + 0.48)
     for i in range(fingers):
@@ -64,15 +81,15 @@ def switch_wiring(top, x0, fingers, trim_y):
     draw.via_stack(top, x_gate, GATE_Y, 0, 3)
     rect(top, draw.METAL4, x_gate - 0.15, trim_y - 0.15, x_gate + 0.15, GATE_Y)
 
+    # bars up to Metal5 in ten rows of cuts across the whole switch, partly under the unit plates
     rect(top, draw.METAL2, x0, BAR_A[0], x_a + 0.15, BAR_A[1])
     rect(top, draw.METAL2, x0, BAR_B[0], x_b + 0.15, BAR_B[1])
-    columns = int((width - 0.4) / 0.48) + 1
-    for y in (sum(BAR_A) / 2, sum(BAR_B) / 2):
-        draw.via_stack(top, x0 + width / 2, y, 1, 4, columns=columns)
+    for bar in (BAR_A, BAR_B):
+        draw.via_fill(top, 1, 4, x0, bar[0], x0 + width, bar[1])
     return x_gate, x_a, x_b
 
 
-def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pitch, strip):
+def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pitch, straps):
     """The bank with the a-side units (and the fixed MIM's top plate) on net upper, the b side on lower."""
     library = gdstk.Library()
     top = library.new_cell(name)
@@ -95,10 +112,11 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
             cx = centre_x[j]
             active = bit is not None and row in (1, 2)
             side = unit_side[bit] if active else dummy_side
-            place(draw.device("cmim", w=f"{side}u", l=f"{side}u"), cx - side / 2, cy - side / 2)
+            cell = draw.device("cmim", w=f"{side}u", l=f"{side}u")
+            place(cell, cx - side / 2, cy - side / 2)
             if active:
-                vias = 3 if side > 12 else 2
-                draw.via_stack(top, cx, cy, 5, 6, columns=vias, rows=vias)
+                plate = side - 2 * plate_inset(cell)
+                draw.via_fill(top, 5, 6, cx - plate / 2, cy - plate / 2, cx + plate / 2, cy + plate / 2)
                 continue
 
             # Dummies sit on VSS through a Metal5 ring, each top plate tied to the ring by its own
@@ -107,11 +125,16 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
             outward = {0: 1, 1: -1, 2: 1, 3: -1}[row]
             edge = cy + outward * half
             tie = edge + outward * TIE
-            via = cy if row in (0, 3) else edge - outward * 1.45
             rect(top, draw.METAL5, cx - 1, edge, cx + 1, tie + outward * 0.6)
-            draw.via_stack(top, cx, tie, 4, 6)
-            draw.via_stack(top, cx, via, 5, 6)
-            rect(top, draw.TOPMETAL2, cx - 1, via, cx + 1, tie + outward * 1.0)
+            if row in (1, 2) and j == 0:
+                # the strips to the fixed MIM pass over this one, so its tie stays on TopMetal1
+                draw.via_stack(top, cx, tie, 4, 5)
+                rect(top, draw.TOPMETAL1, cx - 1, edge - outward * 1.0, cx + 1, tie + outward * 0.82)
+            else:
+                via = cy if row in (0, 3) else edge - outward * 1.45
+                draw.via_stack(top, cx, tie, 4, 6)
+                draw.via_stack(top, cx, via, 5, 6)
+                rect(top, draw.TOPMETAL2, cx - 1, via, cx + 1, tie + outward * 1.0)
             if row in (0, 3) and j < len(BITS) - 1:
                 rect(top, draw.METAL5, cx + half, cy - 2, centre_x[j + 1] - half, cy + 2)
             if row < 3 and j in (0, len(BITS) - 1):
@@ -120,33 +143,54 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     # ring down to the channel VSS rail at column 8
     draw.via_stack(top, centre_x[-1], TAP_Y + 0.5, 0, 4)
 
-    # upper and lower TopMetal2 over the active rows, each reaching the fixed MIM along the
-    # outer edge of its row, clear of the column 0 dummy's tie
-    x0, x1 = centre_x[1] - half - 1, centre_x[-2] + half + 1
-    upper_edge, lower_edge = rows[1] + half + 1.4, rows[2] - half - 1.4
-    rect(top, draw.TOPMETAL2, x0, rows[1] - strip / 2, x1, upper_edge)
-    rect(top, draw.TOPMETAL2, -4, upper_edge - 2.4, x0 + 1, upper_edge)
-    rect(top, draw.TOPMETAL2, x0, lower_edge, x1, rows[2] + strip / 2)
-    rect(top, draw.TOPMETAL2, -4, lower_edge, x0 + 1, lower_edge + 2.4)
+    # Fixed MIM left of the array, above the lower strip's height, so that net lower runs straight
+    # from its pad along the ring's bottom side into the lower strip. Its bottom plate leaves on all
+    # four sides through a Metal5 and TopMetal1 ring.
+    fx = -ARRAY_GAP - RING - fixed_side
+    fy = BAR_B[1] + SPACE
+    fixed = draw.device("cmim", w=f"{fixed_side}u", l=f"{fixed_side}u")
+    place(fixed, fx, fy)
+    x_in0, y_in0 = fx - RING_INNER, fy - RING_INNER
+    x_in1, y_in1 = fx + fixed_side + RING_INNER, fy + fixed_side + RING_INNER
+    x_out0, y_out0 = fx - RING, rows[2] - half - 1.0
+    x_out1, y_out1 = fx + fixed_side + RING, fy + fixed_side + RING
+    rect(top, draw.METAL5, x_out0, y_out0, x_out1, y_out1)
+    for box in ((x_out0, y_out0, x_in0, y_out1), (x_in1, y_out0, x_out1, y_out1),
+                (x_in0, y_out0, x_in1, y_in0), (x_in0, y_in1, x_in1, y_out1)):
+        rect(top, draw.TOPMETAL1, *box)
+        draw.via_fill(top, 4, 5, *box)
 
-    # fixed MIM left of the array, top plate on upper, bottom plate tied down to lower
-    fx, fy = -4.1 - fixed_side, (UPPER_EDGE + LOWER_EDGE) / 2 - fixed_side / 2
-    place(draw.device("cmim", w=f"{fixed_side}u", l=f"{fixed_side}u"), fx, fy)
-    plate = (fx + 0.35, fy + 0.35, fx + fixed_side - 0.35, fy + fixed_side - 0.35)
-    piece = (plate[0], max(fy + 2.0, plate[3] - 27), plate[2], plate[3])
-    rect(top, draw.TOPMETAL2, piece[0], piece[1], 0, piece[3])
-    columns = int((piece[2] - piece[0] - 2.0) / 1.98) + 1
-    count = int((piece[3] - piece[1] - 2.0) / 1.98) + 1
-    draw.via_stack(top, (piece[0] + piece[2]) / 2, (piece[1] + piece[3]) / 2, 5, 6, columns=columns, rows=count)
-    rect(top, draw.TOPMETAL2, -4, piece[1], 0, upper_edge)
+    # Metal5 alone spreads the bottom plate's current at 0.103 ohm/sq, so in bank_lo Metal4 to
+    # Metal2 lie under it on full via arrays. Each is cut in fingers under 30 um wide, because
+    # those layers need slits beyond that width and no slit may lie under a MIM.
+    if straps:
+        x0, x1 = fx - 0.6, fx + fixed_side + 0.6
+        count = int((x1 - x0 + 0.6) / (SLIT_FREE + 0.6)) + 1
+        width = (x1 - x0 - (count - 1) * 0.6) / count
+        for i in range(count):
+            left = x0 + i * (width + 0.6)
+            for metal in (draw.METAL2, draw.METAL3, draw.METAL4):
+                rect(top, metal, left, y_out0, left + width, fy + fixed_side + 0.6)
+            draw.via_fill(top, 1, 4, left, y_out0, left + width, fy + fixed_side + 0.6)
 
-    tie = fy - TIE
-    rect(top, draw.METAL5, fx - 0.6, tie - 0.6, fx + fixed_side + 0.6, fy)
-    rect(top, draw.TOPMETAL1, fx + 0.5, tie - 1.0, fx + fixed_side - 0.5, tie + 1.0)
-    for i in range(int((fixed_side - 2.0) / 2.5) + 1):
-        draw.via_stack(top, fx + 1.5 + 2.5 * i, tie, 4, 6)
-    rect(top, draw.TOPMETAL2, fx, tie - 1.0, 0, tie + 1.0)
-    rect(top, draw.TOPMETAL2, -4, min(tie - 1.0, lower_edge), 0, max(tie + 1.0, lower_edge + 2.4))
+    # Net upper on TopMetal2 covers the top plate in horizontal fingers under 30 um wide (TopMetal2
+    # that wide needs slits, and slits are not allowed over a MIM), joined by a spine at its pad on
+    # the left edge and by the upper strip on the right. Net lower covers the ring's bottom side from
+    # its pad, below the upper pad, into the lower strip.
+    x_end = centre_x[-2] + half + 1
+    inset = plate_inset(fixed)
+    count = int((y_out1 - fy + SPACE) / (SLIT_FREE + SPACE)) + 1
+    finger = (y_out1 - fy - (count - 1) * SPACE) / count
+    for i in range(count):
+        y0 = fy + i * (finger + SPACE)
+        rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y0 + finger)
+        plate = (fx + inset, max(y0, fy + inset), fx + fixed_side - inset, min(y0 + finger, fy + fixed_side - inset))
+        if plate[3] - plate[1] >= 2.0:
+            draw.via_fill(top, 5, 6, *plate)
+    rect(top, draw.TOPMETAL2, x_out0, fy, x_out0 + SPINE, y_out1)
+    rect(top, draw.TOPMETAL2, x_out1 - 1, BAR_A[0], x_end, rows[1] + half + 1.0)
+    rect(top, draw.TOPMETAL2, x_out0, y_out0, x_end, BAR_B[1])
+    draw.via_fill(top, 5, 6, x_out0, y_out0, x_out1, fy - SPACE)
 
     # switches in the channel, centred under their units
     x_rppd = right + 3.5
@@ -165,12 +209,11 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
         lefts[bit] = x0
         starts[f"a{bit}"], starts[f"b{bit}"] = x_a, x_b
 
-        # bottom plates down to the switch bars
-        left, right_edge = centre_x[columns_of_bit[0]] - 2, centre_x[columns_of_bit[-1]] + 2
-        for bar, plate_edge in ((BAR_A, UPPER_EDGE), (BAR_B, LOWER_EDGE)):
-            rect(top, draw.METAL5, min(left, x0), bar[0], max(right_edge, x0 + width), bar[1])
-            for j in columns_of_bit:
-                rect(top, draw.METAL5, centre_x[j] - 2, sum(bar) / 2, centre_x[j] + 2, plate_edge)
+        # bottom plates of a bit joined in one Metal5 sheet that reaches down to its switch bar
+        edge = unit_side[bit] / 2 + 0.6
+        left, right_edge = centre_x[columns_of_bit[0]] - edge, centre_x[columns_of_bit[-1]] + edge
+        rect(top, draw.METAL5, left, BAR_A[0], right_edge, UPPER_EDGE + unit_side[bit])
+        rect(top, draw.METAL5, left, LOWER_EDGE - unit_side[bit], right_edge, BAR_B[1])
         for net in (f"a{bit}", f"b{bit}"):
             x = starts[net]
             stub_end = BAR_A[1] if net[0] == "a" else BAR_B[0]
@@ -179,17 +222,27 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
 
     rect(top, draw.METAL1, min(lefts.values()), TAP_Y, x_vss + 0.3, TAP_Y + 1.0)
 
-    # rppd column right of the array, switch nodes at the bottom heads, inverters above
+    # rppd column right of the array: switch nodes and gates at the bottom heads, inverters above
     y_rppd = rows[3] - dummy_side / 2 + 1.0
-    order = ["a0", "b0", "a1", "b1", "a2", "b2"]
+    order = ["a0", "b0", "a1", "b1", "a2", "b2", "g2", "g1", "g0"]
     rppd = draw.device("rppd", w=f"{RPPD_W}u", l=f"{RPPD_L}u", b="0")
+    column = {}
     for j, net in enumerate(order):
         x = x_rppd + 2 * j
+        column[net] = x + 0.25
         place(rppd, x, y_rppd)
+        draw.via_stack(top, x + 0.25, y_rppd - 0.28, 0, 3)
+        if net[0] == "g":
+            continue
         rect(top, draw.METAL3, starts[net], TRACK[net] - 0.15, x + 0.25, TRACK[net] + 0.15)
         draw.via_stack(top, x + 0.25, TRACK[net], 2, 3)
         rect(top, draw.METAL4, x + 0.1, y_rppd - 0.28, x + 0.4, TRACK[net])
-        draw.via_stack(top, x + 0.25, y_rppd - 0.28, 0, 3)
+
+    # each switch gate to its own rppd, whose far head is the trim pin
+    for bit in (0, 1, 2):
+        x = column[f"g{bit}"]
+        rect(top, draw.METAL4, gates[bit], TRIM[bit] - 0.15, x + 0.15, TRIM[bit] + 0.15)
+        rect(top, draw.METAL4, x - 0.15, y_rppd - 0.28, x + 0.15, TRIM[bit] + 0.15)
 
     head = y_rppd + RPPD_L
     nmos = draw.device("nmos", model="sg13_lv_nmos", w=f"{NMOS_W}u", l="0.13u", ng="1")
@@ -210,15 +263,20 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
         draw.via_stack(top, xn + 0.66, head + 0.28, 0, 1)
         rect(top, draw.METAL2, xn + 0.51, head + 0.28, xn + 0.81, head + 4.25)
 
-        # trim line from the switch gate up to the inverter input
+        # trim pin: inverter input and the gate rppd's far head, joined above the wells
         x_trim = xn - 0.52
-        rect(top, draw.METAL4, gates[bit], TRIM[bit] - 0.15, x_trim + 0.15, TRIM[bit] + 0.15)
-        rect(top, draw.METAL4, x_trim - 0.15, TRIM[bit] - 0.15, x_trim + 0.15, head + 4.25)
+        x_gate_head = column[f"g{bit}"]
+        y_pin = head + 9.0 + 0.8 * (2 - bit)
         draw.via_stack(top, x_trim, head + 4.25, 0, 3)
-        draw.label(top, draw.METAL4, f"T{bit}", x_trim, head - 10)
+        rect(top, draw.METAL4, x_trim - 0.15, head + 4.25, x_trim + 0.15, y_pin)
+        draw.via_stack(top, x_trim, y_pin, 2, 3)
+        rect(top, draw.METAL3, x_trim, y_pin - 0.15, x_gate_head + 0.15, y_pin + 0.15)
+        draw.via_stack(top, x_gate_head, head + 0.28, 0, 2)
+        rect(top, draw.METAL3, x_gate_head - 0.15, head + 0.28, x_gate_head + 0.15, y_pin + 0.15)
+        draw.label(top, draw.METAL3, f"T{bit}", (x_trim + x_gate_head) / 2, y_pin)
 
     # supplies: substrate tap under VSS, NWell over the PMOS and its tap on VDD
-    width = 12.5
+    width = 2 * len(order) + 0.5
     place(draw.device("ptap1", w=f"{width}u", l="1u"), x_rppd - 0.5, head + 1.4)
     place(draw.device("ntap1", w=f"{width}u", l="1u"), x_rppd - 0.5, head + 6.6)
     rect(top, draw.METAL1, x_vss - 0.3, head + 1.4, x_rppd + width - 0.5, head + 2.4)
@@ -229,13 +287,13 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     draw.via_stack(top, x_vss, head + 1.9, 0, 1)
 
     # ports
-    draw.label(top, draw.TOPMETAL2, upper, (piece[0] + piece[2]) / 2, (piece[1] + piece[3]) / 2)
-    draw.label(top, draw.TOPMETAL2, lower, fx + fixed_side / 2, tie)
+    draw.label(top, draw.TOPMETAL2, upper, x_out0 + SPINE / 2, (fy + y_out1) / 2)
+    draw.label(top, draw.TOPMETAL2, lower, x_out0 + SPINE / 2, (y_out0 + BAR_B[1]) / 2)
     draw.label(top, draw.METAL1, "VSS", x_rppd + 6, head + 1.9)
     draw.label(top, draw.METAL1, "VDD", x_rppd + 6, head + 7.1)
     return library
 
 
 if __name__ == "__main__":
-    bank = draw_bank("lna_bank_lo", "N", "P", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, STRIP)
+    bank = draw_bank("lna_bank_lo", "N", "P", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, True)
     draw.save(bank, "lna_bank_lo")
