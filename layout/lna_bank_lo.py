@@ -144,21 +144,36 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     draw.via_stack(top, centre_x[-1], TAP_Y + 0.5, 0, 4)
 
     # Fixed MIM left of the array, above the lower strip's height, so that net lower runs straight
-    # from its pad along the ring's bottom side into the lower strip. Its bottom plate leaves on all
-    # four sides through a Metal5 and TopMetal1 ring.
+    # from its pad along the ring's bottom side into the lower strip. The bottom side reaches down
+    # to the array's bottom row for more cuts and width. The bottom plate leaves on all four sides
+    # through a Metal5 and TopMetal1 ring.
     fx = -ARRAY_GAP - RING - fixed_side
     fy = BAR_B[1] + SPACE
     fixed = draw.device("cmim", w=f"{fixed_side}u", l=f"{fixed_side}u")
     place(fixed, fx, fy)
     x_in0, y_in0 = fx - RING_INNER, fy - RING_INNER
     x_in1, y_in1 = fx + fixed_side + RING_INNER, fy + fixed_side + RING_INNER
-    x_out0, y_out0 = fx - RING, rows[2] - half - 1.0
+    x_out0, y_out0 = fx - RING, rows[3] - half + 1.3
     x_out1, y_out1 = fx + fixed_side + RING, fy + fixed_side + RING
-    rect(top, draw.METAL5, x_out0, y_out0, x_out1, y_out1)
-    for box in ((x_out0, y_out0, x_in0, y_out1), (x_in1, y_out0, x_out1, y_out1),
-                (x_in0, y_out0, x_in1, y_in0), (x_in0, y_in1, x_in1, y_out1)):
-        rect(top, draw.TOPMETAL1, *box)
-        draw.via_fill(top, 4, 5, *box)
+
+    # The bottom side is cut across in pieces under 30 um high on every layer that needs slits
+    # beyond that, TopMetal2 SPACE apart, TopMetal1 1.64 um and Metal5 0.6 um.
+    bands = [(y_out0, fy - SPACE)]
+    if fy - SPACE - y_out0 > SLIT_FREE:
+        strip_bottom = rows[2] - half - 1.0
+        bands = [(y_out0, strip_bottom - SPACE), (strip_bottom, fy - SPACE)]
+    cuts = [(below[1] + above[0]) / 2 for below, above in zip(bands, bands[1:])]
+    metal5 = list(zip([y_out0] + [c + 0.3 for c in cuts], [c - 0.3 for c in cuts] + [y_out1]))
+    bottom = list(zip([y_out0] + [c + 0.82 for c in cuts], [c - 0.82 for c in cuts] + [y_in0]))
+    for y0, y1 in metal5:
+        rect(top, draw.METAL5, x_out0, y0, x_out1, y1)
+        for x0, x1 in ((x_out0, x_in0), (x_in1, x_out1)):
+            draw.via_fill(top, 4, 5, x0, y0, x1, y1)
+    for x0, x1 in ((x_out0, x_in0), (x_in1, x_out1)):
+        rect(top, draw.TOPMETAL1, x0, y_out0, x1, y_out1)
+    for y0, y1 in bottom + [(y_in1, y_out1)]:
+        rect(top, draw.TOPMETAL1, x_in0, y0, x_in1, y1)
+        draw.via_fill(top, 4, 5, x_in0, y0, x_in1, y1)
 
     # Metal5 alone spreads the bottom plate's current at 0.103 ohm/sq, so in bank_lo Metal4 to
     # Metal2 lie under it on full via arrays. Each is cut in fingers under 30 um wide, because
@@ -189,8 +204,10 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
             draw.via_fill(top, 5, 6, *plate)
     rect(top, draw.TOPMETAL2, x_out0, fy, x_out0 + SPINE, y_out1)
     rect(top, draw.TOPMETAL2, x_out1 - 1, BAR_A[0], x_end, rows[1] + half + 1.0)
-    rect(top, draw.TOPMETAL2, x_out0, y_out0, x_end, BAR_B[1])
-    draw.via_fill(top, 5, 6, x_out0, y_out0, x_out1, fy - SPACE)
+    rect(top, draw.TOPMETAL2, x_out1 - 1, rows[2] - half - 1.0, x_end, BAR_B[1])
+    for y0, y1 in bands:
+        rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y1)
+        draw.via_fill(top, 5, 6, x_out0, y0, x_out1, y1)
 
     # switches in the channel, centred under their units
     x_rppd = right + 3.5
@@ -288,7 +305,7 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
 
     # ports
     draw.label(top, draw.TOPMETAL2, upper, x_out0 + SPINE / 2, (fy + y_out1) / 2)
-    draw.label(top, draw.TOPMETAL2, lower, x_out0 + SPINE / 2, (y_out0 + BAR_B[1]) / 2)
+    draw.label(top, draw.TOPMETAL2, lower, x_out0 + SPINE / 2, sum(bands[-1]) / 2)
     draw.label(top, draw.METAL1, "VSS", x_rppd + 6, head + 1.9)
     draw.label(top, draw.METAL1, "VDD", x_rppd + 6, head + 7.1)
     return library
