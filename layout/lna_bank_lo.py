@@ -120,8 +120,9 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
                 continue
 
             # Dummies sit on VSS through a Metal5 ring, each top plate tied to the ring by its own
-            # TopMetal2 patch, so the tank strips never run over them. Tied to N and P under the
-            # strips instead, they put 68 fF rather than 32 fF from N to VSS in bank_lo.
+            # TopMetal2 patch, and the tank strips pass over none but the two next to the fixed MIM.
+            # Tied to N and P under the strips instead, they put 68 fF rather than 32 fF from N to
+            # VSS in bank_lo.
             outward = {0: 1, 1: -1, 2: 1, 3: -1}[row]
             edge = cy + outward * half
             tie = edge + outward * TIE
