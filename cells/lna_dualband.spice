@@ -30,7 +30,7 @@ xl2 X l2_end ind_q10 l={l2}
 xrl2 l2_end D rparasitic r=0.0097
 
 * Floorplan
-* The core is about 420 x 280 um. The two banks sit side by side along the top edge, and L1
+* The core is about 450 x 300 um. The two banks sit side by side along the top edge, and L1
 * and L2 land straight on their banks' P and N pads, so that each tank loop closes within a
 * few squares of TopMetal2. The VDD pad, the decap and bank_lo's P pad meet at the top left,
 * where the package's bond wire lands, so the tank return is the decap's own node. The stage
