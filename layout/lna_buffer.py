@@ -83,14 +83,14 @@ for index, role in enumerate(ORDER):
             draw.rect(top, draw.METAL1, x - 0.08, unit_top, x + 0.08, rail[0])
         elif role == "m4":
             draw.rect(top, draw.METAL1, x - 0.105, strap[0] + 0.15, x + 0.105, strap[1] - 0.15)
-            draw.via_array(top, 0, x - 0.1, strap[0] + 0.25, x + 0.1, strap[1] - 0.25)
+            draw.via_array(top, 0, x - 0.1, strap[0] + 0.25, x + 0.1, strap[1] - 0.25, inset=0)
 strap_x = (ROW_X + pitch, ROW_X + (len(ORDER) - 1) * pitch)
 draw.rect(top, draw.METAL2, strap_x[0], strap[0], strap_x[1], strap[1])
 
 # VSS rail on Metal1 and Metal2, out to the tap ring on Metal1
 draw.rect(top, draw.METAL1, ROW_X, rail[0], row_end, rail[1])
 draw.rect(top, draw.METAL2, ROW_X, rail[0], row_end, rail[1])
-draw.via_array(top, 0, ROW_X + 0.1, unit_top + 1.6, row_end - 0.1, rail[1] - 0.1)
+draw.via_array(top, 0, ROW_X + 0.1, unit_top + 1.6, row_end - 0.1, rail[1] - 0.1, inset=0)
 
 # Sink gates: both M4 halves on one Metal2 bar that passes over the MB4 diode
 middle = ORDER.index("mb4")
@@ -134,7 +134,7 @@ draw.rect(top, draw.METAL1, RS_X + 0.02, pad[0], RS_X + RS_W - 0.02, RS_Y - 0.13
 for metal in (draw.METAL2, draw.METAL3):
     draw.rect(top, metal, RS_X + 0.02, pad[0], RS_X + RS_W - 0.02, pad[1])
 for level in (0, 1):
-    draw.via_array(top, level, RS_X + 0.15, pad[0] + 0.1, RS_X + RS_W - 0.15, pad[1] - 0.1)
+    draw.via_array(top, level, RS_X + 0.15, pad[0] + 0.1, RS_X + RS_W - 0.15, pad[1] - 0.1, inset=0)
 
 # Gate stopper: upper contact row on the follower's gate bar, whose Metal1 is widened to 1 um along
 # the whole bar to spread GATE to every finger
@@ -152,10 +152,10 @@ for k, x in enumerate(m3_strips):
         draw.rect(top, draw.METAL1, x - 0.08, m3_top, x + 0.08, vdd_rail[0])
     else:
         draw.rect(top, draw.METAL1, x - 0.105, M3_Y, x + 0.105, m3_top)
-        draw.via_array(top, 0, x - 0.1, M3_Y + 0.1, x + 0.1, m3_top - 0.1)
+        draw.via_array(top, 0, x - 0.1, M3_Y + 0.1, x + 0.1, m3_top - 0.1, inset=0)
 for metal in (draw.METAL1, draw.METAL2):
     draw.rect(top, metal, M3_X, vdd_rail[0], VDD_END, vdd_rail[1])
-draw.via_array(top, 0, M3_X + 0.1, vdd_rail[0] + 0.1, VDD_END - 0.1, vdd_rail[1] - 0.1)
+draw.via_array(top, 0, M3_X + 0.1, vdd_rail[0] + 0.1, VDD_END - 0.1, vdd_rail[1] - 0.1, inset=0)
 
 # Follower sources: Metal2 to Metal4 plates over the device with a via array at every level, and a
 # Metal5 plate that runs over the VDD rail into the bottom plate of Cc3
@@ -164,14 +164,14 @@ draw.rect(top, draw.METAL2, M3_X, plate_bottom, m3_right, m3_top + 0.1)
 for metal in (draw.METAL3, draw.METAL4):
     draw.rect(top, metal, M3_X, plate_bottom, m3_right, CC_Y - 0.05)
 draw.rect(top, draw.METAL5, M3_X, plate_bottom, m3_right, CC_Y)
-draw.via_array(top, 1, M3_X + 0.1, M3_Y, m3_right - 0.1, m3_top)
+draw.via_array(top, 1, M3_X + 0.1, M3_Y, m3_right - 0.1, m3_top, inset=0)
 for level in (2, 3):
-    draw.via_array(top, level, M3_X + 0.1, M3_Y, m3_right - 0.1, CC_Y - 0.3)
+    draw.via_array(top, level, M3_X + 0.1, M3_Y, m3_right - 0.1, CC_Y - 0.3, inset=0)
 
 # SOURCE riser on Metal3 from the plate down across the VSS rail to the sink strap
 riser = (m3_right - RISER_WIDTH, m3_right)
 draw.rect(top, draw.METAL3, riser[0], strap[0], riser[1], plate_bottom)
-draw.via_array(top, 1, riser[0] + 0.1, strap[0] + 0.1, riser[1] - 0.1, strap[1] - 0.1)
+draw.via_array(top, 1, riser[0] + 0.1, strap[0] + 0.1, riser[1] - 0.1, strap[1] - 0.1, inset=0)
 
 # Substrate tap ring around the whole block, tied to the VSS rail on Metal1. The side bars stop short
 # of the top and bottom ones, and one pSD shape each bridges the gap so that no pSD notch is left.
