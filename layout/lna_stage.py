@@ -35,8 +35,8 @@ PORT = 3.0
 TM1_SPACE = 1.64
 WIDE_SPACE = 0.6
 
-# Via1 and Via2 along a 2 um strip, four at the pitch of large arrays
-STRIP_VIAS = [0.145 + 0.48 * k for k in range(4)]
+# Via1 and Via2 along a 2 um strip, five at the least pitch in a single column
+STRIP_VIAS = [0.16 + 0.42 * k for k in range(5)]
 
 
 def um(value):
@@ -284,19 +284,21 @@ for x in s_strips:
     rect(top, METAL2, x - 0.105, y_input, x + 0.105, input_top)
 s_high = input_top - 0.25
 for x0, x1 in s_halves:
-    plane([METAL3, METAL4], x0, y_input, x1, s_high)
+    rect(top, METAL3, x0, y_input, x1, input_top)
+    rect(top, METAL4, x0, y_input, x1, s_high)
     for level in (2, 3):
         vias("S", level, x0, y_input, x1, s_high)
 s5 = (s_halves[0][0], cascode_top + WIDE_SPACE, cex_plate[0] + 1.0, s_high)
 rect(top, METAL5, *s5)
-s_tm1 = (s_halves[0][0], cascode_top + 0.3, cex_top[0] - TM1_SPACE, s_high)
+s_tm1 = (s_halves[0][0], cascode_top + 0.05, cex_top[0] - TM1_SPACE, s_high)
 rect(top, TOPMETAL1, *s_tm1)
 vias("S", 4, s5[0], s5[1], s_tm1[2], s5[3])
-# TopMetal2 reaches down over the cascode row, so the run to the port stays near 0.05 ohm.
-s_tm2 = (s_halves[0][0], y_cascode - 6.0, width, s_high)
+# TopMetal2 reaches 20 um down over the cascode row and the capacitor, so the run to the port stays
+# under 0.03 ohm.
+s_tm2 = (s_halves[0][0], s_high - 20.0, width, s_high)
 rect(top, TOPMETAL2, *s_tm2)
 vias("S", 5, *s_tm1)
-port("S", width - PORT, s_tm2[1], width, s_tm2[3])
+port("S", width - PORT, y_cascode - 6.0, width, s_high)
 
 # mid: input row drains down to Metal1 buses, across the tap bar on Metal2, and up from the cascode row
 mid_in = (y_input - 0.62, y_input - 0.22)
@@ -349,24 +351,31 @@ for dummy in (dummy_cas_left, dummy_cas_right):
 
 istg_x = mb1.centre
 
-# G: gate bars of both halves of M1, every via level in two rows along them
+# G: gate bars of both halves of M1
 g_bars = [gate_bar("G", section.fingers, section.finger_half, input_top, 1) for section in (m1a, m1b)]
-# Via2 and up sit 0.5 um further from the row, since the plates of S and G face each other along
-# the whole row on every level and the coupling adds straight to Cex.
+# Only Metal1 and Metal2 stay at the bar. Metal2 fingers cross the tap ring, and every via above Via1 sits
+# beyond it, because G plates beside S's plates over the row couple straight into Cex.
 g_strip = (input_top + 0.25, input_top + 0.95)
-g_upper = (input_top + 0.75, input_top + 1.3)
-for x0, x1 in g_bars:
-    rect(top, METAL2, x0, g_strip[0], x1, g_upper[1])
-    vias("G", 0, x0, g_strip[0], x1, g_strip[1], pitch=0.41)
-    plane([METAL3, METAL4], x0, g_upper[0], x1, g_upper[1])
-    for level in (1, 2, 3):
-        vias("G", level, x0, g_upper[0], x1, g_upper[1])
-g5 = (g_bars[0][0], g_upper[0], cex_plate[0] - WIDE_SPACE, g5_top)
-rect(top, METAL5, *g5)
-g_tm1_low = s_high + TM1_SPACE
 g_tm1_top = cc1_top[1] - TM1_SPACE
+g_zone = (y_ring_top + TAP + 0.2, g_tm1_top)
+g_tm1_low = g_zone[0]
+g_right_start = rbias_terms[1][0] + 0.2 + WIDE_SPACE
+for x0, x1 in g_bars:
+    vias("G", 0, x0, g_strip[0], x1, g_strip[1], pitch=0.41)
+    rect(top, METAL2, x0, g_strip[0], x1, g_strip[1])
+    count = int((x1 - x0 - 1.5) / 3.5) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 3.5 / 2
+    for i in range(count):
+        x = snap(start + i * 3.5)
+        rect(top, METAL2, x - 0.75, g_strip[0], x + 0.75, g_zone[0] + 0.5)
+    x0 = max(x0, g_right_start) if x0 > istg_x else x0
+    plane([METAL2, METAL3, METAL4], x0, g_zone[0], x1, g_zone[1])
+    for level in (1, 2, 3):
+        vias("G", level, x0, g_zone[0], x1, g_zone[1])
+g5 = (g_bars[0][0], g_zone[0], cex_plate[0] - WIDE_SPACE, g_zone[1])
+rect(top, METAL5, *g5)
 rect(top, TOPMETAL1, g_bars[0][0], g_tm1_low, width, g_tm1_top)
-vias("G", 4, g5[0] + 0.32, g_tm1_low + 0.32, g5[2] - 0.32, g5[3], inset=0.1)
+vias("G", 4, g5[0], g_tm1_low, g5[2], g_tm1_top)
 
 # Cex: bottom plate on S, top plate on the G TopMetal1
 rect(top, TOPMETAL1, cex_top[0], cex_top[1], cex_top[2], g_tm1_top)
@@ -374,7 +383,7 @@ rect(top, TOPMETAL1, cex_top[0], cex_top[1], cex_top[2], g_tm1_top)
 # G port and C3: the G TopMetal1 widens at the right edge and runs up onto C3's top plate
 rect(top, TOPMETAL1, cc1_top[2] + TM1_SPACE, g_tm1_low, width, c3_top[1] - TM1_SPACE)
 rect(top, TOPMETAL1, c3_plate[0] + 1.2, g_tm1_low, c3_plate[2] - 1.2, c3_top[1] + 2.0)
-g_port = (cc1_top[2] + TM1_SPACE, s_tm2[3] + 2.0, width, c3_top[1] - TM1_SPACE)
+g_port = (cc1_top[2] + TM1_SPACE, g_tm1_low, width, c3_top[1] - TM1_SPACE)
 vias("G", 5, *g_port)
 port("G", *g_port)
 
@@ -399,20 +408,25 @@ rect(top, METAL4, istg_x - 0.3, y_cascode, istg_x + 0.3, rbias_terms[1][1] + 0.3
 rect(top, METAL4, istg_x - 0.3, rbias_terms[1][1] - 0.3, rbias_terms[1][0] + 0.2, rbias_terms[1][1] + 0.3)
 labels.append((METAL4, "ISTG", istg_x, (cascode_top + y_input) / 2))
 
-# D: cascode drains through plates on every level, down to the D port under the capacitor
+# D: cascode drains on Metal3 and Metal4 plates, down to the D port under the capacitor
+# There is no D plate on Metal5 over the row, so S's TopMetal1 can reach down beside it for a second
+# row of TopVia2 and adds little at D.
 d_strips = m2a.strips_of(1) + m2b.strips_of(1)
 d_halves = [(min(section.strips_of(1)) - 0.105, max(section.strips_of(1)) + 0.105) for section in (m2a, m2b)]
 strip_vias("D", d_strips, y_cascode, levels=(0, 1))
 for x in d_strips:
     rect(top, METAL2, x - 0.105, y_cascode, x + 0.105, cascode_top)
 d_gap = (min(istg_strips) - 0.5, max(istg_strips) + 0.5)
-for x0, x1 in ((d_halves[0][0], d_gap[0]), (d_gap[1], d_halves[1][1])):
-    plane([METAL3, METAL4], x0, y_cascode, x1, cascode_top)
-    for level in (2, 3):
-        vias("D", level, x0, y_cascode, x1, cascode_top)
-rect(top, METAL5, d_halves[0][0], y_cascode, d_halves[1][1], cascode_top)
+d_plate = (y_cascode, cascode_top)
 d_port = (istg_x - PORT / 2, 0.0, istg_x + PORT / 2, 4.0)
-rect(top, METAL5, d_port[0], d_port[1], d_port[2], cascode_top)
+for x0, x1 in ((d_halves[0][0], d_gap[0]), (d_gap[1], d_halves[1][1])):
+    plane([METAL3, METAL4], x0, d_plate[0], x1, d_plate[1])
+    vias("D", 2, x0, d_plate[0], x1, d_plate[1])
+d_landing = (d_gap[0] - 2.5, d_plate[0], d_gap[1] + 2.5, d_plate[1])
+rect(top, METAL5, *d_landing)
+for x0, x1 in ((d_landing[0], d_gap[0]), (d_gap[1], d_landing[2])):
+    vias("D", 3, x0, d_plate[0], x1, d_plate[1])
+rect(top, METAL5, d_port[0], d_port[1], d_port[2], d_plate[1])
 pad_stack("D", *d_port, 4, 6)
 port("D", *d_port)
 
