@@ -4,7 +4,7 @@ import draw
 from lna_bank_lo import draw_bank
 
 # Sizes, equal to cells/lna_bank_hi.spice
-FIXED_SIDE = 14.45
+FIXED_SIDE = 13.10
 UNIT_SIDE = {0: 8.0, 1: 7.9, 2: 7.85}
 SWITCH = {0: (36, 6), 1: (72, 12), 2: (144, 24)}
 

@@ -6,7 +6,7 @@ import draw
 from draw import rect
 
 # Sizes, equal to cells/lna_bank_lo.spice
-FIXED_SIDE = 44.25
+FIXED_SIDE = 44.75
 UNIT_SIDE = {0: 19.7, 1: 19.6, 2: 19.6}
 SWITCH = {0: (60, 10), 1: (120, 20), 2: (240, 40)}
 RPPD_W, RPPD_L = 0.5, 96
