@@ -130,3 +130,80 @@ The model first put the decap in series with the down-bonds as one branch from V
 ## Re-tune of the input network running off
 
 With the records of the stage re-size run again on the new fixture, the search for L3 and C3 on the simulated input impedance ran off to an L3 of several henries and a negative C3 within three rounds, where the ladder model no longer holds. The cause was in the model, whose L3 tank had lost its inductance argument when the leads' resistance was added, so the search saw a tank that L3 did not change. The tank takes L3 again, with the leads as an extra series term, and the search is held within a factor of two of where it starts, so a fault of this kind stops at a bound rather than at a point no layout could draw.
+
+## Wiring resistance and current density
+
+CI extracts capacitance only, so the resistance of the wiring is in no signed-off run, and the layouts are drawn to stay inside a resistance budget on every RF connection. The tables below give the cuts per level and the estimate for each connection, priced at the typical via resistances of the SG13G2 process specification (9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 22 ohm a contact, and the sheet resistances of the kit's technology LEF (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021, TopMetal2 0.0145 ohm/sq). Every DC strap is held to the LEF's current limits at the design currents of 4.5 mA (stage) and 3.6 mA (buffer): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut on Via1 to Via4. Each layout script prints its cut counts per connection when it runs.
+
+The first drawing fed M1's gate through single vias (about 43 and 71 ohm from G to the two halves of M1), tied M2's gate bar to VDD through one via stack with no capacitor, and had about 4 ohm in M1's source, 3 to 4 ohm at A and in C3's branch and 7.5 ohm at OUT. Priced as resistors on the extraction, these took NF past 5 dB at the slow corners. The buffer's source and sink straps also carried 150 % of the Metal2 limit.
+
+### Stage
+
+| Connection | Cont | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | Estimate | Budget |
+|---|---|---|---|---|---|---|---|---|---|
+| G port to every M1 finger, fingers in parallel | 284 | 236 | 500 | 500 | 500 | 138 | 13 | 0.33 ohm | 1 ohm |
+| C3's top plate to the M1 fingers | 284 | 236 | 500 | 500 | 500 | 138 | | under 0.55 ohm | 1 ohm |
+| S, M1's sources to the S port (Ls) | 300 | 250 | 250 | 408 | 408 | 207 | 58 | 0.248 ohm | 0.3 ohm |
+| A, Cc1's top plate to the A port | | | | | | | 12 | 0.10 ohm | 0.5 ohm |
+| B, C3's bottom plate to the B port | | | | | | 80 | 16 | 0.16 ohm | 0.5 ohm |
+| C3 branch, C3's top plate to the G port | | | | | | | 13 | 0.11 ohm | 0.5 ohm |
+| RFIN, Cc1's bottom plate to the RFIN port | | | | | | 52 | 12 | 0.22 ohm | |
+| M2's gate bar to the VDD port | 342 | 284 | 142 | 230 | | | | 0.35 ohm | 2 ohm |
+| M2's gate bar through the 12 pF MOS capacitor to VSS_STAGE | 80 | 80 | 80 | | | | | 0.86 ohm, so 5.5, 2.7 and 2.3 ohm at 2.4, 5.2 and 6 GHz | 2 ohm |
+
+The cascode gate's capacitor is 40 fingers of 24 x 1 um under M2, and its channel adds R_sq L / (12 W) a finger, 0.34 ohm for the 40. At 6 GHz its reactance of 2.2 ohm alone already exceeds the 2 ohm budget read as an impedance. The tie to VDD (0.35 ohm) and the IP's decap behind VDD sit in parallel with it, so M2's gate sees less than either. Meeting 2 ohm on the capacitor alone at 6 GHz would take about 14.5 pF, some 330 um2 more.
+
+| Stage strap at 4.5 mA | Width or cuts | Load | Limit |
+|---|---|---|---|
+| S and D strips, Metal1 (50 and 48) | 0.21 um | 0.43 to 0.45 mA/um | 1 mA/um |
+| S Via1 and Via2 | 5 a strip | 0.018 mA a cut | 0.4 mA |
+| S Metal3 and Metal4 plates, each half | 1.75 um | 1.3 mA/um | 2 mA/um |
+| S TopVia1 and TopVia2 | 207 and 58 | 0.022 and 0.08 mA a cut | 1.4 and 10 mA |
+| D Metal3 and Metal4 plates | 2 um each | 0.56 mA/um | 2 mA/um |
+| D Via4 | 20 a side | 0.11 mA a cut | 0.4 mA |
+| D Metal5 strap to the port | 3 um | 1.5 mA/um | 2 mA/um |
+| D TopVia1 and TopVia2 | 12 and 2 | 0.375 and 2.25 mA a cut | 1.4 and 10 mA |
+
+### Banks
+
+The tank loops carry the circulating current of each tank, so their budget is the tightest in the core: 0.05 ohm for the 2.4 GHz loop (L1's leads, bank_lo's plates and strips) and 0.15 ohm for the 5.2 GHz loop. The estimates come from a resistor grid of 0.5 um cells over each plate and strip, with each via array spread over its area and each branch weighted by its share of the tank current. Vmim is priced as TopVia1, because the LEF gives no figure for it. The leads at the top level add 0.0097 ohm to each loop.
+
+| Bank, code | Fixed MIM's share of the current | Bank's own loop resistance | With L1's or L2's leads | Budget |
+|---|---|---|---|---|
+| bank_lo, 0 | 0.94 | 0.029 ohm | 0.039 ohm | 0.05 ohm |
+| bank_lo, 4 | 0.70 | 0.036 ohm | 0.046 ohm | 0.05 ohm |
+| bank_lo, 7 | 0.59 | 0.045 ohm | 0.055 ohm | 0.05 ohm |
+| bank_hi, 0 | 0.80 | 0.075 ohm | 0.085 ohm | 0.15 ohm |
+| bank_hi, 4 | 0.59 | 0.077 ohm | 0.087 ohm | 0.15 ohm |
+| bank_hi, 7 | 0.49 | 0.084 ohm | 0.094 ohm | 0.15 ohm |
+
+At code 7, bank_lo's loop is 10 % over its budget, which the estimate puts at about 0.1 dB of 2.4 GHz gain. Both nets must reach the 44 um fixed MIM from one edge, and only TopMetal2 can carry either across the plate, so what is left is shared between the Metal5 plate's spreading, the TopVia2 cuts at its ring and the TopMetal2 run from the pads. The fixed MIM's bottom plate leaves on all four sides through a Metal5 and TopMetal1 ring, where the first drawing had 17 single TopVia1 and TopVia2 stacks, about 0.2 ohm on that path alone.
+
+| Connection (bank_lo, then bank_hi) | Cuts | Estimate |
+|---|---|---|
+| Upper pad to the fixed MIM's top plate | TopVia2 440, Vmim 1225; TopVia2 36, Vmim 121 | 0.010 ohm; 0.057 ohm |
+| Lower pad to the fixed MIM's bottom plate | TopVia2 570, TopVia1 4259, Via2 to Via4 about 14,600 each; TopVia2 135, TopVia1 1172 | 0.020 ohm; 0.037 ohm |
+| Strips and plates of bit 2, 1 and 0, both sides | TopVia2 81 and Vmim 225 a unit; TopVia2 9 and Vmim 36 a unit | 0.17, 0.27 and 0.35 ohm; 0.23, 0.41 and 0.64 ohm |
+| Switch-node wiring of bit 2, 1 and 0, both sides | Via2 to Via4 430, 220 and 110 a side; 260, 130 and 70 | 0.47, 0.92 and 1.79 ohm against switches of 2.75, 5.5 and 11 ohm; 0.77, 1.51 and 2.83 against 4.5, 9 and 18 ohm |
+
+The switch-node wiring adds about 17 % to each switch's own on resistance, which sets the branch Q and is part of the design rather than of the loop.
+
+### Buffer
+
+| Connection | Cont | Via1 | Via2 | Via3 | Via4 | Estimate | Budget |
+|---|---|---|---|---|---|---|---|
+| OUT, M3's sources through Cc3 to the OUT pin | 112 | 80 | 170 | 170 | 170 | 0.60 ohm | 1 ohm |
+| IN pin to the stopper's contact row | | 48 | 48 | | | 0.40 ohm | beside the 25 ohm stopper |
+| VDD pin to M3's drains | 119 | 400 | | | | 0.32 ohm | |
+
+| Buffer strap at 3.6 mA | Width or cuts | Load | Limit |
+|---|---|---|---|
+| VDD and VSS rails | 4 um of Metal1 and 4 um of Metal2 | 0.90 to 0.93 mA/um on either alone | 1 and 2 mA/um |
+| M3 source Via1 | 80 | 0.045 mA a cut | 0.4 mA |
+| Source plate, Metal2 | 2.7 um | 1.33 mA/um | 2 mA/um |
+| Source riser, Metal3, and its Via2 | 3 um, 36 cuts | 1.2 mA/um, 0.1 mA a cut | 2 mA/um, 0.4 mA |
+| Sink drain strap, Metal2 | 3.2 um | 1.13 mA/um | 2 mA/um |
+
+### What the extraction leaves out
+
+The signed-off runs hold the wiring's capacitance and none of its resistance or inductance. They also leave out the gate resistance and non-quasi-static charge of the RF MOS model (the runs use rfmode=0), the substrate resistance between the stage's ground and VSS, and any coupling between the off-core inductors and the core. `make rc` prices the first two.
