@@ -6,7 +6,7 @@ import draw
 from draw import rect
 
 # Sizes, equal to cells/lna_bank_lo.spice
-FIXED_SIDE = 44.75
+FIXED_SIDE = 44.7
 UNIT_SIDE = {0: 19.7, 1: 19.6, 2: 19.6}
 SWITCH = {0: (60, 10), 1: (120, 20), 2: (240, 40)}
 RPPD_W, RPPD_L = 0.5, 96
@@ -200,6 +200,12 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     for i in range(count):
         y0 = fy + i * (finger + SPACE)
         rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y0 + finger)
+
+        # The upper strip meets this finger at a corner, 1 um to the right of its end, and a
+        # shallow overlap there leaves a diagonal neck under TopMetal2's 2 um width.
+        overlap = rows[1] + half + 1.0 - y0
+        if i and 0 < overlap < 1.74:
+            raise ValueError(f"a {overlap:.2f} um overlap of a top-plate finger and the upper strip; change the fixed MIM's side")
         plate = (fx + inset, max(y0, fy + inset), fx + fixed_side - inset, min(y0 + finger, fy + fixed_side - inset))
         if plate[3] - plate[1] >= 2.0:
             draw.via_fill(top, 5, 6, *plate)
