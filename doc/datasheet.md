@@ -174,26 +174,30 @@ The layout plots show each drawn block with its size and area:
 
 ## Linearity
 
-The IIP3 rows of the results table come from the model, which takes each device's second- and third-order coefficients from DC sweeps of the stage and the buffer and feeds them through the amplifier's own network at the tones, at their 50 MHz spacing and at twice the tone frequency. The follower sets the intercept in both bands. A transistor two-tone on the extracted amplifier checks it. It was run on 23 December 2026 by `make linearity` at tt and ss_hot, at the codes that the trim picked (4 and 4 at tt, 2 and 2 at ss_hot), with tones 50 MHz apart at -40, -35 and -30 dBm each and 10 ns of settling before a 20 ns window. The third-order products rise by 3.01 to 3.17 dB per dB of input at every corner, band and step of level, and halving the time step with a tighter reltol moved them by 0.06 dB or less. The table quotes the lower of the two products at -35 dBm a tone.
+The IIP3 rows of the results table come from the model, which takes each device's second- and third-order coefficients from DC sweeps of the stage and the buffer and feeds them through the amplifier's own network at the tones, at their 50 MHz spacing and at twice the tone frequency. The follower sets the intercept in both bands. A transistor two-tone on the extracted amplifier checks it. It was run on 23 December 2026 by `make linearity` at all four corners (commit 0cdbba8, 104 ngspice runs in 18 min), at the codes that the trim picked (4 and 5 at tt, 2 and 3 at ss_hot and ss_cold, 6 and 7 at ff_cold), with tones 50 MHz apart at -40, -35 and -30 dBm each and 10 ns of settling before a 20 ns window. The third-order products rise by 3.00 to 3.27 dB per dB of input at every corner, band and step of level, and halving the time step with a tighter reltol moved them by 0.10 dB or less at tt. The table quotes the lower of the two products at -35 dBm a tone.
 
-| Figure | tt, 2.4 GHz | tt, 5.2 GHz | ss_hot, 2.4 GHz | ss_hot, 5.2 GHz |
-|---|---|---|---|---|
-| IIP3, transistors | -11.8 dBm | -11.4 dBm | -10.3 dBm | -10.5 dBm |
-| IIP3, model | -12.6 dBm | -12.8 dBm | -10.8 dBm | -11.6 dBm |
-| Input P1dB, transistors | -21.8 dBm | -21.1 dBm | -20.2 dBm | -19.9 dBm |
-| Output P1dB, transistors | -7.7 dBm | -7.2 dBm | -8.4 dBm | -7.7 dBm |
+| Figure | Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| IIP3, transistors | 2.4 GHz | -12.5 dBm | -11.0 dBm | -12.8 dBm | -13.9 dBm |
+| IIP3, model | 2.4 GHz | -13.6 dBm | -11.7 dBm | -13.4 dBm | -14.7 dBm |
+| IIP3, transistors | 5.2 GHz | -12.6 dBm | -12.0 dBm | -14.4 dBm | -13.3 dBm |
+| IIP3, model | 5.2 GHz | -13.3 dBm | -12.9 dBm | -15.3 dBm | -13.7 dBm |
+| Input P1dB, transistors | 2.4 GHz | -23.0 dBm | -21.3 dBm | -23.1 dBm | -24.3 dBm |
+| Input P1dB, transistors | 5.2 GHz | -22.1 dBm | -21.4 dBm | -23.7 dBm | -22.9 dBm |
+| Output P1dB, transistors | 2.4 GHz | -7.8 dBm | -8.5 dBm | -8.6 dBm | -7.1 dBm |
+| Output P1dB, transistors | 5.2 GHz | -7.3 dBm | -8.0 dBm | -8.1 dBm | -6.8 dBm |
 
-The model reads 0.6 to 1.4 dB below the transistors, so the IIP3 rows err on the safe side. Compression was found with one tone at band centre stepped up from -40 dBm. The buffer's sink-gate filter and the gate bias settle over tens of nanoseconds at large signal, so the gain still drifted by up to 0.0012 dB/ns at the compression point after 10 ns.
+The model reads 0.4 to 1.0 dB below the transistors at every corner and band, so the IIP3 rows err on the safe side. Compression was found with one tone at band centre stepped up from -40 dBm. The buffer's sink-gate filter and the gate bias settle over tens of nanoseconds at large signal, so the gain still drifted by up to 0.0022 dB/ns at the compression point after 10 ns.
 
 A strong 2.4 GHz signal compresses the 5.2 GHz band, since both share one path. With a -40 dBm tone at 5.2 GHz, the table gives the 5.2 GHz gain without a blocker and its change with one (same run):
 
-| 2.4 GHz blocker | tt | ss_hot |
-|---|---|---|
-| none | 14.94 dB | 13.21 dB |
-| -30 dBm | -0.23 dB | -0.15 dB |
-| -25 dBm | -0.77 dB | -0.50 dB |
-| -20 dBm | -2.84 dB | -1.73 dB |
-| -15 dBm | -7.71 dB | -5.21 dB |
+| 2.4 GHz blocker | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| none | 15.82 dB | 14.42 dB | 16.59 dB | 17.07 dB |
+| -30 dBm | -0.31 dB | -0.20 dB | -0.29 dB | -0.45 dB |
+| -25 dBm | -1.08 dB | -0.68 dB | -1.04 dB | -1.62 dB |
+| -20 dBm | -3.83 dB | -2.38 dB | -3.24 dB | -5.69 dB |
+| -15 dBm | -9.03 dB | -6.66 dB | -8.07 dB | -11.02 dB |
 
 ## Caveats
 
