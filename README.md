@@ -41,39 +41,43 @@ CI extracts capacitance only, so the layouts keep their wiring resistance small 
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package, from `signoff run signoff/lna.toml` on 23 December 2026, except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` on 23 December 2026 (commit 0cdbba8, SIGNOFF PASS), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
-| S21 at 2.4 GHz | at least 9 dB | 15.16 dB | 12.77 dB (ss_hot) |
-| S21 at 5.2 GHz | at least 9 dB | 14.97 dB | 13.15 dB (ss_hot) |
-| S21 at 2.4 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.67 dB |
-| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.47 dB |
-| NF at 2.4 GHz | at most 5 dB (stretch 4 dB) | 2.88 dB | 3.76 dB (ss_hot) |
-| NF at 5.2 GHz | at most 5 dB (stretch 4 dB) | 3.33 dB | 3.98 dB (ss_hot) |
-| S11 at 2.4 GHz | at most -7 dB | -20.1 dB | -12.2 dB (ss_cold) |
-| S11 at 5.2 GHz | at most -7 dB | -11.8 dB | -9.43 dB (ss_cold) |
+| S21 at 2.4 GHz | at least 9 dB | 16.25 dB | 13.84 dB (ss_hot) |
+| S21 at 5.2 GHz | at least 9 dB | 15.90 dB | 14.40 dB (ss_hot) |
+| S21 at 2.4 GHz, 30 mismatch samples at tt | at least 9 dB | | 15.70 dB |
+| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 15.29 dB |
+| NF at 2.4 GHz | at most 5 dB (stretch 4 dB) | 2.95 dB | 3.89 dB (ss_hot) |
+| NF at 5.2 GHz | at most 5 dB (stretch 4 dB) | 3.34 dB | 3.90 dB (ss_hot) |
+| S11 at 2.4 GHz | at most -7 dB | -12.3 dB | -8.97 dB (ss_cold) |
+| S11 at 5.2 GHz | at most -7 dB | -14.6 dB | -10.9 dB (ff_cold) |
 | Least mu, 0.1 to 15 GHz | above 1 | 1.045 | 1.033 (ff_cold) |
-| S21 peak error at 2.4 GHz after trim | within 3 % | 0.22 % | 1.09 % (ss_cold) |
-| S21 peak error at 5.2 GHz after trim | within 3 % | 0.01 % | 1.23 % (ss_cold) |
-| Output tone against AC gain, 2.4 GHz | within 1.5 dB | 0.028 dB | 0.032 dB (ff_cold) |
-| Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.036 dB | 0.036 dB (tt) |
-| Lower tone gain, two -40 dBm tones | at least 9 dB | 14.93 dB | 12.76 dB (ss_hot) |
-| Supply power, bias branch included | at most 15 mW at tt | 8.10 mW | |
-| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.062 dB | 0.092 dB (ss_cold) |
-| Model S21 against transistors, 5.2 GHz | within 1 dB | 0.102 dB | 0.140 dB (ss_cold) |
-| IIP3 at 2.4 GHz, model (stretch) | at least -18 dBm | -12.6 dBm | -13.6 dBm (ff_cold) |
-| IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -12.8 dBm | -13.7 dBm (ss_cold) |
+| S21 peak error at 2.4 GHz after trim | within 3 % | 0.77 % | 0.77 % (tt) |
+| S21 peak error at 5.2 GHz after trim | within 3 % | 0.46 % | 0.88 % (ss_cold) |
+| Output tone against AC gain, 2.4 GHz | within 1.5 dB | 0.058 dB | 0.066 dB (ff_cold) |
+| Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.068 dB | 0.073 dB (ff_cold) |
+| Lower tone gain, two -40 dBm tones | at least 9 dB | 15.83 dB | 13.81 dB (ss_hot) |
+| Supply power, bias branch included | at most 15 mW at tt | 8.09 mW | |
+| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.098 dB | 0.24 dB (ff_cold) |
+| Model S21 against transistors, 5.2 GHz | within 1 dB | 0.44 dB | 0.54 dB (ff_cold) |
+| IIP3 at 2.4 GHz, model (stretch) | at least -18 dBm | -13.6 dBm | -14.7 dBm (ff_cold) |
+| IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -13.3 dBm | -15.3 dBm (ss_cold) |
 
-The untrimmed peak error, which the specification asks to be reported, is 0.22 % and 0.01 % at tt (both codes at 4) and reaches 4.8 % at 2.4 GHz and 3.8 % at 5.2 GHz at ff_cold, where the procedure picks codes 6 and 6. The stage takes 3.38 mA and the buffer with the two mirror copies 3.27 mA at tt (supply bench).
+The same run holds five rows of the project's own. The least mu with 0.5 nH in each down-bond is 1.033 (ff_cold), and with the trim pins driven from 1 Mohm instead of 1 mohm the code-4 peaks move by 0.006 % and 0.005 % and S21 by under 0.005 dB at tt, against limits of 0.3 % and 0.2 dB.
 
-These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 1.91 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`) are NFmin 1.94 dB, Rn 37.6 ohm and Gamma_opt 0.54 at 8 degrees at 2.4 GHz, and NFmin 3.28 dB, Rn 25.2 ohm and Gamma_opt 0.13 at 28 degrees at 5.2 GHz. The noise optimum therefore sits near the upper band and not between the bands, which the design notes explain. The crossings of process, passives, supply, temperature and reference current are in `doc/crossings.md`, and every one meets the specification's limits.
+The untrimmed peak error, which the specification asks to be reported, is 0.72 % and 1.32 % at tt (both codes at 4) and reaches 4.5 % at 2.4 GHz (ss_hot) and 5.0 % at 5.2 GHz (ff_cold). The stage takes 3.37 mA and the buffer with the two mirror copies 3.27 mA at tt (supply bench).
 
-The one item left in `signoff/pending`, which CI prints, is the placement of the noise optimum between the bands, which three recorded attempts could not reach without missing the gain target at ss_hot.
+These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.31 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`, same commit) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.56 at 4 degrees at 2.4 GHz, and NFmin 3.23 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits.
+
+With the wiring's resistance extracted as well (`make rc`, same commit), S21 falls by 0.9 to 1.2 dB and NF rises by 0.14 to 0.20 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.10 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in both bands (`make ratings`), set by M3's gate and M2's drain following D against a grounded bulk.
+
+`signoff/pending`, which CI prints, holds three items. The noise optimum between the bands is unmet: the re-size records show a point at the same stage current that meets it and every limit at every corner, at a cost of about 3 dB of gain, and it is not drawn yet. The S21 loss with wiring resistance is over its 0.5 dB target. The switched gain step, later work of the specification, is not built yet.
 
 ## Model
 
-`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss, the stage as a nodal solve of G, S and the cascode node together with D, X and VDD, both banks as pi sections at every code, the package and the decap at VDD, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the extracted transistors on S21 within 0.14 dB at every corner (model bench of the `signoff run signoff/lna.toml` of 23 December 2026), and its IIP3 lies 0.6 to 1.4 dB below a transistor two-tone on the extraction at tt and ss_hot (`make linearity` of 23 December 2026, in the datasheet).
+`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss and lead, the stage as a nodal solve of G, S and the cascode node together with D, X, VDD and VSS, both banks as pi sections at every code, the package's bond wire, the decap from VDD to VSS and the down-bonds under VSS, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the extracted transistors on S21 within 0.54 dB at every corner (model bench of the run above). The VDD runs to the stage and the buffer are not in the model, which is most of what is left at 5.2 GHz. Its IIP3 lies 0.4 to 1.0 dB below a transistor two-tone on the extraction at every corner (`make linearity` of 23 December 2026, in the datasheet).
 
 ## Set-up
 
@@ -82,9 +86,17 @@ make
 make test
 ```
 
-`make` creates its own virtual environment in `build/venv` from `requirements.txt`, builds the gm/ID tables, the sizing report (`build/sizing/report.txt`), the six layouts (`build/gds`) and the tank law report from their extraction (`build/bank/report.txt`), and then runs the amplifier at tt on the schematic and prints S21, S11 and NF in both bands with the codes it trimmed to. `make test` also writes a two-port Touchstone file for each corner at its trimmed codes from the extraction (`make touchstone`, into `build/touchstone`), runs pytest, which reads them back through the trim procedure, and then runs `signoff run` on every configuration in `signoff/`. It is the test command that `.ci/run` calls.
+`make` creates its own virtual environment in `build/venv` from `requirements.txt`, builds the gm/ID tables, the sizing report (`build/sizing/report.txt`), the six layouts (`build/gds`), their extraction and the tank law report from it (`build/bank/report.txt`), and then runs the amplifier at tt on the extraction, as signed off, and prints S21, S11, mu and NF in both bands with the codes it trimmed to. The kit's PCells are generated with a temporary folder inside `build`, so two builds on one machine do not collide. `make test` also writes a two-port Touchstone file for each corner at its trimmed codes from the extraction (`make touchstone`, into `build/touchstone`), runs pytest, which reads them back through the trim procedure, and then runs `signoff run` on every configuration in `signoff/`. It is the test command that `.ci/run` calls.
 
-These targets stay outside CI. `make crossings` runs the crossings of process, passives, supply, temperature and reference current, and `make resize` the stage sweep on the whole amplifier. `make linearity` runs the transistor two-tone, compression and blocker transients at tt and ss_hot (about 40 minutes), and `make rfcmim` the amplifier with the kit's RF MIM model on the RF-path capacitors. `make law` fits the trim's tank law with the model on the extracted blocks at tt and rewrites `lna/tank_law.json`. `make plots` draws the datasheet's plots and its results table from the last `signoff run signoff/lna.toml`.
+To run `signoff` by hand after `make`, put the virtual environment first on PATH, because signoff rebuilds layouts with the project's scripts, which import gdstk:
+
+```
+export PATH=$PWD/build/venv/bin:$PATH
+signoff run signoff/lna_stage.toml
+signoff sim signoff/lna.toml sparam --corner tt --samples 0
+```
+
+These targets stay outside CI. `make crossings` runs the crossings of process, passives, supply, temperature and reference current, and `make resize` the stage sweep on the whole amplifier (`python3 -m lna.resize --records` writes the re-size records, judged on the specification's limits at every corner, to `doc/resize_sweep.csv`). `make linearity` runs the transistor two-tone, compression and blocker transients at every corner (about 20 minutes on 4 workers), `make ratings` the device voltages under a rising tone at tt and ff_cold (about 14 minutes), `make rc` the amplifier with wiring resistance and with the RF MOS model beside the capacitance-only extraction (about 3 minutes), and `make rfcmim` the amplifier with the kit's RF MIM model on the RF-path capacitors. `make law` fits the trim's tank law with the model on the extracted blocks at tt and rewrites `lna/tank_law.json`. `make plots` draws the datasheet's plots and its results table from the last `signoff run signoff/lna.toml`.
 
 The project needs ngspice, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine (it is not part of this repository). Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/lna.toml` and each block's own configuration end in SIGNOFF PASS.
 
