@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9). Status is final, as of the landing of the model, the trim law taken from it and the datasheet. Every figure comes from the extraction of all six leaf blocks with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9), and a second table those of the review of the drawn core (R4-1 to R4-16). The status of the first two parts is as of the landing of the model, the trim law taken from it and the datasheet, with figures from the extraction of all six leaf blocks with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The drawn core has since been made RF-grade, and its figures are in the second table. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,98 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - low
      - MOS capacitance for the bulk.
      - lna_decap is drawn in 9,970 um2. Met.
+
+Review of the drawn core
+------------------------
+
+Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0cdbba8), ``make rc``, ``make ratings`` and the noise_parameters bench of the same commit, and the hand estimates of the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 26 37
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R4-1
+     - Single vias from G to M1's gate bars, about 43 and 71 ohm, put NF at tt at 4.60 and 4.93 dB once added to the extraction.
+     - high
+     - Via arrays on every level from the G port to the bars, by the budget of 1 ohm from G to every finger.
+     - 284 contacts and 236 to 500 cuts a level, about 0.33 ohm by the design notes' table. ``make rc`` at tt: NF 3.09 and 3.52 dB. Met.
+   * - R4-2
+     - M2's gate bar tied to VDD through one via stack (about 36 ohm) with no capacitor put S11 at 5.2 GHz at -6.1 dB at ss_cold.
+     - high
+     - A 12 pF MOS capacitor at the gate bar to the stage's ground, 0.86 ohm of its own, and a tie of 0.35 ohm to VDD.
+     - Rows s11_2g4 and s11_5g2, worst -8.97 dB (ss_cold) and -10.9 dB (ff_cold) extracted; with wiring resistance -9.66 and -13.9 dB at ss_hot. The capacitor alone is 2.3 ohm at 6 GHz, over its 2 ohm read as an impedance, with the tie in parallel. Met, with that note.
+   * - R4-3
+     - About 4 ohm in M1's source, 3 to 4 ohm at A and in C3's branch and 7.5 ohm at OUT took NF at ss_hot to 5.95 and 6.25 dB with R4-1.
+     - high
+     - Budgets per net, drawn with via arrays: S 0.3 ohm, A, B and C3 0.5 ohm each, OUT 1 ohm.
+     - S 0.248 ohm, A 0.10, B 0.16, C3 branch 0.11 and OUT 0.60 ohm by the design notes' tables. ``make rc`` at ss_hot: NF 4.06 and 4.10 dB, S21 12.9 and 13.2 dB. The S21 loss against the capacitance-only run (0.9 to 1.2 dB) is over the 0.5 dB target and is listed in ``signoff/pending``. Open.
+   * - R4-4
+     - The buffer's source and sink straps carried 150 % of the Metal2 limit, and the stage's via cuts 73 % of theirs.
+     - high
+     - Straps sized for 4.5 mA (stage) and 3.6 mA (buffer) at the LEF's limits.
+     - Every strap and via of both blocks within its limit by the design notes' tables; the busiest are the buffer's VSS rail on Metal1 (93 %) and the stage's D strap on Metal5 (75 %). Met.
+   * - R4-5
+     - The kit's deck fails the maximum-density rules M5.k, TM1.d and AFil.g1 in four blocks; fill cannot lower a maximum.
+     - medium
+     - Large plates slotted or split when the top level is drawn.
+     - Not run: signoff runs density rules only on a finished tile, and the top level is not drawn. Open, with the top level.
+   * - R4-6
+     - The trim pins were the switch gates, so their driver set the banks' tuning: the code-4 peak at tt moved from 2.35 to 2.45 GHz as the driver went from 1 ohm to 100 kohm.
+     - high
+     - Each switch gate behind its own 49 kohm rppd inside the bank; the fixture drives the pins straight.
+     - Rows trim_driver_peak_2g4 and _5g2 (0.006 and 0.005 % against 0.3 %) and trim_driver_s21_2g4 and _5g2 (under 0.005 dB against 0.2 dB), pins from 1 Mohm against 1 mohm at tt. The banks' own configurations hold C and Q at code 4 against the pin drive. Met.
+   * - R4-7
+     - No maximum input was stated; at -10 dBm and 2.4 GHz D swings to 2.23 V and an on switch's node to -0.75 V.
+     - medium
+     - A ratings run on every device's six terminal pairs, tt and ff_cold, and a maximum input in the datasheet.
+     - ``make ratings``: -20 dBm at tt and -25 dBm at ff_cold in both bands, first M3's gate-bulk (2.4 GHz) and M2's drain-bulk (5.2 GHz), against 1.6 V from the kit's model cards. Met.
+   * - R4-8
+     - The pending noise optimum was judged on the re-size's own 12 dB margin, and its attempts were prose only.
+     - medium
+     - NF minus NFmin with 50 ohm at most 0.5 dB in both bands at tt, extracted; the sweep's records committed and judged on the specification's limits at every corner.
+     - noise_parameters bench at tt: 1.00 and 0.11 dB. The records (``python3 -m lna.resize --records``) show Cex of 301 fF at the same 3.35 mA giving 0.47 and 0.03 dB on the schematic and meeting every limit, for about 3 dB less gain at ss_hot. Pending, with that point in its reason.
+   * - R4-9
+     - The model is mostly simulated tables refitted at every frequency.
+     - medium
+     - A band-centre form with scalar parameters beside it.
+     - Belongs to the gain step's work and stands as planned.
+   * - R4-10
+     - No wire estimate on VDD; 0.3 nH between the supply pad and the stage moved S21 at 5.2 GHz by 0.97 dB at ff_cold.
+     - low
+     - VDD runs at the top level.
+     - The top level holds 150 um (0.11 ohm, 0.09 nH) to the stage and 300 um (0.22 ohm, 0.23 nH) to the buffer and bias, in every run. Every row is met with them. Met.
+   * - R4-11
+     - The first budget of 1 ohm in the tank loops acts as 164 ohm across the 2.4 GHz tank, and L1's estimated leads were 0.44 ohm each, modelled as capacitance only.
+     - high
+     - 0.05 ohm for the 2.4 GHz loop and 0.15 ohm for the 5.2 GHz loop, leads included; banks at their inductors' pins; estimates with resistance.
+     - With the leads (0.0097 ohm), bank_lo's loop is 0.039 to 0.055 ohm over its codes, 10 % over at code 7, and bank_hi's 0.085 to 0.094 ohm. ``make rc`` puts 0.36 dB at 2.4 GHz in bank_lo. Met except bank_lo at code 7.
+   * - R4-12
+     - A 2 by 2 via stack is 9 to 20 ohm, far over every budget.
+     - high
+     - Budgets in ohms at the process specification's typical values, cuts per level in the design notes.
+     - No single-cut or 2 by 2 stack on any RF or bias-current path of the stage, banks or buffer; cut counts per connection in the design notes. Met.
+   * - R4-13
+     - A 10 dB step after M1 gives a low-gain P1dB of about -13.6 dBm, short of -10 dBm.
+     - medium
+     - Low-gain P1dB at least 6 dB above high gain's, the stage's own compression reported.
+     - Belongs to the gain step and stands as planned.
+   * - R4-14
+     - Steering in the cascode costs 0.7 dB at 5.2 GHz, and one shunt at D gives unequal steps.
+     - medium
+     - One PMOS shunt per tank, as a unit of each bank.
+     - Belongs to the gain step and stands as planned.
+   * - R4-15
+     - The ratings run missed stressed pairs: with a gate resistor an on switch's gate-bulk reaches about 1.95 V at -10 dBm.
+     - medium
+     - All six terminal pairs at tt and ff_cold.
+     - ``make ratings`` reads all six pairs and each junction of every device at both corners; the bank switches' gate-drain passes 1.6 V from -10 dBm at 2.4 GHz at tt, above the largest input stated. Met.
+   * - R4-16
+     - With the IP's ground behind a bond wire shared with Ls, mu fell to 0.965 with 0.3 nH at ff_cold.
+     - high
+     - Ls on its own return; the fixture puts VSS behind 0.2 nH and 0.05 ohm; mu printed with 0.5 nH.
+     - A shared ground for every block still gave mu 0.66 with 0.5 nH at tt, so the stage has a ground of its own (VSS_STAGE) on its own down-bonds. Every locked row is met with both grounds behind 0.2 nH, and row mu_ground gives 1.033 with 0.5 nH (ff_cold). Met.
