@@ -75,9 +75,9 @@ def load_dbm(peak):
 class Corner:
     """The trimmed amplifier at one corner, with a fresh session for every job."""
 
-    def __init__(self, name):
+    def __init__(self, name, build=BUILD):
         self.name = name
-        self.folder = BUILD / name
+        self.folder = build / name
         self.folder.mkdir(parents=True, exist_ok=True)
         with open(self.folder / "trim.log", "w") as stream:
             trim_session = views.extracted_session(self.folder / "trim", name, stream)
@@ -388,7 +388,7 @@ def main(argv=None):
     for corner in corners.values():
         try:
             models[corner.name] = model_iip3(corner)
-        except Exception as error:  # the model is another helper's work in progress; any failure is reported
+        except Exception as error:  # a failing model is reported beside the transistors' figures
             models[corner.name] = f"{type(error).__name__}: {error}"
     command = "make linearity (python3 -m lna.linearity " + " ".join(args.corners) + ")"
     text, passed = report(corners, results, errors, models, started, time.monotonic() - clock, command)

@@ -6,7 +6,6 @@ import datetime
 import math
 import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -14,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, views
-from .bench import BANDS, Session
+from . import kit
+from .bench import BANDS
+from .linearity import Corner
 from .kit import BenchError
 from .trim import TrimError
 
@@ -323,30 +323,6 @@ def largest_within(points, over):
 
 # runs
 
-class Corner:
-    """The trimmed amplifier at one corner, with a fresh session for every job."""
-
-    def __init__(self, name):
-        self.name = name
-        self.folder = BUILD / name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        with open(self.folder / "trim.log", "w") as stream:
-            trim_session = views.extracted_session(self.folder / "trim", name, stream)
-            self.result = trim_session.trimmed()
-        self.header, self.netlist = trim_session.header, trim_session.netlist
-        self.codes = self.result.codes
-        self.runs = trim_session.count
-        self.lock = threading.Lock()
-
-    def session(self, job):
-        folder = self.folder / job
-        folder.mkdir(parents=True, exist_ok=True)
-        kit.spiceinit(folder)
-        session = Session(folder, self.header, self.netlist, stream=open(folder / "runs.log", "w"))
-        session.params = {"code_lo": self.codes[0], "code_hi": self.codes[1]}
-        return session
-
-
 def one_tone(corner, band, level, limits):
     session = corner.session(f"{band}_{level:+.0f}dbm")
     params = {"freq": f"{BANDS[band]:.6g}", "amp": f"{amplitude(level):.6g}", "step": f"{STEP[band]:.6g}",
@@ -388,7 +364,7 @@ def check_grids():
 
 def run_all(names, limits):
     with ThreadPoolExecutor(WORKERS) as pool:
-        trims = {name: pool.submit(Corner, name) for name in names}
+        trims = {name: pool.submit(Corner, name, BUILD) for name in names}
         corners = {name: future.result() for name, future in trims.items()}
         print(f"ratings: trimmed {', '.join(f'{c.name} at codes {c.codes[0]} {c.codes[1]}' for c in corners.values())}; "
               f"{len(names) * len(BANDS) * len(LEVELS)} transient runs follow on {WORKERS} workers", flush=True)

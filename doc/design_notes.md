@@ -131,6 +131,18 @@ The model first put the decap in series with the down-bonds as one branch from V
 
 With the records of the stage re-size run again on the new fixture, the search for L3 and C3 on the simulated input impedance ran off to an L3 of several henries and a negative C3 within three rounds, where the ladder model no longer holds. The cause was in the model, whose L3 tank had lost its inductance argument when the leads' resistance was added, so the search saw a tank that L3 did not change. The tank takes L3 again, with the leads as an extra series term, and the search is held within a factor of two of where it starts, so a fault of this kind stops at a bound rather than at a point no layout could draw.
 
+## Capacitance of the re-drawn stage
+
+Via arrays on every level of G and S, a 12 pF gate capacitor and a tap ring took the stage's extracted capacitance at G from 35 to 72 fF and at S from 47 to 83 fF, with 25.5 fF between G and S (signoff extract, lna_stage). That coupling adds straight to Cex, and S11 at 2.4 GHz at tt went from -20 to -13 dB. Most of it ran sideways between the S plates over the M1 row and the G straps along the gate bar. G's upper vias now sit beyond the tap ring and only Metal1 and a Metal2 strip stay at the bar, which brought the coupling to 19.8 fF. The rest lies in the row itself, between S's Metal1 strips and Metal2 straps and the fingers, so S would need other wiring in the row to go lower. S11 at 2.4 GHz is -12.3 dB at tt and -8.97 dB at ss_cold on the extraction, and the off-core inductors were left where they were.
+
+## TopMetal2 neck in bank_lo
+
+Re-centring bank_lo's fixed MIM from 44.25 to 44.75 um moved the second TopMetal2 finger over its top plate, so that the finger and the upper strip met at a corner with an overlap of 1.73 um. The diagonal between the two inner corners was 1.99 um, under TopMetal2's minimum width of 2 um (TM2.a at -2.1, 29.74 um). 44.7 um leaves 1.75 um and passes, and the layout script now stops with a message when a side gives less than 1.74 um.
+
+## Two via-array helpers
+
+The stage and the buffer were re-drawn side by side, and each added a via-array helper of the same name to the shared drawing module. The stage's insets the array by the metal enclosure and snaps the cuts to the 5 nm grid, the buffer's did neither. With one helper kept, the buffer's arrays lost their outer cuts and it failed LVS. The buffer now calls the kept helper with no inset and passes DRC and LVS again.
+
 ## Wiring resistance and current density
 
 CI extracts capacitance only, so the resistance of the wiring is in no signed-off run, and the layouts are drawn to stay inside a resistance budget on every RF connection. The tables below give the cuts per level and the estimate for each connection, priced at the typical via resistances of the SG13G2 process specification (9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1, 1.1 ohm for TopVia2), 22 ohm a contact, and the sheet resistances of the kit's technology LEF (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021, TopMetal2 0.0145 ohm/sq). Every DC strap is held to the LEF's current limits at the design currents of 4.5 mA (stage) and 3.6 mA (buffer): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut on Via1 to Via4. Each layout script prints its cut counts per connection when it runs.
