@@ -141,7 +141,7 @@ Re-centring bank_lo's fixed MIM from 44.25 to 44.75 um moved the second TopMetal
 
 ## Two via-array helpers
 
-The stage and the buffer were re-drawn side by side, and each added a via-array helper of the same name to the shared drawing module. The stage's insets the array by the metal enclosure and snaps the cuts to the 5 nm grid, the buffer's did neither. With one helper kept, the buffer's arrays lost their outer cuts and it failed LVS. The buffer now calls the kept helper with no inset and passes DRC and LVS again.
+The stage and the buffer were re-drawn side by side, and each added a via-array helper of the same name to the shared drawing module. The stage's insets the array by the metal enclosure and snaps the cuts to the 5 nm grid, the buffer's did neither. With one helper kept, the buffer's arrays came out inset and it failed LVS. The buffer now calls the kept helper with no inset and passes DRC and LVS again.
 
 ## Wiring resistance and current density
 
