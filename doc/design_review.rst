@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - Plus or minus 12 % in seven binary steps gives 4.3 % steps at low codes, so half a step exceeds the 2 % budget.
      - medium
      - Banks span about +12 % and -7 % in steps of 2.1 to 3.0 %, with a neighbour search after the pick.
-     - Extraction shrank the 5.2 GHz steps to 1.8 to 2.3 % and the span to 14.5 %. Rows peak_2g4 and peak_5g2 are met at every corner on the extraction, worst 1.09 % and 1.23 % at ss_cold, with an untrimmed error of up to 4.8 %. Unit tests of the pick over skews within 7 %. Met.
+     - Extraction shrank the 5.2 GHz steps, which are 1.7 to 2.2 % on the RF-grade blocks, with a span of 15 %. Rows peak_2g4 and peak_5g2 are met at every corner on the extraction, worst 1.09 % and 1.23 % at ss_cold, with an untrimmed error of up to 4.8 %. Unit tests of the pick over skews within 7 %. Met.
    * - DR7
      - The floating 5.2 GHz bank loads the 2.4 GHz tank, so a one-pass pick lands 2.8 to 4.2 % off.
      - high

@@ -32,7 +32,7 @@ The follower's output resistance is 33 ohm rather than 50 ohm (`benches/buffer_a
 
 ## Least step of the banks short of binary
 
-Every bit carries the same rppd and inverter parasitics, so bit 0 came out smaller than half of bit 1. The units of the smaller bits are drawn slightly wider (13.9 um against 13.8 um in lna_bank_lo, and 8.0, 7.9 and 7.85 um in lna_bank_hi). The steps are now 2.2 to 3.0 % at 2.4 GHz and 2.1 to 3.0 % at 5.2 GHz (`python3 -m lna.tank` at tt).
+Every bit carries the same rppd and inverter parasitics, so bit 0 came out smaller than half of bit 1. The units of the smaller bits are drawn slightly wider (19.7 um against 19.6 um in lna_bank_lo, and 8.0, 7.9 and 7.85 um in lna_bank_hi). On the extraction of the RF-grade blocks the steps are 2.3 to 3.1 % at 2.4 GHz and 1.7 to 2.2 % at 5.2 GHz, and the banks span 21 % and 15 % from code 0 to code 7 (`python3 -m lna.tank --extracted` at tt).
 
 ## 5.2 GHz tank resistance
 
