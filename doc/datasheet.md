@@ -50,16 +50,17 @@ A bank code is TRIM_x0 + 2 TRIM_x1 + 4 TRIM_x2. A higher code switches in more c
 
 The trim procedure needs one S21 sweep over both bands for each step. S21 is measured at codes 4 and 4, and the peaks are taken below and above 3.5 GHz. The 5.2 GHz code is picked first from the tank law, because that bank loads the 2.4 GHz tank, and S21 is measured again. The 2.4 GHz code is then picked from the new sweep. Last, the four neighbouring pairs of codes are measured, and we keep the pair whose worse peak error is smaller. Five to seven sweeps are usually enough.
 
-`python3 -m lna.trim FILE.s2p --codes LO HI` reads a measured two-port Touchstone file taken at codes LO and HI and prints both peaks and the next codes. For example, the S21 of the ss_hot corner at codes 4 and 4 (the first sweep of the trim bench of the run named in the results table, written out as Touchstone) gives:
+`python3 -m lna.trim FILE.s2p --codes LO HI` reads a measured two-port Touchstone file taken at codes LO and HI and prints both peaks and the next codes. For example, the S-parameters of the extracted amplifier at ss_hot at codes 4 and 4, written out as Touchstone (sparam deck, 23 December 2026, commit 0cdbba8), give:
 
 ```
 $ python3 -m lna.trim ss_hot_code44.s2p --codes 4 4
-lo peak 2.2913 GHz, error -4.53 %, next code 2
-hi peak 5.0944 GHz, error -2.03 %, next code 3
+measured at codes 4 4
+lo peak 2.2891 GHz, error -4.62 %, next code 2
+hi peak 5.0945 GHz, error -2.03 %, next code 3
 Measure again at the 5.2 GHz code before taking the 2.4 GHz one, because that bank loads the 2.4 GHz tank.
 ```
 
-At this corner the procedure then measures codes 4 and 3, picks 2 for the 2.4 GHz bank and, after the neighbour search, settles on codes 2 and 3, which leave errors of 0.00 % and 0.51 %.
+At this corner the trim bench of the run named in the results table then measures codes 4 and 3, picks 2 for the 2.4 GHz bank and, after the neighbour search, settles on codes 2 and 3, which leave errors of 0.00 % and 0.51 %.
 
 ## Results
 
