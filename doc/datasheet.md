@@ -105,11 +105,11 @@ The noise parameters at RFIN at tt, extracted, are NFmin 1.96 dB, Rn 39.7 ohm an
 
 ## Absolute maximum ratings
 
-The largest RF input at which every device stays within the kit's limits, in high gain at the trimmed codes, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX). The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
+The largest RF input at which every device stays within the kit's limits, in high gain at the trimmed codes, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold, commit 0cdbba8 and its documents). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX). The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
 
 | Corner | Band | Largest input within the limits | First over the limit at the next step | Largest input without forward bias |
 |---|---|---|---|---|
-| tt | 2.4 GHz | -20 dBm | M3, gate-bulk, 1.78 V at -15 dBm | -20 dBm |
+| tt | 2.4 GHz | -20 dBm | M3, gate-bulk, 1.79 V at -15 dBm | -20 dBm |
 | tt | 5.2 GHz | -20 dBm | M2, drain-bulk, 1.83 V at -15 dBm | -5 dBm |
 | ff_cold | 2.4 GHz | -25 dBm | M3, gate-bulk, 1.73 V at -20 dBm | -20 dBm |
 | ff_cold | 5.2 GHz | -25 dBm | M2, drain-bulk, 1.75 V at -20 dBm | -5 dBm |
