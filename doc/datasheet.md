@@ -105,7 +105,7 @@ The noise parameters at RFIN at tt, extracted, are NFmin 1.96 dB, Rn 39.7 ohm an
 
 ## Absolute maximum ratings
 
-The largest RF input at which every device stays within the kit's limits, in high gain at the trimmed codes, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold, commit 0cdbba8 and its documents). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX). The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
+The largest RF input at which every device stays within the kit's limits, in high gain at the trimmed codes, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold, on the design of commit 0cdbba8). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX). The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
 
 | Corner | Band | Largest input within the limits | First over the limit at the next step | Largest input without forward bias |
 |---|---|---|---|---|
