@@ -218,7 +218,7 @@ The switch-node wiring adds about 17 % to each switch's own on resistance, which
 
 ### What the extraction leaves out
 
-The signed-off runs hold the wiring's capacitance and none of its resistance or inductance. They also leave out the gate resistance and non-quasi-static charge of the RF MOS model (the runs use rfmode=0), the substrate resistance between the stage's ground and VSS, and any coupling between the off-core inductors and the core. `make rc` prices the first two (run of 23 December 2026 on commit 0cdbba8). With Magic's resistance extraction of the stage, the banks and the buffer, S21 falls by 0.98 and 1.20 dB at tt and 0.90 and 1.17 dB at ss_hot, at 2.4 and 5.2 GHz, and NF rises by 0.14 to 0.20 dB. The NF change is within the 0.3 dB that the layouts were drawn for, and the S21 loss is twice its 0.5 dB target. One block at a time, the loss splits about evenly between the stage, the two banks and the buffer, and every block loses more than its hand table gives, so either the hand tables leave a path out or Magic's extraction, which also writes 99 elements of 1e15 ohm across the four blocks, overstates some. The RF model on M1, M2 and M3 adds 0.29 and 0.47 dB of S21 and takes 0.04 dB off NF at tt, and moves S11 at 2.4 GHz from -12.3 to -15.8 dB.
+The signed-off runs hold the wiring's capacitance and none of its resistance or inductance. They also leave out the gate resistance and non-quasi-static charge of the RF MOS model (the runs use rfmode=0), the substrate resistance between the stage's ground and VSS, and any coupling between the off-core inductors and the core. `make rc` prices the first two (run of 23 December 2026 on commit 0cdbba8). With Magic's resistance extraction of the stage, the banks and the buffer, S21 falls by 0.98 and 1.20 dB at tt and 0.90 and 1.17 dB at ss_hot, at 2.4 and 5.2 GHz, and NF rises by 0.14 to 0.20 dB. The NF change is within the 0.3 dB that the layouts were drawn for, and the S21 loss is twice its 0.5 dB target. One block at a time, the loss splits about evenly between the stage, the two banks and the buffer, and every block loses more than its hand table gives, so either the hand tables leave a path out or Magic's extraction, which also writes 99 elements of a megohm or more (up to 1e15 ohm) across the four blocks, overstates some. The RF model on M1, M2 and M3 adds 0.29 and 0.47 dB of S21 and takes 0.04 dB off NF at tt, and moves S11 at 2.4 GHz from -12.3 to -15.8 dB.
 
 ### Wiring resistance: the miss and what comes next
 
