@@ -369,13 +369,19 @@ def report(corners, results, errors, models, started, elapsed, command):
     return "\n".join(lines) + "\n", all(holds for _, holds, _ in checks) and not errors
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lna.linearity", description=__doc__)
-    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+def corner_arguments(prog, description, default, argv):
+    """The corners named on the command line, each one of the specification's."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("corners", nargs="*", default=list(default))
     args = parser.parse_args(argv)
     unknown = sorted(set(args.corners) - set(kit.corners()))
     if unknown:
         parser.error(f"no corner {', '.join(unknown)}")
+    return args
+
+
+def main(argv=None):
+    args = corner_arguments("python3 -m lna.linearity", __doc__, CORNERS, argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     started, clock = datetime.datetime.now(), time.monotonic()
     try:

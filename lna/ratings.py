@@ -1,7 +1,6 @@
 """Large-signal ratings of the extracted amplifier: every MOS device's terminal voltages under one rising
 tone, at the trimmed codes, against the kit's voltage limits, and the forward bias of its junctions."""
 
-import argparse
 import datetime
 import math
 import re
@@ -15,7 +14,7 @@ import numpy as np
 
 from . import kit
 from .bench import BANDS
-from .linearity import Corner
+from .linearity import Corner, corner_arguments
 from .kit import BenchError
 from .trim import TrimError
 
@@ -468,12 +467,7 @@ def report(corners, results, errors, limits, started, elapsed, command):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lna.ratings", description=__doc__)
-    parser.add_argument("corners", nargs="*", default=list(CORNERS))
-    args = parser.parse_args(argv)
-    unknown = sorted(set(args.corners) - set(kit.corners()))
-    if unknown:
-        parser.error(f"no corner {', '.join(unknown)}")
+    args = corner_arguments("python3 -m lna.ratings", __doc__, CORNERS, argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     started, clock = datetime.datetime.now(), time.monotonic()
     try:
