@@ -2,7 +2,6 @@
 tone, at the trimmed codes, against the kit's voltage limits, and the forward bias of its junctions."""
 
 import datetime
-import math
 import re
 import sys
 import time
@@ -14,7 +13,7 @@ import numpy as np
 
 from . import kit
 from .bench import BANDS
-from .linearity import Corner, corner_arguments
+from .linearity import Corner, amplitude, corner_arguments, table
 from .kit import BenchError
 from .trim import TrimError
 
@@ -23,7 +22,6 @@ DECK = "ratings.sp"
 CORNERS = ("tt", "ff_cold")
 LEVELS = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 WORKERS = 3
-SOURCE_OHMS = 50.0
 
 # 10 ns of settling, as for compression, then one common period of both bands (6 and 13 periods)
 SETTLE = 10e-9
@@ -43,11 +41,6 @@ OTHER_MOS = re.compile(r"^sg13_\w*(nmos|pmos)\w*$")
 # terminal pair; these are the cards that sg13_lv_nmos and sg13_lv_pmos instantiate.
 LIMIT_FILE = "sg13g2_moslv_parm.lib"
 LIMIT_CARDS = {"nmos": "sg13g2_lv_nmos_psp", "pmos": "sg13g2_lv_pmos_psp"}
-
-
-def amplitude(level_dbm):
-    """Open-circuit peak voltage of a 50 ohm source with this available power."""
-    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
 
 
 # kit limits
@@ -380,11 +373,6 @@ def run_all(names, limits):
 
 
 # report
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
-
 
 def level_text(level):
     return f"below {LEVELS[0]:g} dBm" if level is None else f"{level:g} dBm"
