@@ -295,12 +295,11 @@ def network_matrix(output, code_lo, code_hi, f):
         y_follower, y_supply = between(grid, output["y_follower"], f), between(grid, output["y_supply"], f)
         y_back = between(grid, output["y_follower_back"], f)
         y_bond, y_decap, y_ground = (between(grid, output[name], f) for name in ("y_bond", "y_decap", "y_ground"))
-        zero = 0 * w
         matrix = np.array([
             [y_d, -y_lower, y_back, -to_ground_d],
             [-y_lower, y_x, -y_upper, -to_ground_x],
             [y_follower, -y_upper, y_upper + y_supply + y_bond + y_decap + shunt_v, -y_decap - shunt_v],
-            [-to_ground_d, -to_ground_x, -y_decap - shunt_v, to_ground_d + to_ground_x + shunt_v + y_decap + y_ground + zero],
+            [-to_ground_d, -to_ground_x, -y_decap - shunt_v, to_ground_d + to_ground_x + shunt_v + y_decap + y_ground],
         ])
     return np.moveaxis(matrix, -1, 0)
 
@@ -765,10 +764,9 @@ class Model:
         p, scale = self.parameters, self.parameters["wire_scale"]
         banks = Banks(self.frequency, *({kind + side: p[f"{band}_{kind}{side}"] for kind in "cg" for side in ("", "p", "n")}
                                         for band in ("lo", "hi")))
-        supply = p["follower_supply"]
         return {**self.package(), "banks": banks, "l1": p["l1"], "l2": p["l2"], "r_l1": p["r_l1"], "r_l2": p["r_l2"], "c_wire_x": scale * p["wire_x"], "c_wire_d": scale * p["wire_d"],
                 "frequency": self.frequency, "y_load": p["follower_input"] + (p["y_drain"] if stage else 0),
-                "y_supply": supply + (p["y_cascode"] if stage else 0), "y_follower": p["follower_drain"],
+                "y_supply": p["follower_supply"] + (p["y_cascode"] if stage else 0), "y_follower": p["follower_drain"],
                 "y_follower_back": p["follower_supply_input"]}
 
     def package(self):
