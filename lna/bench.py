@@ -107,11 +107,11 @@ class Session:
 
     # measurements
 
-    def response(self, code_lo, code_hi):
-        """S21 from 1.6 to 7.5 GHz at one pair of codes, run once a pair for the session's parameters."""
-        key = (code_lo, code_hi, tuple(sorted(self.params.items())))
+    def response(self, code_lo, code_hi, **params):
+        """S21 from 1.6 to 7.5 GHz at one pair of codes, run once a pair for the session's parameters and params."""
+        key = (code_lo, code_hi, tuple(sorted((self.params | params).items())))
         if key not in self.responses:
-            folder = self.run("response.sp", code_lo=code_lo, code_hi=code_hi)
+            folder = self.run("response.sp", code_lo=code_lo, code_hi=code_hi, **params)
             frequency, real, imaginary = read_columns(folder / "response.dat", 3)
             self.responses[key] = (frequency, real + 1j * imaginary)
         return self.responses[key]
@@ -194,17 +194,12 @@ def figures_noise_parameters(session):
     return found
 
 
-DRIVERS = ("1m", "1meg")
-
-
 def driver_shift(session, code_lo=4, code_hi=4):
     """Peak frequency (%) and S21 (dB) at both band centres with the trim pins driven from 1 Mohm
-    against 1 mohm, at one pair of codes."""
+    against the fixture's own 1 mohm, at one pair of codes."""
     measured = []
-    for resistance in DRIVERS:
-        folder = session.run("response.sp", code_lo=code_lo, code_hi=code_hi, rtrim=resistance)
-        frequency, real, imaginary = read_columns(folder / "response.dat", 3)
-        s21 = real + 1j * imaginary
+    for params in ({}, {"rtrim": "1meg"}):
+        frequency, s21 = session.response(code_lo, code_hi, **params)
         measured.append((trim.peaks(frequency, s21), [rf.db20(at(frequency, s21, centre)) for centre in BANDS.values()]))
     (peaks_low, gains_low), (peaks_high, gains_high) = measured
     found = {}
