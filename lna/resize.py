@@ -154,15 +154,19 @@ def judge(point, corner, folder, stress_cgs, extracted=None):
     return found
 
 
+def within(found, bounds):
+    """Whether a corner's S21, NF and S11 hold bounds in both bands."""
+    return all(found[band]["s21_db"] >= bounds["s21_db"] and found[band]["nf_db"] <= bounds["nf_db"]
+               and found[band]["s11_db"] <= bounds["s11_db"] for band in BANDS)
+
+
 def meets(found):
     """Whether a corner's figures meet the specification's limits in both bands, mu included."""
-    return found["mu_min"] > 1 and all(found[band]["s21_db"] >= LIMITS["s21_db"] and found[band]["nf_db"] <= LIMITS["nf_db"]
-                                       and found[band]["s11_db"] <= LIMITS["s11_db"] for band in BANDS)
+    return found["mu_min"] > 1 and within(found, LIMITS)
 
 
 def holds(found):
-    return all(found[band]["s21_db"] >= TARGETS["s21_db"] and found[band]["nf_db"] <= TARGETS["nf_db"]
-               and found[band]["s11_db"] <= TARGETS["s11_db"] for band in BANDS)
+    return within(found, TARGETS)
 
 
 def evaluate(args):
@@ -241,8 +245,8 @@ def record_row(point):
     row |= {"cgs_ff": round(point["cgs_ff"], 1), "lg_nh": round(point["lg"] * 1e9, 3), "l3_nh": round(point["l3"] * 1e9, 3),
             "c3_ff": round(point["c3"] * 1e15, 1), "ls_nh": round(point["ls"] * 1e9, 3),
             "stage_ma_tt": round(point["tt"]["stage_ma"], 3), "power_mw_tt": round(point["tt"]["supply_ma"] * kit.corners()["tt"]["vdd"], 2)}
+    worst = {"s21_db": min, "nf_db": max, "s11_db": max}
     for band in BANDS:
-        worst = {"s21_db": min, "nf_db": max, "s11_db": max}
         for figure, pick in worst.items():
             value, corner = pick((point[c][band][figure], c) for c in corners)
             row[f"{figure[:-3]}_{band}_worst_db"] = round(value, 2)
@@ -307,14 +311,12 @@ def main(argv=None):
         return retune_extracted(Path(args.extracted).resolve(), args.jobs)
     grid = list(itertools.product(args.ratios, [c * 1e-15 for c in args.ct], [f * 1e9 for f in args.series], args.replica,
                                   [args.records]))
+    with ProcessPoolExecutor(args.jobs) as pool:
+        points = list(pool.map(evaluate, grid))
     if args.records:
-        with ProcessPoolExecutor(args.jobs) as pool:
-            points = list(pool.map(evaluate, grid))
         write_records(points)
         print(RECORDS.read_text(), end="")
         return 0
-    with ProcessPoolExecutor(args.jobs) as pool:
-        points = list(pool.map(evaluate, grid))
     print("S21/NF/S11 in dB per band (2.4, 5.2 GHz); ss corners with 20 % more Cgs from G to S; package in every run")
     for point in points:
         print(line(point))
