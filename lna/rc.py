@@ -23,8 +23,7 @@ IMPLAUSIBLE_OHM = 1e6
 def rc_configuration():
     """A copy of the amplifier's configuration with the RF blocks extracted with resistance, faults left out."""
     text = (ROOT / "signoff" / "lna.toml").read_text()
-    text = text.split("\n# Planted faults")[0]
-    sections = re.split(r"(?m)^(?=\[\[cell\]\])", text)
+    sections = [section for section in re.split(r"(?m)^(?=\[\[)", text) if not section.startswith("[[fault]]")]
     for index, section in enumerate(sections):
         name = re.search(r'(?m)^name = "(\w+)"', section)
         if section.startswith("[[cell]]") and name and name[1] in RC_BLOCKS:
