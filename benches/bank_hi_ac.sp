@@ -1,6 +1,6 @@
 * 5.2 GHz bank, two-port capacitance and conductance at one code
 .include ../cells/lna_bank_hi.spice
-.param code=4
+.param code=4 gain=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supply and trim levels
@@ -8,23 +8,25 @@ vsupply vdd 0 {vdd}
 vt0 t0 0 {vdd*bit0}
 vt1 t1 0 {vdd*bit1}
 vt2 t2 0 {vdd*bit2}
+vgain gain 0 {vdd*gain}
 
 * P and N both sit at VDD through the inductors, so each copy drives one side and holds the other
 vdrivep pa vdd dc 0 ac 1
 vholdn na vdd dc 0
-xdriven_p pa na t0 t1 t2 vdd 0 lna_bank_hi
+xdriven_p pa na t0 t1 t2 gain vdd 0 lna_bank_hi
 vholdp pb vdd dc 0
 vdriven nb vdd dc 0 ac 1
-xdriven_n pb nb t0 t1 t2 vdd 0 lna_bank_hi
+xdriven_n pb nb t0 t1 t2 gain vdd 0 lna_bank_hi
 
 * the N-driven copy again with its pins behind 1 Mohm, so that a gate which takes its RF termination
 * from the pin shows up
 rpin0 t0 tf0 1meg
 rpin1 t1 tf1 1meg
 rpin2 t2 tf2 1meg
+rping gain gainf 1meg
 vholdf pf vdd dc 0
 vdrivef nf vdd dc 0 ac 1
-xfloat_n pf nf tf0 tf1 tf2 vdd 0 lna_bank_hi
+xfloat_n pf nf tf0 tf1 tf2 gainf vdd 0 lna_bank_hi
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * 2.4 GHz bank, capacitance and conductance at one code
 .include ../cells/lna_bank_lo.spice
-.param code=4
+.param code=4 gain=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supply and trim levels
@@ -8,17 +8,19 @@ vsupply vdd 0 {vdd}
 vt0 t0 0 {vdd*bit0}
 vt1 t1 0 {vdd*bit1}
 vt2 t2 0 {vdd*bit2}
+vgain gain 0 {vdd*gain}
 
 * N sits at VDD through L1 in the tank, so the drive is referred to VDD
 vdrive n vdd dc 0 ac 1
-xdut vdd n t0 t1 t2 vdd 0 lna_bank_lo
+xdut vdd n t0 t1 t2 gain vdd 0 lna_bank_lo
 
 * a copy with its pins behind 1 Mohm, so that a gate which takes its RF termination from the pin shows up
 rpin0 t0 tf0 1meg
 rpin1 t1 tf1 1meg
 rpin2 t2 tf2 1meg
+rping gain gainf 1meg
 vdrivef nf vdd dc 0 ac 1
-xfloat vdd nf tf0 tf1 tf2 vdd 0 lna_bank_lo
+xfloat vdd nf tf0 tf1 tf2 gainf vdd 0 lna_bank_lo
 
 .control
 set num_threads=1

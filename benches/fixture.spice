@@ -2,7 +2,7 @@
 .include ../cells/ind_q10.spice
 .include ../cells/lna_dualband.spice
 
-.param code_lo=4 code_hi=4 lsupply=1n lground=0.2n ireference=100u rtrim=1m
+.param code_lo=4 code_hi=4 gain=1 lsupply=1n lground=0.2n ireference=100u rtrim=1m
 
 * package, one bond wire from the bench supply to the VDD pad
 lbond vbench bond {lsupply}
@@ -15,7 +15,7 @@ rdownbond downbond 0 0.05
 ldownbondstage vss_stage downbond_stage {lground}
 rdownbondstage downbond_stage 0 0.05
 
-xdut rfin rfout iref tlo0 tlo1 tlo2 thi0 thi1 thi2 vdd vss vss_stage 0 lna_dualband
+xdut rfin rfout iref tlo0 tlo1 tlo2 thi0 thi1 thi2 gain_pin vdd vss vss_stage 0 lna_dualband
 
 * reference sink, 1 Mohm output resistance
 iref iref 0 {ireference}
@@ -35,3 +35,7 @@ rtlo2 tlo2_drive tlo2 {rtrim}
 rthi0 thi0_drive thi0 {rtrim}
 rthi1 thi1_drive thi1 {rtrim}
 rthi2 thi2_drive thi2 {rtrim}
+
+* gain-step pin, high for high gain, through the same driver resistance
+vgain gain_drive 0 {vdd*gain}
+rgain gain_drive gain_pin {rtrim}

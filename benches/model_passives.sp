@@ -1,5 +1,5 @@
 * Both banks at every code, the decap and the corner's scale of a wire estimate, for the model
-.param code=4
+.param code=4 gain=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supply and trim levels, each pin through the fixture's series resistance
@@ -21,6 +21,13 @@ rthin0 t0_drive thin0 {rtrim}
 rthin1 t1_drive thin1 {rtrim}
 rthin2 t2_drive thin2 {rtrim}
 
+* gain-step pin of every copy
+vgain gain_drive 0 {vdd*gain}
+rglop gain_drive glop {rtrim}
+rglon gain_drive glon {rtrim}
+rghip gain_drive ghip {rtrim}
+rghin gain_drive ghin {rtrim}
+
 * Both banks float, each as a pi of a series element and a shunt to ground at P and at N.
 * One copy is driven at P and one at N, the other side held at VDD as the tank inductors hold
 * it. The 2.4 GHz bank's VDD pin goes with P, which is VDD in the amplifier.
@@ -28,18 +35,18 @@ rthin2 t2_drive thin2 {rtrim}
 * 2.4 GHz bank
 vlop pla vdd dc 0 ac 1
 vloholdn nla vdd dc 0
-xbanklop pla nla tlop0 tlop1 tlop2 pla 0 lna_bank_lo
+xbanklop pla nla tlop0 tlop1 tlop2 glop pla 0 lna_bank_lo
 vloholdp plb vdd dc 0
 vlon nlb vdd dc 0 ac 1
-xbanklon plb nlb tlon0 tlon1 tlon2 plb 0 lna_bank_lo
+xbanklon plb nlb tlon0 tlon1 tlon2 glon plb 0 lna_bank_lo
 
 * 5.2 GHz bank
 vhip pa vdd dc 0 ac 1
 vholdn na vdd dc 0
-xbankhip pa na thip0 thip1 thip2 vdd 0 lna_bank_hi
+xbankhip pa na thip0 thip1 thip2 ghip vdd 0 lna_bank_hi
 vholdp pb vdd dc 0
 vhin nb vdd dc 0 ac 1
-xbankhin pb nb thin0 thin1 thin2 vdd 0 lna_bank_hi
+xbankhin pb nb thin0 thin1 thin2 ghin vdd 0 lna_bank_hi
 
 * decap across its own supply source
 vdecap vdec 0 dc {vdd} ac 1

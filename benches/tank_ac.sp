@@ -2,7 +2,7 @@
 .include ../cells/ind_q10.spice
 .include ../cells/lna_bank_lo.spice
 .include ../cells/lna_bank_hi.spice
-.param code_lo=4 code_hi=4
+.param code_lo=4 code_hi=4 gain=1
 .param lo0={code_lo-2*floor(code_lo/2)} lo1={floor(code_lo/2)-2*floor(code_lo/4)} lo2={floor(code_lo/4)}
 .param hi0={code_hi-2*floor(code_hi/2)} hi1={floor(code_hi/2)-2*floor(code_hi/4)} hi2={floor(code_hi/4)}
 .param l1=0.85n l2=1.1n
@@ -16,12 +16,13 @@ vtl2 tl2 0 {vdd*lo2}
 vth0 th0 0 {vdd*hi0}
 vth1 th1 0 {vdd*hi1}
 vth2 th2 0 {vdd*hi2}
+vgain gain 0 {vdd*gain}
 
 * tanks
 xl1 vdd x ind_q10 l={l1}
-xbanklo vdd x tl0 tl1 tl2 vdd 0 lna_bank_lo
+xbanklo vdd x tl0 tl1 tl2 gain vdd 0 lna_bank_lo
 xl2 x d ind_q10 l={l2}
-xbankhi x d th0 th1 th2 vdd 0 lna_bank_hi
+xbankhi x d th0 th1 th2 gain vdd 0 lna_bank_hi
 
 * stage and buffer load at D, wire estimates of the top level at X and D
 cdrain d 0 {cdrain}

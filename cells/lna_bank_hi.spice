@@ -1,5 +1,5 @@
 * 5.2 GHz tank capacitor bank, fixed MIM and 3-bit binary switched MIM, floating
-.subckt lna_bank_hi P N T0 T1 T2 VDD VSS
+.subckt lna_bank_hi P N T0 T1 T2 GAIN VDD VSS
 
 * fixed capacitance
 xcfix P N cap_cmim w=13.1u l=13.1u  $ puts code 4 on 5.2 GHz with L2 = 1.1 nH on the extracted blocks and the wire estimates
@@ -46,5 +46,12 @@ xra2 a2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb2 b2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi2 tb2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0
 xni2 tb2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as bit 0
+
+* gain step
+* The shunt is on with GAIN low. Its PMOS sits at P, so its channel and junction capacitance
+* hang behind the rppd when it is off, where they cost about w^2 C^2 R of tank loss.
+xrsh N sh VSS rppd w=8u l=0.75u b=0  $ 33 ohm, with the switch 75 ohm across the loaded tank
+xpsh sh gsh P VDD sg13_lv_pmos w=48u l=0.13u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u  $ about 42 ohm on at tt, small so that little capacitance hangs behind the rppd
+xrgsh gsh GAIN VSS rppd w=0.5u l=96u b=0  $ 49 kohm, the gate floats at RF and settles in under 10 ns
 
 .ends lna_bank_hi

@@ -1,5 +1,5 @@
 * 2.4 GHz tank capacitor bank, fixed MIM and 3-bit binary switched MIM, floating
-.subckt lna_bank_lo P N T0 T1 T2 VDD VSS
+.subckt lna_bank_lo P N T0 T1 T2 GAIN VDD VSS
 
 * fixed capacitance
 xcfix N P cap_cmim w=44.7u l=44.7u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH on the extracted blocks and the wire estimates
@@ -47,5 +47,12 @@ xra2 a2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xrb2 b2 tb2 VSS rppd w=0.5u l=96u b=0  $ as bit 0
 xpi2 tb2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ as bit 0
 xni2 tb2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ as bit 0
+
+* gain step
+* The shunt is on with GAIN low. Its PMOS sits at P, so its channel and junction capacitance
+* hang behind the rppd when it is off, where they cost about w^2 C^2 R of tank loss.
+xrsh N sh VSS rppd w=24u l=0.6u b=0  $ 9 ohm, with the switch 17 ohm across the loaded tank
+xpsh sh gsh P VDD sg13_lv_pmos w=270u l=0.13u ng=54 ad=51.3p as=52.8p pd=290.5u ps=301.1u  $ about 8 ohm on at tt
+xrgsh gsh GAIN VSS rppd w=0.5u l=96u b=0  $ 49 kohm, the gate floats at RF and settles in under 10 ns
 
 .ends lna_bank_lo

@@ -1,12 +1,12 @@
 * Concurrent 2.4/5.2 GHz LNA, top level with the off-core inductors and wire estimates
-.subckt lna_dualband RFIN RFOUT IREF TRIM_LO0 TRIM_LO1 TRIM_LO2 TRIM_HI0 TRIM_HI1 TRIM_HI2 VDD VSS VSS_STAGE VSS_LS
+.subckt lna_dualband RFIN RFOUT IREF TRIM_LO0 TRIM_LO1 TRIM_LO2 TRIM_HI0 TRIM_HI1 TRIM_HI2 GAIN VDD VSS VSS_STAGE VSS_LS
 + lg=4.26n l3=3.70n ls=0.174n l1=0.85n l2=1.1n
 
 * blocks
 xbias IREF ISTG_BIAS IBUF_BIAS VDD_BUFFER VSS lna_bias
 xstage RFIN A B G S D_CORE ISTG VDD_STAGE VSS_STAGE lna_stage
-xbanklo VDD X TRIM_LO0 TRIM_LO1 TRIM_LO2 VDD VSS lna_bank_lo
-xbankhi X D TRIM_HI0 TRIM_HI1 TRIM_HI2 VDD VSS lna_bank_hi
+xbanklo VDD X TRIM_LO0 TRIM_LO1 TRIM_LO2 GAIN VDD VSS lna_bank_lo
+xbankhi X D TRIM_HI0 TRIM_HI1 TRIM_HI2 GAIN VDD VSS lna_bank_hi
 xbuffer D_CORE RFOUT IBUF VDD_BUFFER VSS lna_buffer
 xdecap VDD VSS lna_decap
 
