@@ -28,6 +28,12 @@ vholdf pf vdd dc 0
 vdrivef nf vdd dc 0 ac 1
 xfloat_n pf nf tf0 tf1 tf2 gainf vdd 0 lna_bank_hi
 
+* the N-driven copy in low gain (GAIN at 0 V), so that the shunt shows up as the conductance it adds
+vgainlow gainl 0 0
+vholdl pl vdd dc 0
+vdrivel nl vdd dc 0 ac 1
+xlow_n pl nl t0 t1 t2 gainl vdd 0 lna_bank_hi
+
 .control
 set num_threads=1
 op
@@ -72,5 +78,14 @@ meas ac q_n_5g2_pin1meg find q_n_pin1meg at=5.2e9
 let c_pin_shift_pct = 100*abs(c_nn_5g2_pin1meg_ff/c_nn_5g2_ff - 1)
 let q_pin_shift_pct = 100*abs(q_n_5g2_pin1meg/q_n_5g2 - 1)
 print c_pin_shift_pct q_pin_shift_pct
+
+* the shunt, 1 over the conductance that low gain adds at 5.2 GHz, seen from N with P held
+let yl = -i(vdrivel)
+let gl = real(yl)*1e6
+let gnn = real(y22)*1e6
+meas ac g_nn_5g2_us find gnn at=5.2e9
+meas ac g_nn_5g2_low_us find gl at=5.2e9
+let r_shunt_ohm = 1e6/(g_nn_5g2_low_us - g_nn_5g2_us)
+print r_shunt_ohm
 .endc
 .end

@@ -22,6 +22,11 @@ rping gain gainf 1meg
 vdrivef nf vdd dc 0 ac 1
 xfloat vdd nf tf0 tf1 tf2 gainf vdd 0 lna_bank_lo
 
+* a copy in low gain (GAIN at 0 V), so that the shunt shows up as the conductance it adds
+vgainlow gainl 0 0
+vdrivel nl vdd dc 0 ac 1
+xlow vdd nl t0 t1 t2 gainl vdd 0 lna_bank_lo
+
 .control
 set num_threads=1
 op
@@ -45,5 +50,12 @@ meas ac q_2g4_pin1meg find qf at=2.4e9
 let c_pin_shift_pct = 100*abs(c_2g4_pin1meg_ff/c_2g4_ff - 1)
 let q_pin_shift_pct = 100*abs(q_2g4_pin1meg/q_2g4 - 1)
 print c_pin_shift_pct q_pin_shift_pct
+
+* the shunt, 1 over the conductance that low gain adds at 2.4 GHz
+let yl = -i(vdrivel)
+let gl = real(yl)*1e6
+meas ac g_2g4_low_us find gl at=2.4e9
+let r_shunt_ohm = 1e6/(g_2g4_low_us - g_2g4_us)
+print r_shunt_ohm
 .endc
 .end

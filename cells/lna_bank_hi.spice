@@ -2,7 +2,7 @@
 .subckt lna_bank_hi P N T0 T1 T2 GAIN VDD VSS
 
 * fixed capacitance
-xcfix P N cap_cmim w=13.1u l=13.1u  $ puts code 4 on 5.2 GHz with L2 = 1.1 nH on the extracted blocks and the wire estimates
+xcfix P N cap_cmim w=11.75u l=11.75u  $ puts code 4 on 5.2 GHz with L2 = 1.1 nH on the extracted blocks and the wire estimates
 
 * Units of bits 0 and 1 are drawn a little wider than those of bit 2 because every bit carries
 * the same two rppd and the inverter, whose parasitics take a larger share of the smaller steps.

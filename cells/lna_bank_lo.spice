@@ -2,7 +2,7 @@
 .subckt lna_bank_lo P N T0 T1 T2 GAIN VDD VSS
 
 * fixed capacitance
-xcfix N P cap_cmim w=44.7u l=44.7u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH on the extracted blocks and the wire estimates
+xcfix N P cap_cmim w=42.7u l=42.7u  $ puts code 4 on 2.4 GHz with L1 = 0.85 nH on the extracted blocks and the wire estimates
 
 * Each switched unit is two MIMs in series with the switch between them, so the tank's
 * circulating current never leaves the tank through the supply. Bit 0 units are a little

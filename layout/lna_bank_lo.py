@@ -1,4 +1,5 @@
-"""lna_bank_lo: fixed MIM and a 3-bit switched MIM array in a dummy ring, with rppd bias and one inverter a bit."""
+"""lna_bank_lo: fixed MIM and a 3-bit switched MIM array in a dummy ring, with rppd bias and one inverter a bit,
+and the gain step's shunt (rppd and PMOS across the tank, its gate behind its own rppd) in the switch channel."""
 
 import gdstk
 
@@ -6,11 +7,14 @@ import draw
 from draw import rect
 
 # Sizes, equal to cells/lna_bank_lo.spice
-FIXED_SIDE = 44.7
+FIXED_SIDE = 42.7
 UNIT_SIDE = {0: 19.7, 1: 19.6, 2: 19.6}
 SWITCH = {0: (60, 10), 1: (120, 20), 2: (240, 40)}
 RPPD_W, RPPD_L = 0.5, 96
 PMOS_W, NMOS_W = 1, 0.5
+# gain-step shunt: rppd (w, l) from N to sh, PMOS (w, ng) from sh to P, and the RF current that its
+# wiring is sized for in low gain
+SHUNT = ((24, 0.6), (270, 54), 5e-3)
 
 # Array: nine columns by four rows, the middle two rows active, split by the switch channel.
 # The largest bit sits next to the fixed MIM, so the most current takes the shortest strip.
@@ -89,17 +93,166 @@ def switch_wiring(top, x0, fingers, trim_y):
     return x_gate, x_a, x_b
 
 
-def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pitch, straps):
-    """The bank with the a-side units (and the fixed MIM's top plate) on net upper, the b side on lower."""
+# Gain-step shunt in the channel left of bit 2, between the strips: the PMOS at P, the rppd above
+# it, then N. It is drawn in a frame with P's strip below and N's above; where P is the upper strip
+# (bank_hi) the frame is mirrored about y = SHUNT_MIRROR / 2, which maps the strips' edges, and the
+# Metal5 sheets of the bits' bottom plates that end there, onto each other.
+SHUNT_MIRROR = 6.3
+# PMOS Activ bottom in the frame; its gate bar beyond it stays inside the channel in both banks
+SHUNT_ACTIV = -2.5
+# Metal5 keeps 0.6 um (Mn.f) from the bottom-plate sheets, which end at the strips' edges
+SHUNT_M5 = (0.0, 6.3)
+SHUNT_M5_P_TOP = 2.1
+SHUNT_N_BOTTOM = SHUNT_M5_P_TOP + 0.24
+# TopMetal1 pads, P below and N above, and the TopMetal2 tabs that reach down to them from the strips
+SHUNT_TM1_P_TOP, SHUNT_TM1_N_BOTTOM = 2.5, 4.16
+SHUNT_TM2_P_TOP, SHUNT_TM2_N_BOTTOM = 1.95, 3.95
+# N's Metal1 to Metal4 reach past the Metal5 limit, over the N side's own bottom plates
+SHUNT_N_TOP = 8.0
+# ntap Activ to the PMOS's Activ, so that the tap's nBuLay keeps 0.5 um from P+ Activ (NBL.f)
+SHUNT_TAP_GAP = 0.8
+# the shunt's gate line runs along the channel on Metal1, under the switches and above their taps
+GATE_LINE_Y = -0.8
+
+
+def gain_shunt(top, place, flip, x_left, x_metal5, x_right, tm1_span, rsh, psh, current):
+    """The gain-step shunt between the strips. Returns the x of its gate line's riser and the ntap's
+    VDD via.
+
+    x_left is where TopMetal1 may start (clear of the dummies' ties), x_metal5 where Metal5 may, and
+    x_right the last x before bit 2's switch. tm1_span holds TopMetal1's limits in the frame, from
+    the unit top plates. rsh is the rppd's (w, l) and psh the PMOS's (w, ng), as in the schematic;
+    current is the RF current in low gain that the wiring is sized for."""
+    def Y(y):
+        return SHUNT_MIRROR - y if flip else y
+
+    def box(layer, x0, y0, x1, y1):
+        rect(top, layer, x0, Y(y0), x1, Y(y1))
+
+    def cuts(level, x0, y0, x1, y1, inset=None):
+        return draw.via_array(top, level, x0, Y(y0), x1, Y(y1), inset=inset)
+
+    def put(cell, x, y):
+        place(cell, x, Y(y), flip)
+
+    w_r, l_r = rsh
+    w_p, ng = psh
+    finger = w_p / ng
+    width = 0.51 * ng + 0.3
+    y_a = SHUNT_ACTIV
+    # the rppd's EXTBlock keeps 0.31 um from the PMOS's pSD (EXTB.c), which is 0.3 um beyond Activ
+    y_r = y_a + finger + 0.3 + 0.31 + 0.61 + 0.03
+
+    # ntaps at the PMOS's ends (one is within LU.a's 20 um of a PMOS under 18 um), in one NWell
+    x_tap = x_left
+    x_p = x_tap + 1 + SHUNT_TAP_GAP
+    taps = [x_tap] + ([x_p + width + SHUNT_TAP_GAP] if width > 18 else [])
+    tap = draw.device("ntap1", w="1u", l=f"{finger:g}u")
+    for x in taps:
+        put(tap, x, y_a)
+    box(draw.NWELL, x_tap - 0.24, y_a - 0.31, max(taps[-1] + 1.24, x_p + width + 0.31), y_a + finger + 0.31)
+    put(draw.device("pmos", model="sg13_lv_pmos", w=f"{w_p:g}u", l="0.13u", ng=str(ng)), x_p, y_a)
+    # the rppd centred on the PMOS, but clear of the VDD riser's column, where Metal2 stays out
+    x_r = max(x_p + width / 2 - w_r / 2, x_tap + 1.0)
+    put(draw.device("rppd", w=f"{w_r:g}u", l=f"{l_r:g}u", b="0"), x_r, y_r)
+
+    # Strips: P's (even) take Via1 on the half next to P and sh's (odd) on the half next to the
+    # rppd, so that the two nets' Metal2 never run side by side, and no strip carries more than
+    # half its two fingers' current. sh's strips also run on in Metal1 into a bar along the rppd's
+    # near head where a strip may carry both fingers' current whole (0.36 mA on Metal1 under
+    # 0.36 um, process specification 2.15): in bank_lo, and not in bank_hi.
+    extend = 2 * current / ng <= 0.36e-3
+    rows = int((finger / 2 - 0.29) / 0.48 + 1e-9) + 1
+    reach = 0.27 + 0.48 * (rows - 1) + 0.095
+    bar = (y_a + finger + 0.2, y_r - 0.13)
+    for i in range(ng + 1):
+        cx = x_p + 0.15 + 0.51 * i
+        if i % 2 == 0:
+            box(draw.METAL1, cx - 0.105, y_a, cx + 0.105, y_a + finger / 2)
+            centres = [y_a + 0.27 + 0.48 * j for j in range(rows)]
+        else:
+            box(draw.METAL1, cx - 0.105, y_a + finger / 2, cx + 0.105, y_a + finger)
+            if extend:
+                box(draw.METAL1, cx - 0.08, y_a + finger, cx + 0.08, bar[0])
+            centres = [y_a + finger - 0.27 - 0.48 * j for j in range(rows)]
+        for cy in centres:
+            box(draw.VIA1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+    x_bar0, x_bar1 = min(x_p, x_r), max(x_p + width, x_r + w_r)
+    box(draw.METAL1, x_bar0, bar[0], x_bar1, bar[1])
+    cuts(0, x_bar0, bar[0], x_bar1, bar[1], inset=0.05)
+
+    # N: the rppd's far head widened into Metal1 under rows of Via1
+    head = y_r + l_r + 0.13
+    box(draw.METAL1, x_r + 0.02, head, x_r + w_r - 0.02, SHUNT_N_TOP)
+    cuts(0, x_r + 0.02, head, x_r + w_r - 0.02, SHUNT_N_TOP, inset=0.05)
+
+    # Plates from Metal2 up across the free channel, with Metal2 clear of the VDD riser at the left.
+    # P's Metal3 and Metal4 pass over sh's Metal2 to P's Metal5 pad, and N's come down over it.
+    x_m2 = x_tap + 1.0
+    x_m5 = max(x_m2, x_metal5)
+    p_bottom = y_a - 0.4
+    p_m2_top = y_a + reach + 0.05
+    box(draw.METAL2, x_m2, p_bottom, x_right, p_m2_top)
+    box(draw.METAL2, x_m2, p_m2_top + 0.24, x_right, bar[1])
+    box(draw.METAL2, x_m2, head, x_right, SHUNT_N_TOP)
+    for metal in (draw.METAL3, draw.METAL4):
+        box(metal, x_m2, p_bottom, x_right, SHUNT_M5_P_TOP)
+        box(metal, x_m2, SHUNT_N_BOTTOM, x_right, SHUNT_N_TOP)
+    box(draw.METAL5, x_m5, SHUNT_M5[0], x_right, SHUNT_M5_P_TOP)
+    box(draw.METAL5, x_m5, SHUNT_N_BOTTOM, x_right, SHUNT_M5[1])
+    cuts(1, x_m2, p_bottom, x_right, p_m2_top)
+    cuts(1, x_m2, head, x_right, SHUNT_N_TOP)
+    cuts(2, x_m2, p_bottom, x_right, SHUNT_M5_P_TOP)
+    cuts(2, x_m2, SHUNT_N_BOTTOM, x_right, SHUNT_N_TOP)
+    cuts(3, x_m5, SHUNT_M5[0], x_right, SHUNT_M5_P_TOP)
+    cuts(3, x_m5, SHUNT_N_BOTTOM, x_right, SHUNT_M5[1])
+
+    # TopMetal1 pads, and TopMetal2 tabs from the strips over them. TopVia1 sits 0.1 um inside
+    # Metal5 and 0.42 um inside TopMetal1; TopVia2 0.5 um inside both, with 0.02 um to spare.
+    tm1_low, tm1_high = tm1_span
+    box(draw.TOPMETAL1, x_left, tm1_low, x_right, SHUNT_TM1_P_TOP)
+    box(draw.TOPMETAL1, x_left, SHUNT_TM1_N_BOTTOM, x_right, tm1_high)
+    box(draw.TOPMETAL2, x_left, -1.0, x_right, SHUNT_TM2_P_TOP)
+    box(draw.TOPMETAL2, x_left, SHUNT_TM2_N_BOTTOM, x_right, 7.3)
+    x_tv1 = max(x_m5 + 0.1, x_left + 0.42)
+    cuts(4, x_tv1, max(SHUNT_M5[0] + 0.1, tm1_low + 0.42), x_right - 0.42,
+         min(SHUNT_M5_P_TOP - 0.1, SHUNT_TM1_P_TOP - 0.42), inset=0)
+    cuts(4, x_tv1, max(SHUNT_N_BOTTOM + 0.1, SHUNT_TM1_N_BOTTOM + 0.42), x_right - 0.42,
+         min(SHUNT_M5[1] - 0.1, tm1_high - 0.42), inset=0)
+    cuts(5, x_left, tm1_low, x_right, SHUNT_TM2_P_TOP, inset=0.52)
+    cuts(5, x_left, max(SHUNT_TM1_N_BOTTOM, SHUNT_TM2_N_BOTTOM), x_right, tm1_high, inset=0.52)
+
+    # gate: the fingers joined by a poly bar beyond the channel on P's side, a contact on each
+    # finger and a Metal1 bar that turns at the right into the gate line's riser
+    box(draw.GATPOLY, x_p + 0.24, y_a - 0.48, x_p + width - 0.24, y_a - 0.18)
+    for i in range(ng):
+        cx = x_p + 0.405 + 0.51 * i
+        box(draw.CONT, cx - 0.08, y_a - 0.41, cx + 0.08, y_a - 0.25)
+    x_riser = x_right - 0.25
+    box(draw.METAL1, x_p + 0.24, y_a - 0.46, x_riser + 0.15, y_a - 0.20)
+    rect(top, draw.METAL1, x_riser - 0.15, Y(y_a - 0.33), x_riser + 0.15, GATE_LINE_Y)
+
+    # the ntap's VDD via at its end nearer the top of the block
+    x_vdd = x_tap + 0.5
+    y_vdd = Y(y_a + 0.35) if flip else Y(y_a + finger - 0.35)
+    draw.via_stack(top, x_vdd, y_vdd, 0, 1)
+    return x_riser, (x_vdd, y_vdd)
+
+
+def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pitch, straps, shunt):
+    """The bank with the a-side units (and the fixed MIM's top plate) on net upper, the b side on lower.
+
+    shunt gives the gain step's rppd (w, l), its PMOS (w, ng), which sits at P, and the RF current in
+    low gain that the shunt's wiring is sized for."""
     library = gdstk.Library()
     top = library.new_cell(name)
     devices = {}
 
-    def place(cell, x, y):
+    def place(cell, x, y, flip=False):
         if cell.name not in devices:
             devices[cell.name] = cell
             library.add(cell)
-        top.add(gdstk.Reference(devices[cell.name], (x, y)))
+        top.add(gdstk.Reference(devices[cell.name], (x, y), x_reflection=flip))
 
     # unit array
     rows = {0: UPPER_EDGE + pitch + dummy_side / 2, 1: UPPER_EDGE + dummy_side / 2,
@@ -246,15 +399,29 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
 
     rect(top, draw.METAL1, min(lefts.values()), TAP_Y, x_vss + 0.3, TAP_Y + 1.0)
 
+    # Gain-step shunt in the channel between column 0's dummy ties and bit 2's switch. TopMetal1
+    # keeps 1.64 um from the ties' pads and from the unit top plates, Metal5 0.24 um from the
+    # dummies' link down column 0.
+    dummy = draw.device("cmim", w=f"{dummy_side}u", l=f"{dummy_side}u")
+    inset = plate_inset(dummy)
+    tm1 = (LOWER_EDGE - inset + 1.64, UPPER_EDGE + inset - 1.64)
+    flip = upper == "P"
+    if flip:
+        tm1 = (SHUNT_MIRROR - tm1[1], SHUNT_MIRROR - tm1[0])
+    x_riser, vdd_via = gain_shunt(top, place, flip, centre_x[0] + 1 + 1.64, centre_x[0] + 2 + 0.24, lefts[2] - 0.5,
+                                  tm1, *shunt)
+
     # rppd column right of the array: switch nodes and gates at the bottom heads, inverters above
     y_rppd = rows[3] - dummy_side / 2 + 1.0
-    order = ["a0", "b0", "a1", "b1", "a2", "b2", "g2", "g1", "g0"]
+    order = ["a0", "b0", "a1", "b1", "a2", "b2", "g2", "g1", "g0", "gs"]
     rppd = draw.device("rppd", w=f"{RPPD_W}u", l=f"{RPPD_L}u", b="0")
     column = {}
     for j, net in enumerate(order):
         x = x_rppd + 2 * j
         column[net] = x + 0.25
         place(rppd, x, y_rppd)
+        if net == "gs":
+            continue
         draw.via_stack(top, x + 0.25, y_rppd - 0.28, 0, 3)
         if net[0] == "g":
             continue
@@ -267,6 +434,13 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
         x = column[f"g{bit}"]
         rect(top, draw.METAL4, gates[bit], TRIM[bit] - 0.15, x + 0.15, TRIM[bit] + 0.15)
         rect(top, draw.METAL4, x - 0.15, y_rppd - 0.28, x + 0.15, TRIM[bit] + 0.15)
+
+    # The shunt's gate line: Metal1 along the channel from the shunt's riser to a riser beside the
+    # last rppd, whose near head it reaches at the bottom; the far head is the GAIN pin.
+    x_gs = column["gs"]
+    rect(top, draw.METAL1, x_riser - 0.15, GATE_LINE_Y - 0.15, x_gs + 0.9, GATE_LINE_Y + 0.15)
+    rect(top, draw.METAL1, x_gs + 0.6, y_rppd - 0.43, x_gs + 0.9, GATE_LINE_Y + 0.15)
+    rect(top, draw.METAL1, x_gs - 0.23, y_rppd - 0.43, x_gs + 0.9, y_rppd - 0.13)
 
     head = y_rppd + RPPD_L
     nmos = draw.device("nmos", model="sg13_lv_nmos", w=f"{NMOS_W}u", l="0.13u", ng="1")
@@ -299,6 +473,12 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
         rect(top, draw.METAL3, x_gate_head - 0.15, head + 0.28, x_gate_head + 0.15, y_pin + 0.15)
         draw.label(top, draw.METAL3, f"T{bit}", (x_trim + x_gate_head) / 2, y_pin)
 
+    # GAIN pin: the gain rppd's far head up on Metal3 to the height of T0
+    y_gain = head + 9.0 + 0.8 * 2
+    draw.via_stack(top, x_gs, head + 0.28, 0, 2)
+    rect(top, draw.METAL3, x_gs - 0.15, head + 0.28, x_gs + 0.15, y_gain + 0.15)
+    draw.label(top, draw.METAL3, "GAIN", x_gs, y_gain)
+
     # supplies: substrate tap under VSS, NWell over the PMOS and its tap on VDD
     width = 2 * len(order) + 0.5
     place(draw.device("ptap1", w=f"{width}u", l="1u"), x_rppd - 0.5, head + 1.4)
@@ -307,6 +487,10 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     rect(top, draw.METAL1, x_rppd - 0.5, head + 6.6, x_rppd + width - 0.5, head + 7.6)
     rect(top, draw.NWELL, x_rppd - 1.0, head + 4.35, x_rppd + width, head + 8.0)
     rect(top, draw.METAL2, x_vss - 0.15, TAP_Y + 0.5, x_vss + 0.15, head + 1.9)
+    x_vdd, y_vdd = vdd_via
+    rect(top, draw.METAL2, x_vdd - 0.15, y_vdd, x_vdd + 0.15, head + 7.25)
+    rect(top, draw.METAL2, x_vdd - 0.15, head + 6.95, x_rppd + 0.2, head + 7.25)
+    draw.via_stack(top, x_rppd, head + 7.1, 0, 1)
     draw.via_stack(top, x_vss, TAP_Y + 0.5, 0, 1)
     draw.via_stack(top, x_vss, head + 1.9, 0, 1)
 
@@ -319,5 +503,5 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
 
 
 if __name__ == "__main__":
-    bank = draw_bank("lna_bank_lo", "N", "P", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, True)
+    bank = draw_bank("lna_bank_lo", "N", "P", FIXED_SIDE, UNIT_SIDE, SWITCH, DUMMY_SIDE, PITCH, True, SHUNT)
     draw.save(bank, "lna_bank_lo")
