@@ -29,12 +29,14 @@ build/gmid/%.npz: benches/gmid.sp lna/gmid.py lna/kit.py | $(PYTHON)
 
 sizing: build/sizing/report.txt
 
-build/sizing/report.txt: tables lna/sizing.py lna/model.py $(wildcard cells/*.spice) benches/stage_op.sp benches/stage_ac.sp
+MODEL := lna/equations.py lna/centre.py lna/amplifier.py lna/parameters.py lna/law.py lna/model.py
+
+build/sizing/report.txt: tables lna/sizing.py $(MODEL) $(wildcard cells/*.spice) benches/stage_op.sp benches/stage_ac.sp
 	$(PYTHON) -m lna.sizing
 
 tanks: build/bank/report.txt
 
-build/bank/report.txt: lna/tank.py lna/model.py lna/tank_law.json benches/model_blocks.sp benches/model_passives.sp $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
+build/bank/report.txt: lna/tank.py $(MODEL) lna/tank_law.json benches/model_blocks.sp benches/model_passives.sp $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	mkdir -p build/bank
 	$(PYTHON) -m lna.tank --extracted --fit > $@.tmp && mv $@.tmp $@
 	cat $@
@@ -85,7 +87,7 @@ plots: layout $(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 touchstone: | $(PYTHON)
 	$(MAKE) --no-print-directory -j $(JOBS) $(CORNERS:%=build/touchstone/lna_%.s2p)
 
-build/touchstone/lna_%.s2p: lna/views.py lna/bench.py lna/trim.py lna/tank.py lna/kit.py $(wildcard lna/model.py lna/tank_law.json) signoff/lna.toml \
+build/touchstone/lna_%.s2p: lna/views.py lna/bench.py lna/trim.py lna/tank.py lna/kit.py $(MODEL) lna/tank_law.json signoff/lna.toml \
 		benches/fixture.spice benches/response.sp benches/sparam.sp cells/lna_dualband.spice cells/ind_q10.spice \
 		$(BLOCKS:%=build/extracted/%.spice) | $(PYTHON)
 	$(PYTHON) -m lna.views $*

@@ -36,6 +36,9 @@ rthi0 thi0_drive thi0 {rtrim}
 rthi1 thi1_drive thi1 {rtrim}
 rthi2 thi2_drive thi2 {rtrim}
 
-* gain-step pin, high for high gain, through the same driver resistance
-vgain gain_drive 0 {vdd*gain}
+* Gain-step pin, high for high gain, through the same driver resistance. A transient can toggle
+* it once to the other mode, on a ramp of gain_ramp from gain_toggle; the default toggle at 1 s
+* lies past every run.
+.param gain_toggle=1 gain_ramp=1n
+vgain gain_drive 0 dc {vdd*gain} pwl(0 {vdd*gain} {gain_toggle} {vdd*gain} {gain_toggle+gain_ramp} {vdd*(1-gain)})
 rgain gain_drive gain_pin {rtrim}

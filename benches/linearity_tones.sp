@@ -18,9 +18,10 @@ rl rfout 0 50
 set num_threads=1
 option reltol=$&reltol
 tran $&step $&tstop 0 $&step
-linearize v(src) v(rfout)
+linearize v(src) v(rfout) v(xdut.d_core)
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat v(src) v(rfout)
+* D_CORE is M2's drain and the follower's gate, for the stage's own compression
+wrdata tones.dat v(src) v(rfout) v(xdut.d_core)
 .endc
 .end

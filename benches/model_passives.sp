@@ -1,4 +1,4 @@
-* Both banks at every code, the decap and the corner's scale of a wire estimate, for the model
+* Both banks at every code in both modes, the decap and the corner's scale of a wire estimate, for the model
 .param code=4 gain=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
@@ -60,19 +60,23 @@ xwire wire 0 cparasitic c=1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
-  ac lin 97 1.5g 11.1g
-  let lo11 = -i(vlop)
-  let lo21 = -i(vloholdn)
-  let lo22 = -i(vlon)
-  let hi11 = -i(vhip)
-  let hi21 = -i(vholdn)
-  let hi22 = -i(vhin)
-  let y_decap = -i(vdecap)
-  let y_wire = -i(vwire)
-  wrdata passives_{$code}.dat lo11 lo21 lo22 hi11 hi21 hi22 y_decap y_wire
+* every code in high gain (GAIN at VDD) and then in low gain
+foreach level 1 0
+  alterparam gain = $level
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam code = $code
+    reset
+    ac lin 97 1.5g 11.1g
+    let lo11 = -i(vlop)
+    let lo21 = -i(vloholdn)
+    let lo22 = -i(vlon)
+    let hi11 = -i(vhip)
+    let hi21 = -i(vholdn)
+    let hi22 = -i(vhin)
+    let y_decap = -i(vdecap)
+    let y_wire = -i(vwire)
+    wrdata passives_{$level}_{$code}.dat lo11 lo21 lo22 hi11 hi21 hi22 y_decap y_wire
+  end
 end
 .endc
 .end

@@ -10,29 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, rf, trim
+from .amplifier import Model, to_json
+from .equations import CODES, MID_CODE
 from .kit import BenchError, check_log
+from .parameters import simulate
+from .wrdata import read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer", "lna_decap")
 BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
-
-def read_columns(path, columns):
-    """A wrdata file with wr_singlescale and wr_vecnames, as an array of its columns; garbled or short data raises."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    lines = path.read_text().split("\n")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise BenchError(f"{path.name} holds a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != columns:
-        raise BenchError(f"{path.name} does not hold {columns} columns of data")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    return data.T
-
 
 def read_sparameters(path):
     """Frequency, S11, S12, S21 and S22 from the sparam bench's data file."""
@@ -244,32 +231,42 @@ def figures_twotone(session):
 
 
 def figures_model(session):
-    """The model built from this corner's block runs, against the transistors at the trimmed codes."""
-    from . import model
-    built = model.Model(model.simulate(session))
+    """The model built from this corner's block runs, in both forms and both modes, against the
+    transistors at the trimmed codes."""
+    built = Model(simulate(session))
     built.save(session.folder / "model_parameters.json")
     codes = session.trimmed().codes
-    frequency, s11, _, s21, _ = session.sparameters(*codes)
     found = {}
-    for band, centre in BANDS.items():
-        predicted = built.response([centre], *codes)
-        linearity = built.iip3(centre, *codes)
-        found[f"s21_model_{band}_db"] = float(rf.db20(predicted["s21"][0]))
-        found[f"s21_{band}_db"] = float(rf.db20(at(frequency, s21, centre)))
-        found[f"s21_error_{band}_db"] = abs(found[f"s21_model_{band}_db"] - found[f"s21_{band}_db"])
-        found[f"s11_model_{band}_db"] = float(rf.db20(predicted["s11"][0]))
-        found[f"s11_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
-        found[f"nf_model_{band}_db"] = float(predicted["nf_db"][0])
-        found[f"iip3_{band}_dbm"] = linearity["dbm"]
-        found[f"iip3_stage_{band}_dbm"] = linearity["stage_dbm"]
-        found[f"iip3_follower_{band}_dbm"] = linearity["follower_dbm"]
+    for mode, tag, params in (("high", "", {}), ("low", "_low", {"gain": 0})):
+        frequency, s11, _, s21, _ = session.sparameters(*codes, **params)
+        for band, centre in BANDS.items():
+            predicted = built.response([centre], *codes, mode)
+            linearity = built.iip3(centre, *codes, mode)
+            found[f"s21{tag}_model_{band}_db"] = float(rf.db20(predicted["s21"][0]))
+            found[f"s21{tag}_{band}_db"] = float(rf.db20(at(frequency, s21, centre)))
+            found[f"s21{tag}_error_{band}_db"] = abs(found[f"s21{tag}_model_{band}_db"] - found[f"s21{tag}_{band}_db"])
+            found[f"s11{tag}_model_{band}_db"] = float(rf.db20(predicted["s11"][0]))
+            found[f"s11{tag}_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
+            found[f"nf{tag}_model_{band}_db"] = float(predicted["nf_db"][0])
+            found[f"iip3{tag}_{band}_dbm"] = linearity["dbm"]
+            found[f"iip3{tag}_stage_{band}_dbm"] = linearity["stage_dbm"]
+            found[f"iip3{tag}_follower_{band}_dbm"] = linearity["follower_dbm"]
+
+            # band-centre form, scalars at the centre
+            scalar = built.centre_response(centre, *codes, mode)
+            found[f"s21{tag}_centre_{band}_db"] = float(rf.db20(scalar["s21"]))
+            found[f"s21{tag}_centre_error_{band}_db"] = abs(found[f"s21{tag}_centre_{band}_db"] - found[f"s21{tag}_{band}_db"])
+            found[f"s11{tag}_centre_{band}_db"] = float(rf.db20(scalar["s11"]))
+            found[f"nf{tag}_centre_{band}_db"] = float(scalar["nf_db"])
     found["peak_lo_model_ghz"], found["peak_hi_model_ghz"] = (peak / 1e9 for peak in built.peaks(*codes))
+    for band, centre in BANDS.items():
+        (session.folder / f"model_centre_{band}.json").write_text(to_json(built.centre(centre)) + "\n")
 
     # each bank against its code with the other at code 4, for the datasheet, and the transistors
     # beside the model at tt alone, since every code costs a response run
     for band, index in (("lo", 0), ("hi", 1)):
-        for code in model.CODES:
-            pair = (code, model.MID_CODE) if band == "lo" else (model.MID_CODE, code)
+        for code in CODES:
+            pair = (code, MID_CODE) if band == "lo" else (MID_CODE, code)
             found[f"peak_{band}_code{code}_model_ghz"] = built.peaks(*pair)[index] / 1e9
             if session.corner == "tt":
                 found[f"peak_{band}_code{code}_ghz"] = trim.peaks(*session.response(*pair))[index] / 1e9
@@ -278,8 +275,190 @@ def figures_model(session):
     return found
 
 
+# low-gain mode
+
+# The toggle's ramp starts at 0.5 ns and each run stops 100 ns later, so the tones' window is the
+# whole 2.5 ns period that ends there. Its final value is the tone gain of a short run held in the
+# final mode, windowed after 10 ns, because a 10 ps step puts the transient 0.20 dB below AC at
+# 5.2 GHz at ss_cold (0.08 dB with 4 ps, schematic), and the same step in both runs cancels that.
+SETTLING_TOGGLE = 0.5e-9
+SETTLING_TIME = 100e-9
+SETTLING_HELD = 10e-9
+SETTLING_WINDOW = 2.5e-9
+SETTLING_STEP = 10e-12
+SETTLING_CORNERS = ("tt", "ss_cold")
+MODES = {"high": 1, "low": 0}
+# the mode that each toggle run starts from and the one it ends in
+DIRECTIONS = {"to_low": ("high", "low"), "to_high": ("low", "high")}
+
+
+def checked_sweep(frequency, s21):
+    frequency, s21 = np.asarray(frequency, dtype=float), np.asarray(s21)
+    if frequency.ndim != 1 or frequency.shape != s21.shape or frequency.size < 3:
+        raise BenchError("a sweep needs one S21 value at each of three or more frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(s21))):
+        raise BenchError("the sweep holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError("the sweep's frequencies do not rise")
+    return frequency, s21
+
+
+def centre_gains(frequency, s21):
+    """S21 in dB at each band centre."""
+    frequency, s21 = checked_sweep(frequency, s21)
+    return {band: float(rf.db20(at(frequency, s21, centre))) for band, centre in BANDS.items()}
+
+
+def gain_steps(high, low):
+    """S21 at high gain less S21 at low gain at each band centre, in dB, from two (frequency, s21) sweeps."""
+    high_gains, low_gains = centre_gains(*high), centre_gains(*low)
+    return {band: high_gains[band] - low_gains[band] for band in BANDS}
+
+
+def window_peak_db(frequency, magnitude_db):
+    """The largest value, refined by a parabola through the top three points when it lies inside."""
+    index = int(np.argmax(magnitude_db))
+    if 0 < index < len(frequency) - 1:
+        curvature, slope, value = np.polyfit(frequency[index - 1:index + 2] - frequency[index], magnitude_db[index - 1:index + 2], 2)
+        if curvature < 0:
+            return float(value - slope**2 / (4 * curvature))
+    return float(magnitude_db[index])
+
+
+def peak_drops(frequency, s21):
+    """Each band's S21 peak in its trim window, below or above trim.SPLIT, less S21 at its centre, in dB.
+
+    A response that still rises at the window's edge takes the edge as its peak."""
+    frequency, s21 = checked_sweep(frequency, s21)
+    magnitude = rf.db20(s21)
+    found = {}
+    for band, centre in BANDS.items():
+        window = frequency < trim.SPLIT if centre < trim.SPLIT else frequency >= trim.SPLIT
+        if np.count_nonzero(window) < 3 or not frequency[window][0] <= centre <= frequency[window][-1]:
+            raise BenchError(f"the sweep does not span the window of {centre / 1e9:g} GHz")
+        found[band] = window_peak_db(frequency[window], magnitude[window]) - float(rf.db20(at(frequency, s21, centre)))
+    return found
+
+
+def settled_gain(record, frequency, stop, period=SETTLING_WINDOW):
+    """Tone gain in dB from the source's EMF to the load over the whole period that ends at stop."""
+    time_axis, source, output = (np.asarray(part, dtype=float) for part in record)
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(output))):
+        raise BenchError("the record holds a value that is not finite")
+    if time_axis.size < 2 or time_axis[-1] < stop - 1e-15:
+        raise BenchError(f"the record ends before {stop * 1e9:g} ns")
+    keep = time_axis <= stop + 1e-15
+    tone_in = rf.tone_amplitude(time_axis[keep], source[keep], frequency, stop - period, period)
+    tone_out = rf.tone_amplitude(time_axis[keep], output[keep], frequency, stop - period, period)
+    if not tone_in > 1e-9:
+        raise BenchError(f"the source holds no tone at {frequency / 1e9:g} GHz")
+    return float(rf.db20(2 * tone_out / tone_in))
+
+
+def worst(errors):
+    """The largest of a set of error magnitudes."""
+    errors = [float(error) for error in errors]
+    if not errors or not all(math.isfinite(error) and error >= 0 for error in errors):
+        raise BenchError(f"no worst of {errors}: each error must be a finite magnitude")
+    return max(errors)
+
+
+def figures_gain_step(session):
+    """Low gain at the codes that the trim picks at high gain."""
+    codes = session.trimmed().codes
+    high, low = session.response(*codes), session.response(*codes, gain=0)
+    high_gains, low_gains = centre_gains(*high), centre_gains(*low)
+    steps, drops = gain_steps(high, low), peak_drops(*low)
+    found = {}
+    for band in BANDS:
+        found[f"s21_high_{band}_db"] = high_gains[band]
+        found[f"s21_low_{band}_db"] = low_gains[band]
+        found[f"step_{band}_db"] = steps[band]
+        found[f"s21_low_peak_{band}_db"] = low_gains[band] + drops[band]
+        found[f"flat_{band}_db"] = drops[band]
+
+    frequency, s11, s12, s21, s22 = session.sparameters(*codes, gain=0)
+    for band, centre in BANDS.items():
+        found[f"s11_low_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
+    found["mu_low"] = float(np.min(rf.mu_factor(s11, s12, s21, s22)))
+
+    # design figures: 0.5 nH in the IP's down-bonds, and the noise figure
+    frequency, *parameters = session.sparameters(*codes, gain=0, lground="0.5n")
+    found["mu_low_ground_0n5"] = float(np.min(rf.mu_factor(*parameters)))
+    folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1], gain=0)
+    frequency, input_noise = read_columns(folder / "noise.dat", 2)
+    for band, centre in BANDS.items():
+        index = int(np.argmin(np.abs(frequency - centre)))
+        if abs(frequency[index] - centre) > 1e6:
+            raise BenchError(f"the noise sweep has no point at {centre:g} Hz")
+        found[f"nf_low_{band}_db"] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+def figures_settling(session):
+    """Both tones' gain 100 ns after GAIN toggles, each way, against the final mode held from the start."""
+    import io
+    from concurrent.futures import ThreadPoolExecutor
+
+    codes = session.trimmed().codes
+    found = {"code_lo": codes[0], "code_hi": codes[1]}
+
+    # the rows hold at two corners, and each corner costs two transients of about 100 ns
+    if session.corner is not None and session.corner not in SETTLING_CORNERS:
+        print(f"settling: no transients at {session.corner}, only at {' and '.join(SETTLING_CORNERS)}", file=session.stream)
+        return found
+
+    toggled, held = SETTLING_TOGGLE + SETTLING_TIME, SETTLING_HELD + SETTLING_WINDOW
+    for span in (toggled, toggled - SETTLING_WINDOW, held, held - SETTLING_WINDOW):
+        if abs(span / SETTLING_STEP - round(span / SETTLING_STEP)) > 1e-6:
+            raise BenchError(f"{span * 1e9:g} ns is not a whole number of {SETTLING_STEP * 1e12:g} ps steps")
+    plans = {direction: (MODES[start], toggled, {"gain_toggle": f"{SETTLING_TOGGLE:g}"})
+             for direction, (start, _) in DIRECTIONS.items()}
+    plans |= {f"held_{mode}": (gain, held, {}) for mode, gain in MODES.items()}
+
+    # Two runs at once, the long ones first, each in a session of its own so that their folders
+    # stay apart. Their logs are passed on whole once every run has ended.
+    runs = {}
+    for name in plans:
+        folder = session.folder / f"settling_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if (session.folder / ".spiceinit").exists():
+            (folder / ".spiceinit").write_text((session.folder / ".spiceinit").read_text())
+        runs[name] = Session(folder, session.header, session.netlist, stream=io.StringIO(), benches=session.benches,
+                             corner=session.corner)
+        runs[name].params = dict(session.params)
+    with ThreadPoolExecutor(2) as pool:
+        futures = {name: pool.submit(runs[name].run, "settling.sp", code_lo=codes[0], code_hi=codes[1], gain=gain,
+                                     step=f"{SETTLING_STEP:g}", tstop=f"{stop:g}", **extra)
+                   for name, (gain, stop, extra) in plans.items()}
+        for future in futures.values():
+            future.exception()
+    for name in plans:
+        print(runs[name].stream.getvalue(), end="", file=session.stream, flush=True)
+    gains = {}
+    for name, (_, stop, _) in plans.items():
+        record = read_columns(futures[name].result() / "settling.dat", 3)
+        gains[name] = {band: settled_gain(record, centre, stop) for band, centre in BANDS.items()}
+
+    ac = {"low": centre_gains(*session.response(*codes, gain=0)), "high": centre_gains(*session.response(*codes))}
+    for mode in MODES:
+        for band in BANDS:
+            found[f"tone_gain_held_{mode}_{band}_db"] = gains[f"held_{mode}"][band]
+            found[f"held_against_ac_{mode}_{band}_db"] = abs(gains[f"held_{mode}"][band] - ac[mode][band])
+    for direction, (_, final) in DIRECTIONS.items():
+        for band in BANDS:
+            found[f"tone_gain_{direction}_{band}_db"] = gains[direction][band]
+            found[f"settling_{direction}_{band}_db"] = abs(gains[direction][band] - gains[f"held_{final}"][band])
+    for band in BANDS:
+        found[f"settling_{band}_db"] = worst(found[f"settling_{direction}_{band}_db"] for direction in DIRECTIONS)
+    found["settling_worst_db"] = worst(found[f"settling_{band}_db"] for band in BANDS)
+    return found
+
+
 FIGURES = {"sparam": figures_sparam, "noise": figures_noise, "trim": figures_trim, "twotone": figures_twotone,
-           "noise_parameters": figures_noise_parameters, "model": figures_model}
+           "noise_parameters": figures_noise_parameters, "model": figures_model,
+           "gain_step": figures_gain_step, "settling": figures_settling}
 
 
 def report(found, stream=sys.stdout):

@@ -1,4 +1,5 @@
-"""Large-signal figures of the extracted amplifier at its trimmed codes: two-tone IIP3, input P1dB and 5.2 GHz blocking."""
+"""Large-signal figures of the extracted amplifier at its trimmed codes: two-tone IIP3, input P1dB and 5.2 GHz
+blocking, in high gain, and P1dB and blocking in low gain."""
 
 import argparse
 import datetime
@@ -10,6 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import kit, model, rf, views
+from .amplifier import TONE_SPACING
 from .bench import BANDS, Session, read_columns
 from .kit import BenchError
 from .trim import TrimError
@@ -23,7 +25,7 @@ LOAD_OHMS = 50.0
 RELTOL = 1e-4
 
 # two tones 50 MHz apart, one common period of 20 ns after the settle
-SPACING = model.TONE_SPACING
+SPACING = TONE_SPACING
 TWO_TONE_LEVELS = (-40.0, -35.0, -30.0)
 QUOTED_LEVEL = -35.0
 # The 2.4 GHz tanks ring for several nanoseconds after the tones start, and at -40 dBm that ring
@@ -46,6 +48,16 @@ BLOCKER_FREQUENCY = 2.4e9
 DESIRED_FREQUENCY = 5.2e9
 BLOCKER_LEVELS = (-30.0, -25.0, -20.0, -15.0)
 BLOCKER_STEP = 6.25e-12
+
+# Low gain. The shunts act after M1, so the stage's own compression is measured beside the
+# output's, from the tone at D_CORE (M2's drain and the follower's gate), and the sweep goes on
+# until both have fallen by 1 dB.
+LOW_GAIN_CORNERS = ("tt", "ss_hot")
+LOW_COMPRESSION_LEVELS = (-22.0, -18.0, -14.0, -10.0, -6.0, -2.0)
+LOW_BLOCKER_CORNERS = ("tt",)
+LOW_BLOCKER_LEVEL = -15.0
+P1DB_RISE_DB = 6.0
+BLOCKER_CHANGE_DB = 2.0
 
 
 def check_grids():
@@ -75,28 +87,30 @@ def load_dbm(peak):
 class Corner:
     """The trimmed amplifier at one corner, with a fresh session for every job."""
 
-    def __init__(self, name, build=BUILD):
+    def __init__(self, name, build=BUILD, netlists=views.EXTRACTED):
         self.name = name
         self.folder = build / name
         self.folder.mkdir(parents=True, exist_ok=True)
         with open(self.folder / "trim.log", "w") as stream:
-            trim_session = views.extracted_session(self.folder / "trim", name, stream)
+            trim_session = views.extracted_session(self.folder / "trim", name, stream, netlists=netlists)
             self.result = trim_session.trimmed()
         self.header, self.netlist = trim_session.header, trim_session.netlist
         self.codes = self.result.codes
+        self.netlists = netlists
         self.runs = trim_session.count
         self.lock = threading.Lock()
 
-    def session(self, job):
+    def session(self, job, gain=1):
+        """A session at the trimmed codes, with GAIN high (1) or low (0)."""
         folder = self.folder / job
         folder.mkdir(parents=True, exist_ok=True)
         kit.spiceinit(folder)
         session = Session(folder, self.header, self.netlist, stream=open(folder / "runs.log", "w"))
-        session.params = {"code_lo": self.codes[0], "code_hi": self.codes[1]}
+        session.params = {"code_lo": self.codes[0], "code_hi": self.codes[1], "gain": gain}
         return session
 
     def tones(self, session, freq1, level1, freq2, level2, stop, step, reltol=RELTOL):
-        """One transient; returns time, source EMF and output voltage on a uniform grid."""
+        """One transient; returns time, source EMF, output voltage and D_CORE's voltage on a uniform grid."""
         params = {"freq1": f"{freq1:.6g}", "amp1": f"{amplitude(level1) if level1 is not None else 0:.6g}",
                   "freq2": f"{freq2:.6g}", "amp2": f"{amplitude(level2) if level2 is not None else 0:.6g}",
                   "tstop": f"{stop:.6g}", "step": f"{step:.6g}", "reltol": f"{reltol:.6g}"}
@@ -107,20 +121,29 @@ class Corner:
         finally:
             with self.lock:
                 self.runs += 1
-        return read_columns(folder / "tones.dat", 3)
+        return read_columns(folder / "tones.dat", 4)
 
 
 # measurements
 
 def tone_levels(record, frequency, start, period, stop=None):
     """Available input power and output power of one tone, in dBm."""
-    time_axis, source, output = record
+    time_axis, source, output = record[0], record[1], record[2]
     if stop is not None:
         keep = time_axis <= stop + 1e-15
         time_axis, source, output = time_axis[keep], source[keep], output[keep]
     source_peak = rf.tone_amplitude(time_axis, source, frequency, start, period)
     output_peak = rf.tone_amplitude(time_axis, output, frequency, start, period)
     return (available_dbm(source_peak) if source_peak > 0 else -math.inf), load_dbm(output_peak)
+
+
+def stage_gain(record, frequency, start, period):
+    """Gain in dB of one tone from the source's EMF to D_CORE."""
+    time_axis, source, drain = record[0], record[1], record[3]
+    source_peak = rf.tone_amplitude(time_axis, source, frequency, start, period)
+    if not source_peak > 0:
+        raise BenchError(f"the source holds no tone at {frequency / 1e9:g} GHz")
+    return 20 * math.log10(rf.tone_amplitude(time_axis, drain, frequency, start, period) / source_peak)
 
 
 def two_tone(corner, band, level, step_scale=1.0, reltol=RELTOL, job=None):
@@ -157,35 +180,72 @@ def single_tone(corner, session, band, level):
     # drift of the slow bias nodes, from the two halves of the window
     _, first = tone_levels(record, frequency, SETTLE, COMMON_PERIOD, stop=SETTLE + COMMON_PERIOD)
     _, second = tone_levels(record, frequency, SETTLE + COMMON_PERIOD, COMMON_PERIOD)
-    return {"level": level, "pin": pin, "gain": out - pin, "drift": (second - first) / (COMMON_PERIOD * 1e9)}
+    return {"level": level, "pin": pin, "gain": out - pin, "stage_gain": stage_gain(record, frequency, SETTLE, WINDOW),
+            "drift": (second - first) / (COMMON_PERIOD * 1e9)}
 
 
-def compression(corner, band):
-    """Input P1dB from a rising single-tone sweep, refined once between the levels that bracket 1 dB."""
-    session = corner.session(f"compression_{band}")
+def crossing(points, key):
+    """The input level at which points[key] first reaches 1 dB, between the two points that bracket it,
+    or None where no point reaches it."""
+    points = sorted(points, key=lambda p: p["pin"])
+    index = next((n for n, p in enumerate(points) if p[key] >= 1), None)
+    if index is None:
+        return None
+    if index == 0:
+        raise BenchError(f"the {key} is 1 dB or more at the lowest level")
+    below, above = points[index - 1], points[index]
+    weight = (1 - below[key]) / (above[key] - below[key])
+    return below["pin"] + weight * (above["pin"] - below["pin"])
+
+
+def between(points, key, pin):
+    """points[key] at an input level, linearly between the points either side of it."""
+    points = sorted(points, key=lambda p: p["pin"])
+    for below, above in zip(points, points[1:]):
+        if below["pin"] <= pin <= above["pin"]:
+            weight = (pin - below["pin"]) / (above["pin"] - below["pin"])
+            return below[key] + weight * (above[key] - below[key])
+    raise BenchError(f"{pin:g} dBm lies outside the levels run")
+
+
+def compression(corner, band, gain=1):
+    """Input P1dB from a rising single-tone sweep, refined once between the levels that bracket 1 dB.
+
+    In low gain the sweep goes on until the stage's gain to D_CORE has fallen by 1 dB as well, and
+    that crossing is refined too."""
+    levels = COMPRESSION_LEVELS if gain == 1 else LOW_COMPRESSION_LEVELS
+    keys = ("compression",) if gain == 1 else ("compression", "stage_compression")
+    session = corner.session(f"compression_{band}" if gain == 1 else f"compression_low_{band}", gain)
     reference = single_tone(corner, session, band, SMALL_LEVEL)
-    points = [reference | {"compression": 0.0}]
-    for level in COMPRESSION_LEVELS:
-        point = single_tone(corner, session, band, level)
-        points.append(point | {"compression": reference["gain"] - point["gain"]})
-        if points[-1]["compression"] >= 1:
+
+    def judged(point):
+        return point | {"compression": reference["gain"] - point["gain"],
+                        "stage_compression": reference["stage_gain"] - point["stage_gain"]}
+
+    points = [judged(reference)]
+    for level in levels:
+        points.append(judged(single_tone(corner, session, band, level)))
+        if all(any(p[key] >= 1 for p in points) for key in keys):
             break
-    else:
-        raise BenchError(f"{band}: no 1 dB compression up to {COMPRESSION_LEVELS[-1]:g} dBm")
-    middle = (points[-2]["level"] + points[-1]["level"]) / 2
-    point = single_tone(corner, session, band, middle)
-    points.append(point | {"compression": reference["gain"] - point["gain"]})
+    if not any(p["compression"] >= 1 for p in points):
+        raise BenchError(f"{band}: no 1 dB compression up to {levels[-1]:g} dBm")
+    for key in keys:
+        ordered = sorted(points, key=lambda p: p["level"])
+        index = next((n for n, p in enumerate(ordered) if p[key] >= 1), None)
+        if index:
+            points.append(judged(single_tone(corner, session, band, (ordered[index - 1]["level"] + ordered[index]["level"]) / 2)))
     points.sort(key=lambda p: p["pin"])
-    crossing = next(index for index, p in enumerate(points) if p["compression"] >= 1)
-    below, above = points[crossing - 1], points[crossing]
-    weight = (1 - below["compression"]) / (above["compression"] - below["compression"])
-    p1db = below["pin"] + weight * (above["pin"] - below["pin"])
+    p1db = crossing(points, "compression")
+    above = next(p for p in points if p["compression"] >= 1)
     return {"points": points, "small_gain": reference["gain"], "p1db": p1db, "op1db": p1db + reference["gain"] - 1,
-            "drift": above["drift"]}
+            "drift": above["drift"], "stage_small_gain": reference["stage_gain"],
+            "stage_at_p1db": between(points, "stage_compression", p1db),
+            "stage_p1db": crossing(points, "stage_compression"), "top_pin": points[-1]["pin"]}
 
 
-def blocking(corner, level):
-    session = corner.session("blocker_off" if level is None else f"blocker_{-level:g}")
+def blocking(corner, level, gain=1):
+    mode = "" if gain == 1 else "low_"
+    session = corner.session(f"blocker_{mode}off" if level is None else f"blocker_{mode}{-level:g}", gain)
     record = corner.tones(session, BLOCKER_FREQUENCY, level, DESIRED_FREQUENCY, SMALL_LEVEL, SETTLE + WINDOW, BLOCKER_STEP)
     pin, out = tone_levels(record, DESIRED_FREQUENCY, SETTLE, COMMON_PERIOD)
     return {"level": level, "gain": out - pin}
@@ -193,20 +253,40 @@ def blocking(corner, level):
 
 def model_iip3(corner):
     """The model's IIP3 at the corner and codes of the transistor runs, in dBm."""
-    built = model.at_corner(corner.name, extracted=True, folder=corner.folder / "model")
+    built = model.at_corner(corner.name, extracted=corner.netlists == views.EXTRACTED, folder=corner.folder / "model")
     return {band: built.iip3(centre, *corner.codes)["dbm"] for band, centre in BANDS.items()}
 
 
 # scheduling and report
 
-def planned_runs(corners):
+def planned_runs(corners, low_only=False):
+    low_chains = 2 * len([name for name in corners if name in LOW_GAIN_CORNERS])
+    low_blockers = 2 * len([name for name in corners if name in LOW_BLOCKER_CORNERS])
+    fewest, most = low_blockers + low_chains * 4, low_blockers + low_chains * (len(LOW_COMPRESSION_LEVELS) + 3)
+    if low_only:
+        return fewest, most
     fixed = len(corners) * (2 * len(TWO_TONE_LEVELS) + len(BLOCKER_LEVELS) + 1) + (2 if FLOOR_CORNER in corners else 0)
     chains = len(corners) * 2
-    return fixed + chains * 3, fixed + chains * (len(COMPRESSION_LEVELS) + 2)
+    return fewest + fixed + chains * 3, most + fixed + chains * (len(COMPRESSION_LEVELS) + 2)
 
 
-def jobs(corners):
-    """(key, callable) pairs, the longest first so that two workers stay busy to the end."""
+def low_gain_jobs(corners):
+    found = []
+    for band in ("5g2", "2g4"):
+        for corner in corners.values():
+            if corner.name in LOW_GAIN_CORNERS:
+                found.append(((corner.name, "compression_low", band), lambda c=corner, b=band: compression(c, b, gain=0)))
+    for corner in corners.values():
+        if corner.name in LOW_BLOCKER_CORNERS:
+            for level in (None, LOW_BLOCKER_LEVEL):
+                found.append(((corner.name, "blocker_low", level), lambda c=corner, v=level: blocking(c, v, gain=0)))
+    return found
+
+
+def jobs(corners, low_only=False):
+    """(key, callable) pairs, the longest first so that every worker stays busy to the end."""
+    if low_only:
+        return low_gain_jobs(corners)
     found = []
     for corner in corners.values():
         if corner.name == FLOOR_CORNER:
@@ -216,6 +296,7 @@ def jobs(corners):
     for band in ("5g2", "2g4"):
         for corner in corners.values():
             found.append(((corner.name, "compression", band), lambda c=corner, b=band: compression(c, b)))
+    found += low_gain_jobs(corners)
     for band in ("5g2", "2g4"):
         for corner in corners.values():
             for level in TWO_TONE_LEVELS:
@@ -226,14 +307,16 @@ def jobs(corners):
     return found
 
 
-def run_all(names):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        trims = {name: pool.submit(Corner, name) for name in names}
+def run_all(names, low_only=False, workers=WORKERS, netlists=views.EXTRACTED):
+    if low_only and not set(names) & (set(LOW_GAIN_CORNERS) | set(LOW_BLOCKER_CORNERS)):
+        raise BenchError(f"low gain is run at {', '.join(sorted(set(LOW_GAIN_CORNERS) | set(LOW_BLOCKER_CORNERS)))} only")
+    with ThreadPoolExecutor(workers) as pool:
+        trims = {name: pool.submit(Corner, name, BUILD, netlists) for name in names}
         corners = {name: future.result() for name, future in trims.items()}
-        low, high = planned_runs(names)
+        fewest, most = planned_runs(names, low_only)
         print(f"linearity: trimmed {', '.join(f'{c.name} at codes {c.codes[0]} {c.codes[1]}' for c in corners.values())}; "
-              f"{low} to {high} transient runs follow on {WORKERS} workers", flush=True)
-        futures = {key: pool.submit(job) for key, job in jobs(corners)}
+              f"{fewest} to {most} transient runs follow on {workers} workers", flush=True)
+        futures = {key: pool.submit(job) for key, job in jobs(corners, low_only)}
         results, errors = {}, {}
         for key, future in futures.items():
             try:
@@ -250,27 +333,12 @@ def table(header, rows):
     return lines
 
 
-def report(corners, results, errors, models, started, elapsed, command):
-    checks = []
-    lines = [
-        "Linearity of the concurrent 2.4/5.2 GHz LNA, extracted, at its trimmed codes",
-        "",
-        f"Run on {started:%Y-%m-%d} from {started:%H:%M} by {command}, {sum(c.runs for c in corners.values())} ngspice runs "
-        f"(trims included) on {WORKERS} workers in {elapsed / 60:.1f} min.",
-        "Netlists: the six blocks from build/extracted with the top level's inductors and wire estimates, the package "
-        "(1 nH, 0.2 ohm), a 50 ohm source and a 50 ohm load (benches/linearity_tones.sp). Input levels are the available "
-        "power of the source, per tone, and output levels the power in the load.",
-        "",
-    ]
-    lines += table(["Corner", "Codes lo hi", "S21 peaks at these codes (GHz)"],
-                   [[c.name, f"{c.codes[0]} {c.codes[1]}", f"{c.result.peaks[0] / 1e9:.4f} {c.result.peaks[1] / 1e9:.4f}"]
-                    for c in corners.values()])
-
-    lines += ["", "## Two-tone intermodulation", "",
-              f"Tones at 2.400 and 2.450 GHz, and at 5.200 and 5.250 GHz, of equal level. Amplitudes by correlation over one "
-              f"common period of {1e9 / SPACING:g} ns after {TWO_TONE_SETTLE * 1e9:g} ns of settling. Step "
-              f"{TWO_TONE_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and {TWO_TONE_STEP['5g2'] * 1e12:g} ps (5.2 GHz), reltol {RELTOL:g}. "
-              "IM3 low is 2f1 - f2, IM3 high 2f2 - f1.", ""]
+def two_tone_section(corners, results, checks):
+    lines = ["", "## Two-tone intermodulation", "",
+             f"Tones at 2.400 and 2.450 GHz, and at 5.200 and 5.250 GHz, of equal level. Amplitudes by correlation over one "
+             f"common period of {1e9 / SPACING:g} ns after {TWO_TONE_SETTLE * 1e9:g} ns of settling. Step "
+             f"{TWO_TONE_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and {TWO_TONE_STEP['5g2'] * 1e12:g} ps (5.2 GHz), reltol {RELTOL:g}. "
+             "IM3 low is 2f1 - f2, IM3 high 2f2 - f1.", ""]
     rows, quoted = [], {}
     for corner in corners.values():
         for band in BANDS:
@@ -313,15 +381,28 @@ def report(corners, results, errors, models, started, elapsed, command):
         checks.append((f"{FLOOR_CORNER} {band} numerical floor", holds,
                        f"IM3 moved {moves['im3_low']:+.2f} and {moves['im3_high']:+.2f} dB"))
     lines += table(["Band", "Step ps, nominal / tight", "IM3 low dBm", "IM3 high dBm", "Fundamental moved dB"], rows)
+    return lines, quoted
 
-    lines += ["", "## Input 1 dB compression", "",
-              f"One tone at band centre, rising from {SMALL_LEVEL:g} dBm (the small-signal reference) through "
-              f"{', '.join(f'{v:g}' for v in COMPRESSION_LEVELS)} dBm until the gain has fallen by 1 dB, then once between the two "
-              f"last levels, with linear interpolation between the points that bracket 1 dB. {SETTLE * 1e9:g} ns of settling, "
-              f"then {WINDOW * 1e9:g} ns. Step {COMPRESSION_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and "
-              f"{COMPRESSION_STEP['5g2'] * 1e12:g} ps (5.2 GHz). The drift column gives how fast the gain still moved over the "
-              "window at the first level past 1 dB, because the buffer's sink-gate filter and the gate bias settle over tens "
-              "of nanoseconds.", ""]
+
+def compression_text(levels):
+    return (f"One tone at band centre, rising from {SMALL_LEVEL:g} dBm (the small-signal reference) through "
+            f"{', '.join(f'{v:g}' for v in levels)} dBm")
+
+
+def sweep_line(name, band, found):
+    return f"{name} {band}: " + ", ".join(f"{p['pin']:.1f} dBm {p['compression']:+.2f} dB (stage {p['stage_compression']:+.2f})"
+                                         for p in found["points"])
+
+
+def compression_section(corners, results, errors, checks):
+    lines = ["", "## Input 1 dB compression", "",
+             f"{compression_text(COMPRESSION_LEVELS)} until the gain has fallen by 1 dB, then once between the two "
+             f"last levels, with linear interpolation between the points that bracket 1 dB. {SETTLE * 1e9:g} ns of settling, "
+             f"then {WINDOW * 1e9:g} ns. Step {COMPRESSION_STEP['2g4'] * 1e12:g} ps (2.4 GHz) and "
+             f"{COMPRESSION_STEP['5g2'] * 1e12:g} ps (5.2 GHz). The drift column gives how fast the gain still moved over the "
+             "window at the first level past 1 dB, because the buffer's sink-gate filter and the gate bias settle over tens "
+             "of nanoseconds. The stage column is the compression of the tone at D_CORE (M2's drain and the follower's gate) "
+             "at the input P1dB, with the tanks and the follower loading it as in use.", ""]
     rows, sweeps = [], []
     for corner in corners.values():
         for band in BANDS:
@@ -330,15 +411,18 @@ def report(corners, results, errors, models, started, elapsed, command):
                 checks.append((f"{corner.name} {band} P1dB", False, errors.get((corner.name, "compression", band), "not run")))
                 continue
             rows.append([corner.name, band, f"{found['small_gain']:.2f}", f"{found['p1db']:.2f}", f"{found['op1db']:.2f}",
-                         f"{found['drift']:+.4f}"])
-            sweeps.append(f"{corner.name} {band}: " + ", ".join(f"{p['pin']:.1f} dBm {p['compression']:+.2f} dB"
-                                                               for p in sorted(found["points"], key=lambda p: p["pin"])))
-    lines += table(["Corner", "Band", "Small-signal gain dB", "Input P1dB dBm", "Output P1dB dBm", "Drift dB/ns"], rows)
+                         f"{found['stage_at_p1db']:.2f}", f"{found['drift']:+.4f}"])
+            sweeps.append(sweep_line(corner.name, band, found))
+    lines += table(["Corner", "Band", "Small-signal gain dB", "Input P1dB dBm", "Output P1dB dBm",
+                    "Stage compression at the input P1dB dB", "Drift dB/ns"], rows)
     lines += ["", "Compression at each level:", ""] + sweeps
+    return lines
 
-    lines += ["", "## 5.2 GHz gain under a 2.4 GHz blocker", "",
-              f"A {SMALL_LEVEL:g} dBm tone at 5.2 GHz with a blocker at 2.4 GHz, {SETTLE * 1e9:g} ns of settling, then "
-              f"{WINDOW * 1e9:g} ns, step {BLOCKER_STEP * 1e12:g} ps.", ""]
+
+def blocker_section(corners, results, errors, checks):
+    lines = ["", "## 5.2 GHz gain under a 2.4 GHz blocker", "",
+             f"A {SMALL_LEVEL:g} dBm tone at 5.2 GHz with a blocker at 2.4 GHz, {SETTLE * 1e9:g} ns of settling, then "
+             f"{WINDOW * 1e9:g} ns, step {BLOCKER_STEP * 1e12:g} ps.", ""]
     rows = []
     for corner in corners.values():
         reference = results.get((corner.name, "blocker", None))
@@ -350,8 +434,11 @@ def report(corners, results, errors, models, started, elapsed, command):
             change = f"{found['gain'] - reference['gain']:+.2f}" if reference else ""
             rows.append([corner.name, "none" if level is None else f"{level:g}", f"{found['gain']:.2f}", change])
     lines += table(["Corner", "Blocker dBm", "5.2 GHz gain dB", "Change dB"], rows)
+    return lines
 
-    lines += ["", "## Transistors against the model", ""]
+
+def model_section(models, quoted, checks):
+    lines = ["", "## Transistors against the model", ""]
     for name, found in models.items():
         if isinstance(found, str):
             lines.append(f"{name}: the model's IIP3 was not computed: {found}")
@@ -361,6 +448,100 @@ def report(corners, results, errors, models, started, elapsed, command):
             if (name, band) in quoted:
                 lines.append(f"{name} {band}: model {found[band]:.2f} dBm, transistors {quoted[(name, band)]:.2f} dBm, "
                              f"difference {found[band] - quoted[(name, band)]:+.2f} dB")
+    return lines
+
+
+def low_gain_section(corners, results, errors, checks, low_only):
+    lines = ["", "## Low gain", "",
+             f"GAIN low at the codes that the trim picked in high gain. {compression_text(LOW_COMPRESSION_LEVELS)} until the "
+             "gain to the load and the stage's gain to D_CORE (M2's drain and the follower's gate) have both fallen by 1 dB, "
+             "then once between the levels that bracket each crossing, with the settling, window and steps of high gain. The "
+             "stage's figures come from the same runs, so the tanks, the shunts and the follower load D_CORE as in use. "
+             f"Low gain's input P1dB must lie {P1DB_RISE_DB:g} dB or more above high gain's at {' and '.join(LOW_GAIN_CORNERS)}.",
+             ""]
+    rows, sweeps = [], []
+    for corner in corners.values():
+        if corner.name not in LOW_GAIN_CORNERS:
+            continue
+        for band in BANDS:
+            found = results.get((corner.name, "compression_low", band))
+            if not found:
+                checks.append((f"{corner.name} {band} low-gain P1dB", False,
+                               errors.get((corner.name, "compression_low", band), "not run")))
+                continue
+            high = results.get((corner.name, "compression", band))
+            stage = (f"{found['stage_p1db']:.2f}" if found["stage_p1db"] is not None
+                     else f"above {found['top_pin']:.1f}")
+            rise = found["p1db"] - high["p1db"] if high else None
+            rows.append([corner.name, band, f"{found['small_gain']:.2f}", f"{found['p1db']:.2f}", f"{found['op1db']:.2f}",
+                         f"{high['p1db']:.2f}" if high else "not run", f"{rise:+.2f}" if high else "",
+                         f"{found['stage_at_p1db']:.2f}", stage, f"{found['drift']:+.4f}"])
+            sweeps.append(sweep_line(corner.name, band, found))
+            if high:
+                checks.append((f"{corner.name} {band} low-gain P1dB at least {P1DB_RISE_DB:g} dB above high gain's",
+                               rise >= P1DB_RISE_DB, f"{found['p1db']:.2f} against {high['p1db']:.2f} dBm"))
+            elif not low_only:
+                checks.append((f"{corner.name} {band} low-gain P1dB against high gain's", False,
+                               errors.get((corner.name, "compression", band), "high gain not run")))
+    lines += table(["Corner", "Band", "Small-signal gain dB", "Input P1dB dBm", "Output P1dB dBm", "High gain's input P1dB dBm",
+                    "Rise dB", "Stage compression at the input P1dB dB", "Stage's input P1dB dBm", "Drift dB/ns"], rows)
+    lines += ["", "Output compression, and the stage's, at each level:", ""] + sweeps
+
+    lines += ["", f"The {DESIRED_FREQUENCY / 1e9:g} GHz gain in low gain with a {LOW_BLOCKER_LEVEL:g} dBm blocker at "
+              f"{BLOCKER_FREQUENCY / 1e9:g} GHz, against low gain without it, must stay within {BLOCKER_CHANGE_DB:g} dB. "
+              "Tones, settling and step as in high gain.", ""]
+    rows = []
+    for corner in corners.values():
+        if corner.name not in LOW_BLOCKER_CORNERS:
+            continue
+        reference = results.get((corner.name, "blocker_low", None))
+        blocked = results.get((corner.name, "blocker_low", LOW_BLOCKER_LEVEL))
+        for level, found in ((None, reference), (LOW_BLOCKER_LEVEL, blocked)):
+            if found:
+                change = f"{found['gain'] - reference['gain']:+.2f}" if reference else ""
+                rows.append([corner.name, "none" if level is None else f"{level:g}", f"{found['gain']:.2f}", change])
+        if reference and blocked:
+            change = blocked["gain"] - reference["gain"]
+            checks.append((f"{corner.name} low-gain 5.2 GHz gain under a {LOW_BLOCKER_LEVEL:g} dBm blocker",
+                           abs(change) <= BLOCKER_CHANGE_DB, f"{change:+.2f} dB"))
+        else:
+            failed = [errors.get((corner.name, "blocker_low", level), "not run") for level in (None, LOW_BLOCKER_LEVEL)]
+            checks.append((f"{corner.name} low-gain blocker", False, "; ".join(failed)))
+    lines += table(["Corner", "Blocker dBm", "5.2 GHz gain dB", "Change dB"], rows)
+    return lines
+
+
+def netlist_text(netlists):
+    return netlists.relative_to(kit.ROOT) if netlists.is_relative_to(kit.ROOT) else netlists
+
+
+def report(corners, results, errors, models, started, elapsed, command, low_only=False, netlists=views.EXTRACTED,
+           workers=WORKERS):
+    checks = []
+    extracted = netlists == views.EXTRACTED
+    lines = [
+        f"Linearity of the concurrent 2.4/5.2 GHz LNA, {'extracted' if extracted else 'schematic'}, at its trimmed codes",
+        "",
+        f"Run on {started:%Y-%m-%d} from {started:%H:%M} by {command}, {sum(c.runs for c in corners.values())} ngspice runs "
+        f"(trims included) on {workers} workers in {elapsed / 60:.1f} min.",
+        f"Netlists: the six blocks from {netlist_text(netlists)} with the top level's inductors and wire estimates, the package "
+        "(1 nH, 0.2 ohm), a 50 ohm source and a 50 ohm load (benches/linearity_tones.sp). Input levels are the available "
+        "power of the source, per tone, and output levels the power in the load.",
+        "",
+    ]
+    if low_only:
+        lines += ["A partial run of low gain alone, so nothing in it is compared with high gain.", ""]
+    lines += table(["Corner", "Codes lo hi", "S21 peaks at these codes (GHz)"],
+                   [[c.name, f"{c.codes[0]} {c.codes[1]}", f"{c.result.peaks[0] / 1e9:.4f} {c.result.peaks[1] / 1e9:.4f}"]
+                    for c in corners.values()])
+    if not low_only:
+        section, quoted = two_tone_section(corners, results, checks)
+        lines += section
+        lines += compression_section(corners, results, errors, checks)
+        lines += blocker_section(corners, results, errors, checks)
+    lines += low_gain_section(corners, results, errors, checks, low_only)
+    if not low_only:
+        lines += model_section(models, quoted, checks)
 
     lines += ["", "## Checks", ""]
     lines += [f"{'PASS' if holds else 'FAIL'}  {what}: {detail}" for what, holds, detail in checks]
@@ -369,15 +550,31 @@ def report(corners, results, errors, models, started, elapsed, command):
     return "\n".join(lines) + "\n", all(holds for _, holds, _ in checks) and not errors
 
 
-def corner_arguments(prog, description, default, argv):
-    """The corners named on the command line, each one of the specification's."""
+def corner_arguments(prog, description, default, argv, workers=WORKERS):
+    """The corners named on the command line, each one of the specification's, and the run's options."""
     parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("corners", nargs="*", default=list(default))
+    parser.add_argument("--low-gain", action="store_true", help="low gain alone, for a quick look")
+    parser.add_argument("--workers", type=int, default=workers, help=f"ngspice runs at once (default {workers})")
+    parser.add_argument("--schematic", action="store_true", help="the blocks as drawn in cells/ rather than extracted")
     args = parser.parse_args(argv)
     unknown = sorted(set(args.corners) - set(kit.corners()))
     if unknown:
         parser.error(f"no corner {', '.join(unknown)}")
+    if args.workers < 1:
+        parser.error("--workers must be 1 or more")
+    args.netlists = kit.ROOT / "cells" if args.schematic else views.EXTRACTED
     return args
+
+
+def command_line(target, module, args):
+    """How the run was started, for the report's first lines."""
+    options = (["--low-gain"] if args.low_gain else []) + (["--schematic"] if args.schematic else [])
+    options += [f"--workers {args.workers}"] if args.workers != WORKERS else []
+    words = " ".join(options + list(args.corners))
+    if options:
+        return f"python3 -m {module} {words}"
+    return f"{target} (python3 -m {module} {words})"
 
 
 def main(argv=None):
@@ -386,18 +583,19 @@ def main(argv=None):
     started, clock = datetime.datetime.now(), time.monotonic()
     try:
         check_grids()
-        corners, results, errors = run_all(args.corners)
+        corners, results, errors = run_all(args.corners, args.low_gain, args.workers, args.netlists)
     except (BenchError, TrimError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     models = {}
-    for corner in corners.values():
-        try:
-            models[corner.name] = model_iip3(corner)
-        except Exception as error:  # a failing model is reported beside the transistors' figures
-            models[corner.name] = f"{type(error).__name__}: {error}"
-    command = "make linearity (python3 -m lna.linearity " + " ".join(args.corners) + ")"
-    text, passed = report(corners, results, errors, models, started, time.monotonic() - clock, command)
+    if not args.low_gain:
+        for corner in corners.values():
+            try:
+                models[corner.name] = model_iip3(corner)
+            except Exception as error:  # a failing model is reported beside the transistors' figures
+                models[corner.name] = f"{type(error).__name__}: {error}"
+    text, passed = report(corners, results, errors, models, started, time.monotonic() - clock,
+                          command_line("make linearity", "lna.linearity", args), args.low_gain, args.netlists, args.workers)
     (BUILD / "report.txt").write_text(text)
     print(text, end="")
     return 0 if passed else 1

@@ -1,5 +1,6 @@
 """Large-signal ratings of the extracted amplifier: every MOS device's terminal voltages under one rising
-tone, at the trimmed codes, against the kit's voltage limits, and the forward bias of its junctions."""
+tone, at the trimmed codes in high and low gain, against the kit's voltage limits, and the forward bias of
+its junctions."""
 
 import datetime
 import re
@@ -13,13 +14,16 @@ import numpy as np
 
 from . import kit
 from .bench import BANDS
-from .linearity import Corner, amplitude, corner_arguments, table
+from .linearity import Corner, amplitude, command_line, corner_arguments, netlist_text, table
 from .kit import BenchError
 from .trim import TrimError
+from .views import EXTRACTED
 
 BUILD = kit.ROOT / "build" / "ratings"
 DECK = "ratings.sp"
 CORNERS = ("tt", "ff_cold")
+# the GAIN level of each mode, both at the codes that the trim picks in high gain
+MODES = {"high": 1, "low": 0}
 LEVELS = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 WORKERS = 3
 
@@ -315,8 +319,8 @@ def largest_within(points, over):
 
 # runs
 
-def one_tone(corner, band, level, limits):
-    session = corner.session(f"{band}_{level:+.0f}dbm")
+def one_tone(corner, mode, band, level, limits):
+    session = corner.session(f"{'' if mode == 'high' else mode + '_'}{band}_{level:+.0f}dbm", MODES[mode])
     params = {"freq": f"{BANDS[band]:.6g}", "amp": f"{amplitude(level):.6g}", "step": f"{STEP[band]:.6g}",
               "tstop": f"{SETTLE + WINDOW:.6g}"}
     try:
@@ -354,14 +358,14 @@ def check_grids():
             raise BenchError(f"the window holds {periods:g} periods at {BANDS[band] / 1e9:g} GHz")
 
 
-def run_all(names, limits):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        trims = {name: pool.submit(Corner, name, BUILD) for name in names}
+def run_all(names, limits, modes=tuple(MODES), workers=WORKERS, netlists=EXTRACTED):
+    with ThreadPoolExecutor(workers) as pool:
+        trims = {name: pool.submit(Corner, name, BUILD, netlists) for name in names}
         corners = {name: future.result() for name, future in trims.items()}
         print(f"ratings: trimmed {', '.join(f'{c.name} at codes {c.codes[0]} {c.codes[1]}' for c in corners.values())}; "
-              f"{len(names) * len(BANDS) * len(LEVELS)} transient runs follow on {WORKERS} workers", flush=True)
-        keys = [(corner, band, level) for band in ("5g2", "2g4") for corner in names for level in LEVELS]
-        futures = {key: pool.submit(one_tone, corners[key[0]], key[1], key[2], limits) for key in keys}
+              f"{len(names) * len(modes) * len(BANDS) * len(LEVELS)} transient runs follow on {workers} workers", flush=True)
+        keys = [(corner, mode, band, level) for mode in modes for band in ("5g2", "2g4") for corner in names for level in LEVELS]
+        futures = {key: pool.submit(one_tone, corners[key[0]], *key[1:], limits) for key in keys}
         results, errors = {}, {}
         for key, future in futures.items():
             try:
@@ -378,11 +382,11 @@ def level_text(level):
     return f"below {LEVELS[0]:g} dBm" if level is None else f"{level:g} dBm"
 
 
-def summary(corners, results):
+def summary(corners, results, modes=tuple(MODES)):
     rows = []
     for corner in corners.values():
-        for band in BANDS:
-            points = {level: results.get((corner.name, band, level)) for level in LEVELS}
+        for mode, band in ((mode, band) for mode in modes for band in BANDS):
+            points = {level: results.get((corner.name, mode, band, level)) for level in LEVELS}
             within, first, failed = largest_within(points, lambda p: p["pair"][2] > p["pair"][3])
             if first:
                 device, pair, value, limit = first["pair"]
@@ -395,19 +399,22 @@ def summary(corners, results):
                 forward = f"{device}, {terminal} {value:.2f} V at {hot['level']:g} dBm"
             else:
                 forward = f"run at {failed:g} dBm failed" if failed is not None else "none up to 0 dBm"
-            rows.append([corner.name, band, f"{corner.codes[0]} {corner.codes[1]}", level_text(within), exceeds,
+            rows.append([corner.name, mode, band, f"{corner.codes[0]} {corner.codes[1]}", level_text(within), exceeds,
                          level_text(cool), forward])
     return rows
 
 
-def report(corners, results, errors, limits, started, elapsed, command):
+def report(corners, results, errors, limits, started, elapsed, command, modes=tuple(MODES), netlists=EXTRACTED,
+           workers=WORKERS):
     lines = [
-        "Device voltages of the concurrent 2.4/5.2 GHz LNA, extracted, at its trimmed codes",
+        f"Device voltages of the concurrent 2.4/5.2 GHz LNA, {'extracted' if netlists == EXTRACTED else 'schematic'}, "
+        "at its trimmed codes",
         "",
         f"Run on {started:%Y-%m-%d} from {started:%H:%M} by {command}, {sum(c.runs for c in corners.values())} ngspice "
-        f"runs (trims included) on {WORKERS} workers in {elapsed / 60:.1f} min.",
-        "Netlists: the six blocks from build/extracted with the top level's inductors and wire estimates, the package, "
-        "a 50 ohm source and a 50 ohm load (benches/ratings.sp). The input level is the available power of the source. "
+        f"runs (trims included) on {workers} workers in {elapsed / 60:.1f} min.",
+        f"Netlists: the six blocks from {netlist_text(netlists)} with the top level's inductors and wire estimates, the "
+        "package, a 50 ohm source and a 50 ohm load (benches/ratings.sp). The input level is the available power of the source. "
+        f"Modes run: {' and '.join(modes)} gain, both at the codes that the trim picked in high gain. "
         f"One tone at band centre, {SETTLE * 1e9:g} ns of settling, then a window of {WINDOW * 1e9:g} ns (6 periods at "
         f"2.4 GHz, 13 at 5.2 GHz), step {STEP['2g4'] * 1e12:g} ps at 2.4 GHz and {STEP['5g2'] * 1e12:g} ps at 5.2 GHz. "
         "Every sg13_lv MOS device is read at all six terminal pairs, its fingers merged.",
@@ -423,50 +430,51 @@ def report(corners, results, errors, limits, started, elapsed, command):
               "PMOS parameters for VGS up to 1.65 V at 125 C and a drain-source breakdown of at least 2.0 and 2.2 V.",
               "", f"A junction counts as forward biased above {FORWARD_LIMIT:g} V (bulk above drain or source for an "
               "NMOS, below for a PMOS).", "", "## Largest input within the limits", ""]
-    lines += table(["Corner", "Band", "Codes lo hi", "Largest input within limits", "First device and pair over",
-                    "Largest input without forward bias", "First forward junction"], summary(corners, results))
+    lines += table(["Corner", "Mode", "Band", "Codes lo hi", "Largest input within limits", "First device and pair over",
+                    "Largest input without forward bias", "First forward junction"], summary(corners, results, modes))
 
     lines += ["", "## Each run", "",
               "The worst pair is the one nearest its limit; its peak in the first and second half of the window shows "
               "how far the slow bias nodes still moved.", ""]
     rows = []
     for corner in corners.values():
-        for band in BANDS:
-            for level in LEVELS:
-                point = results.get((corner.name, band, level))
-                if point is None:
-                    rows.append([corner.name, band, f"{level:g}", "failed", "", "", ""])
-                    continue
-                device, pair, value, limit = point["pair"]
-                junction, terminal, forward = point["junction"]
-                rows.append([corner.name, band, f"{level:g}", f"{device}, {PAIR_NAMES[pair]}",
-                             f"{value:.3f} / {limit:g}", f"{point['halves'][0]:.3f} {point['halves'][1]:.3f}",
-                             f"{junction}, {terminal} {forward:+.3f}"])
-    lines += table(["Corner", "Band", "Input dBm", "Worst pair", "Peak V / limit V", "Halves V", "Most forward junction V"],
-                   rows)
+        for mode, band, level in ((mode, band, level) for mode in modes for band in BANDS for level in LEVELS):
+            point = results.get((corner.name, mode, band, level))
+            if point is None:
+                rows.append([corner.name, mode, band, f"{level:g}", "failed", "", "", ""])
+                continue
+            device, pair, value, limit = point["pair"]
+            junction, terminal, forward = point["junction"]
+            rows.append([corner.name, mode, band, f"{level:g}", f"{device}, {PAIR_NAMES[pair]}",
+                         f"{value:.3f} / {limit:g}", f"{point['halves'][0]:.3f} {point['halves'][1]:.3f}",
+                         f"{junction}, {terminal} {forward:+.3f}"])
+    lines += table(["Corner", "Mode", "Band", "Input dBm", "Worst pair", "Peak V / limit V", "Halves V",
+                    "Most forward junction V"], rows)
     over = [(key, item) for key, point in results.items() if point for item in point["over"]]
     if over:
         lines += ["", "## Every pair over its limit", ""]
-        lines += table(["Corner", "Band", "Input dBm", "Device", "Pair", "Peak V"],
-                       [[key[0], key[1], f"{key[2]:g}", item[0], PAIR_NAMES[item[1]], f"{item[2]:.3f}"] for key, item in over])
+        lines += table(["Corner", "Mode", "Band", "Input dBm", "Device", "Pair", "Peak V"],
+                       [[*key[:3], f"{key[3]:g}", item[0], PAIR_NAMES[item[1]], f"{item[2]:.3f}"] for key, item in over])
     if errors:
         lines += ["", "## Failed runs", ""] + [f"{' '.join(map(str, key))}: {error}" for key, error in errors.items()]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    args = corner_arguments("python3 -m lna.ratings", __doc__, CORNERS, argv)
+    args = corner_arguments("python3 -m lna.ratings", __doc__, CORNERS, argv, workers=WORKERS)
+    modes = ("low",) if args.low_gain else tuple(MODES)
     BUILD.mkdir(parents=True, exist_ok=True)
     started, clock = datetime.datetime.now(), time.monotonic()
     try:
         check_grids()
         limits = kit_limits()
-        corners, results, errors = run_all(args.corners, limits)
+        corners, results, errors = run_all(args.corners, limits, modes, args.workers, args.netlists)
     except (BenchError, TrimError, OSError) as error:
         print(f"ratings: {error}", file=sys.stderr)
         return 1
-    command = "make ratings (python3 -m lna.ratings " + " ".join(args.corners) + ")"
-    text = report(corners, results, errors, limits, started, time.monotonic() - clock, command)
+    command = command_line("make ratings", "lna.ratings", args)
+    text = report(corners, results, errors, limits, started, time.monotonic() - clock, command, modes, args.netlists,
+                  args.workers)
     (BUILD / "report.txt").write_text(text)
     print(text, end="")
     return 1 if errors else 0

@@ -8,8 +8,8 @@ import numpy as np
 from scipy.optimize import fsolve
 
 from lna import gmid, kit, rf
-from lna.model import RS, T_ROOM, evaluate, noise_parameters, optimum_resistance, stage_solve
-from lna.model import tank  # lna.resize takes the L3 tank from here
+from lna.equations import RS, T_ROOM, evaluate, noise_parameters, optimum_resistance, stage_solve
+from lna.equations import tank  # lna.resize takes the L3 tank from here
 
 F1, F2 = 2.4e9, 5.2e9
 W1, W2 = 2 * np.pi * F1, 2 * np.pi * F2

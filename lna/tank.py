@@ -6,7 +6,9 @@ import re
 import numpy as np
 from scipy.optimize import fsolve
 
-from lna import kit, model
+from lna import equations, kit, model
+from lna.amplifier import Model
+from lna.law import read_law
 
 ROOT = kit.ROOT
 BENCHES = ROOT / "benches"
@@ -14,9 +16,9 @@ CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "bank"
 EXTRACTED = ROOT / "build" / "extracted"
 
-CENTRE = model.CENTRE
-CODES = model.CODES
-MID_CODE = model.MID_CODE
+CENTRE = equations.CENTRE
+CODES = equations.CODES
+MID_CODE = equations.MID_CODE
 
 # MIM density and perimeter term of the kit's cap_cmim
 MIM_AREA = 1.5e-15 / 1e-12
@@ -45,7 +47,7 @@ def bench_deck(name, corner, params, extracted=False):
 
 def run_tank_bench(code_lo, code_hi, corner, output):
     """The tank bench with its drain capacitance at 2.4 GHz from the model's load at D."""
-    c_drain = model.between(output["frequency"], output["y_load"], CENTRE["lo"]).imag / (2 * np.pi * CENTRE["lo"])
+    c_drain = equations.between(output["frequency"], output["y_load"], CENTRE["lo"]).imag / (2 * np.pi * CENTRE["lo"])
     params = {"code_lo": code_lo, "code_hi": code_hi, "l1": output["l1"], "l2": output["l2"], "cdrain": c_drain,
               "cwirex": output["c_wire_x"], "cwired": output["c_wire_d"]}
     deck = bench_deck("tank_ac.sp", corner, params)
@@ -81,7 +83,7 @@ def centre_fixed_mim(built):
         shifted = dict(built.parameters)
         for band, delta in zip(("lo", "hi"), extra):
             shifted[f"{band}_c"] = built.parameters[f"{band}_c"] + delta * 1e-12
-        found = model.Model(shifted).peaks(MID_CODE, MID_CODE)
+        found = Model(shifted).peaks(MID_CODE, MID_CODE)
         return [found[0] / CENTRE["lo"] - 1, found[1] / CENTRE["hi"] - 1]
 
     extra = fsolve(error, [0.0, 0.0], xtol=1e-6) * 1e-12
@@ -98,7 +100,7 @@ def bank_summary(parameters, band):
     """C0 and Cu of a bank's series element at its own band centre, from a straight line through all
     codes, and its Q at code 4 seen from N with P held, as the tank holds it."""
     centre = CENTRE[band]
-    c, g, c_n, g_n = (model.between(parameters["frequency"], parameters[f"{band}_{name}"], centre) for name in ("c", "g", "cn", "gn"))
+    c, g, c_n, g_n = (equations.between(parameters["frequency"], parameters[f"{band}_{name}"], centre) for name in ("c", "g", "cn", "gn"))
     cu, c0 = np.polyfit(CODES, c, 1)
     return c0, cu, 2 * np.pi * centre * (c + c_n)[MID_CODE] / (g + g_n)[MID_CODE]
 
@@ -113,7 +115,7 @@ def main():
     built = model.at_corner(args.corner, extracted=args.extracted, folder=BUILD / args.corner / "model")
     parameters, output = built.parameters, built.output()
 
-    load = [model.between(output["frequency"], output["y_load"], CENTRE[band]) for band in ("lo", "hi")]
+    load = [equations.between(output["frequency"], output["y_load"], CENTRE[band]) for band in ("lo", "hi")]
     print(f"corner {args.corner}, stage and buffer at D "
           + " and ".join(f"{y.imag / (2 * np.pi * CENTRE[band]) * 1e15:.0f} fF" for y, band in zip(load, ("lo", "hi")))
           + ", " + " and ".join(f"{y.real * 1e6:.0f} uS" for y in load)
@@ -122,7 +124,7 @@ def main():
         c0, cu, q = bank_summary(parameters, band)
         print(f"bank_{band}  C0 {c0 * 1e15:7.1f} fF  Cu {cu * 1e15:6.2f} fF  Q at code 4 {q:5.0f}")
     for band in ("lo", "hi"):
-        shunts = [model.between(parameters["frequency"], parameters[f"{band}_c{side}"], CENTRE[band]) for side in "pn"]
+        shunts = [equations.between(parameters["frequency"], parameters[f"{band}_c{side}"], CENTRE[band]) for side in "pn"]
         print(f"bank_{band} shunt to ground at P {shunts[0][0] * 1e15:.1f} to {shunts[0][7] * 1e15:.1f} fF,"
               f" at N {shunts[1][0] * 1e15:.1f} to {shunts[1][7] * 1e15:.1f} fF")
 
@@ -130,8 +132,8 @@ def main():
     print("code   f_2g4 GHz  step %  |Z| ohm  S21 GHz   f_5g2 GHz  step %  |Z| ohm  S21 GHz")
     previous = None
     for code in CODES:
-        f_lo, z_lo = model.peaks(output, code, MID_CODE)["lo"]
-        f_hi, z_hi = model.peaks(output, MID_CODE, code)["hi"]
+        f_lo, z_lo = equations.peaks(output, code, MID_CODE)["lo"]
+        f_hi, z_hi = equations.peaks(output, MID_CODE, code)["hi"]
         s21_lo, s21_hi = built.peaks(code, MID_CODE)[0], built.peaks(MID_CODE, code)[1]
         steps = ["", ""]
         if previous is not None:
@@ -143,11 +145,11 @@ def main():
     print("\nboth banks at one code")
     print("code   f_2g4 GHz  |Z| ohm   f_5g2 GHz  |Z| ohm")
     for code in (0, MID_CODE, 7):
-        found = model.peaks(output, code, code)
+        found = equations.peaks(output, code, code)
         (f_lo, z_lo), (f_hi, z_hi) = found["lo"], found["hi"]
         print(f"   {code}    {f_lo / 1e9:7.4f}  {z_lo:7.1f}    {f_hi / 1e9:7.4f}  {z_hi:7.1f}")
 
-    f_low = [model.peaks(output, MID_CODE, code)["lo"][0] for code in CODES]
+    f_low = [equations.peaks(output, MID_CODE, code)["lo"][0] for code in CODES]
     shift = np.polyfit(CODES, np.array(f_low) / f_low[MID_CODE] - 1, 1)[0]
     print(f"\n2.4 GHz peak per code of bank_hi {shift * 100:+.3f} %")
 
@@ -158,7 +160,7 @@ def main():
 
     if args.fit:
         print("\nlaw fitted here, and the committed one in lna/tank_law.json")
-        for source, law in (("here", built.law()), ("committed", model.read_law())):
+        for source, law in (("here", built.law()), ("committed", read_law())):
             for band, entry in law.items():
                 print(f"{source:9s} {band}  L {entry['l'] * 1e9:.3f} nH  C0 {entry['c0'] * 1e15:7.1f} fF  "
                       f"Cu {entry['cu'] * 1e15:6.2f} fF  C_other {entry['c_other'] * 1e15:5.2f} fF")

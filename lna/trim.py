@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from lna import law as tank_law
+
 TARGETS = {"lo": 2.4e9, "hi": 5.2e9}
 SPLIT = 3.5e9
 CODES = range(8)
@@ -60,15 +62,13 @@ class TankLaw:
     @classmethod
     def from_model(cls, path=None):
         """The law that the model fitted on the extracted blocks at tt, as committed in lna/tank_law.json."""
-        from . import model
-        law = model.read_law(path or model.LAW_FILE)
+        law = tank_law.read_law(path or tank_law.LAW_FILE)
         return cls({band: (law[band]["c0"], law[band]["cu"]) for band in TARGETS})
 
     def ratio(self, band, code_from, code_to):
         """f(code_to) / f(code_from) of one tank."""
-        from . import model
         c0, cu = self.capacitance[band]
-        return model.frequency_ratio({"c0": c0, "cu": cu}, code_from, code_to)
+        return tank_law.frequency_ratio({"c0": c0, "cu": cu}, code_from, code_to)
 
     def pick(self, band, frequency, code):
         """The code that the law puts nearest band centre, from a peak measured at code."""
