@@ -1,10 +1,12 @@
 """Bench driver: composes each deck, runs ngspice afresh for every measurement and prints the figures."""
 
 import argparse
+import io
 import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -286,7 +288,7 @@ SETTLING_TIME = 100e-9
 SETTLING_HELD = 10e-9
 SETTLING_WINDOW = 2.5e-9
 SETTLING_STEP = 10e-12
-SETTLING_CORNERS = ("tt", "ss_cold")
+SETTLING_TOLERANCE = 0.5
 MODES = {"high": 1, "low": 0}
 # the mode that each toggle run starts from and the one it ends in
 DIRECTIONS = {"to_low": ("high", "low"), "to_high": ("low", "high")}
@@ -355,6 +357,22 @@ def settled_gain(record, frequency, stop, period=SETTLING_WINDOW):
     return float(rf.db20(2 * tone_out / tone_in))
 
 
+def settling_time(record, frequency, toggle, stop, final_db, tolerance):
+    """Time from the toggle to the end of the first whole period after which the tone gain of every
+    period up to stop stays within tolerance (dB) of final_db."""
+    periods = int(round((stop - toggle) / SETTLING_WINDOW))
+    if periods < 1 or abs(toggle + periods * SETTLING_WINDOW - stop) > 1e-15:
+        raise BenchError("the run does not end a whole number of periods after the toggle")
+    settled = periods
+    for count in range(periods, 0, -1):
+        if abs(settled_gain(record, frequency, toggle + count * SETTLING_WINDOW) - final_db) > tolerance:
+            break
+        settled = count - 1
+    if settled == periods:
+        raise BenchError(f"the tone at {frequency / 1e9:g} GHz is not within {tolerance:g} dB of its final value at the end of the run")
+    return (settled + 1) * SETTLING_WINDOW
+
+
 def worst(errors):
     """The largest of a set of error magnitudes."""
     errors = [float(error) for error in errors]
@@ -397,17 +415,10 @@ def figures_gain_step(session):
 
 
 def figures_settling(session):
-    """Both tones' gain 100 ns after GAIN toggles, each way, against the final mode held from the start."""
-    import io
-    from concurrent.futures import ThreadPoolExecutor
-
+    """Both tones' gain 100 ns after GAIN toggles, each way, against the final mode held from the start,
+    and the time after which every whole period stays within the rows' 0.5 dB of it."""
     codes = session.trimmed().codes
     found = {"code_lo": codes[0], "code_hi": codes[1]}
-
-    # the rows hold at two corners, and each corner costs two transients of about 100 ns
-    if session.corner is not None and session.corner not in SETTLING_CORNERS:
-        print(f"settling: no transients at {session.corner}, only at {' and '.join(SETTLING_CORNERS)}", file=session.stream)
-        return found
 
     toggled, held = SETTLING_TOGGLE + SETTLING_TIME, SETTLING_HELD + SETTLING_WINDOW
     for span in (toggled, toggled - SETTLING_WINDOW, held, held - SETTLING_WINDOW):
@@ -436,10 +447,10 @@ def figures_settling(session):
             future.exception()
     for name in plans:
         print(runs[name].stream.getvalue(), end="", file=session.stream, flush=True)
-    gains = {}
+    gains, records = {}, {}
     for name, (_, stop, _) in plans.items():
-        record = read_columns(futures[name].result() / "settling.dat", 3)
-        gains[name] = {band: settled_gain(record, centre, stop) for band, centre in BANDS.items()}
+        records[name] = read_columns(futures[name].result() / "settling.dat", 3)
+        gains[name] = {band: settled_gain(records[name], centre, stop) for band, centre in BANDS.items()}
 
     ac = {"low": centre_gains(*session.response(*codes, gain=0)), "high": centre_gains(*session.response(*codes))}
     for mode in MODES:
@@ -450,6 +461,8 @@ def figures_settling(session):
         for band in BANDS:
             found[f"tone_gain_{direction}_{band}_db"] = gains[direction][band]
             found[f"settling_{direction}_{band}_db"] = abs(gains[direction][band] - gains[f"held_{final}"][band])
+            found[f"settling_time_{direction}_{band}_ns"] = 1e9 * settling_time(
+                records[direction], BANDS[band], SETTLING_TOGGLE, toggled, gains[f"held_{final}"][band], SETTLING_TOLERANCE)
     for band in BANDS:
         found[f"settling_{band}_db"] = worst(found[f"settling_{direction}_{band}_db"] for direction in DIRECTIONS)
     found["settling_worst_db"] = worst(found[f"settling_{band}_db"] for band in BANDS)

@@ -115,6 +115,25 @@ def test_settled_gain_sees_a_window_that_is_not_settled():
     assert 0.5 < partly < 20 * math.log10(4) - 0.5
 
 
+def test_settling_time_is_the_end_of_the_first_period_that_stays_settled():
+    # the gain changes at 20.5 ns, 20 ns after a toggle at 0.5 ns, and again, by less than the
+    # tolerance, at 60.5 ns; the first whole period after the first change ends at 22.5 ns
+    time, source, output = tones(early=(1.0, 1.0), late=(4.0, 1.5), change=20.5e-9)
+    wobble = np.where(time < 60.5e-9, 1.0, 10 ** (0.3 / 20))
+    record = (time, source, output * wobble)
+    final = 20 * math.log10(4) + 0.3
+    assert bench.settling_time(record, 2.4e9, 0.5e-9, 100.5e-9, final, 0.5) == pytest.approx(22.5e-9)
+    assert bench.settling_time(record, 2.4e9, 0.5e-9, 100.5e-9, final, 0.2) == pytest.approx(62.5e-9)
+
+
+def test_settling_time_refuses_a_tone_that_never_settles():
+    record = tones(change=100e-9)
+    with pytest.raises(BenchError, match="not within"):
+        bench.settling_time(record, 2.4e9, 0.5e-9, 100.5e-9, 20 * math.log10(4), 0.5)
+    with pytest.raises(BenchError, match="whole number"):
+        bench.settling_time(tones(), 2.4e9, 0.5e-9, 99e-9, 0.0, 0.5)
+
+
 def test_settled_gain_refuses_a_short_or_garbled_record():
     with pytest.raises(BenchError, match="ends before"):
         bench.settled_gain(bench.read_columns(CASES / "settling_truncated.txt", 3), 2.4e9, 100.5e-9)
@@ -195,14 +214,6 @@ def test_settling_compares_each_run_with_its_final_mode_held(tmp_path, monkeypat
     assert found["held_against_ac_low_5g2_db"] == pytest.approx(0.05, abs=2e-3)
     assert found["tone_gain_to_high_2g4_db"] == pytest.approx(rf.db20(8.0) - 0.3, abs=2e-3)
     assert session.stream.getvalue().count("--- ngspice settling.sp") == 4
-
-
-def test_settling_runs_no_transient_where_no_row_holds(tmp_path, monkeypatch):
-    session = fake_session(tmp_path, monkeypatch)
-    session.corner = "ff_cold"
-    monkeypatch.setattr(bench.Session, "run", lambda *args, **kwargs: pytest.fail("a transient ran"))
-    assert bench.figures_settling(session) == {"code_lo": 3, "code_hi": 5}
-    assert "no transients at ff_cold" in session.stream.getvalue()
 
 
 def test_gain_step_figures_on_made_up_runs(tmp_path, monkeypatch):

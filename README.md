@@ -1,6 +1,6 @@
 # Concurrent 2.4/5.2 GHz low-noise amplifier on IHP SG13G2
 
-This IP is the low-noise amplifier of a 2.4/5.2 GHz WLAN receive front end. One signal path amplifies both bands at the same time from a 1.2 V supply. The input device is an inductively degenerated cascode with an added gate-source capacitor, and a series and parallel LC network ahead of the gate gives the two input resonances. The load is two parallel LC tanks in series, one per band, and each tank has a 3-bit switched-capacitor bank, so both output resonances can be trimmed back to band centre at every corner. A source follower drives the 50 ohm output.
+This IP is the low-noise amplifier of a 2.4/5.2 GHz WLAN receive front end. One signal path amplifies both bands at the same time from a 1.2 V supply. The input device is an inductively degenerated cascode with an added gate-source capacitor, and a series and parallel LC network ahead of the gate gives the two input resonances. The load is two parallel LC tanks in series, one per band, and each tank has a 3-bit switched-capacitor bank, so both output resonances can be trimmed back to band centre at every corner. A source follower drives the 50 ohm output. For strong signals a GAIN pin switches a resistive shunt across each tank, which lowers the gain by 12 to 15 dB in both bands at once.
 
 The circuit is built from the kit's sg13_lv MOS, cap_cmim and rppd devices. The five inductors are lumped models with a Q of 10 at both band centres and sit outside the core. Every bench feeds the IP through a package: one bond wire of 1 nH and 0.2 ohm to VDD, and down-bonds of 0.2 nH and 0.05 ohm under each of its two grounds, apart from both ports' returns and from Ls, which returns to the board on a pin of its own. The IP carries its own damped supply decoupling.
 
@@ -13,7 +13,8 @@ RFIN --Cc1-- A --Lg-- B --(L3 || C3)-- G --+ M1 (Cex from G to S, Ls from S to V
                                              |
           VDD --(L1 || bank_lo)-- X --(L2 || bank_hi)-- D --+-- M3 follower, M4 sink --Cc3-- RFOUT
                                                             |
-                                                    (two tanks in series, both banks floating)
+                                                    (two tanks in series, both banks floating,
+                                                     each with an rppd and PMOS shunt on GAIN)
 
 IREF -- lna_bias --+-- ISTG -- MB1 replica under MB2 -- Rbias -- G
                    +-- IBUF -- MB4 replica -- gate filter -- M4
@@ -26,12 +27,12 @@ VSS --0.2 nH-- board, VSS_STAGE (stage) --0.2 nH-- board, VSS_LS (Ls) -- board
 |---|---|---|---|
 | lna_bias | PMOS mirror, MP0 diode on IREF, MP1 and MP2 copying 100 uA each, common-centroid row | IREF, ISTG, IBUF, VDD, VSS | 3,030 um2 |
 | lna_stage | M1 (32 times the replica), M2, replica MB1 with cascode replica MB2, Rbias, Cex, Cc1, C3, a 12 pF MOS capacitor at M2's gate bar, substrate-tap ring | RFIN, A, B, G, S, D, ISTG, VDD, VSS | 7,890 um2 |
-| lna_bank_lo | fixed MIM and 3-bit binary switched MIM of the 2.4 GHz tank, floating, each switch between two MIM units with its gate behind its own 49 kohm rppd | P, N, T0, T1, T2, VDD, VSS | 31,298 um2 |
-| lna_bank_hi | the same for the 5.2 GHz tank | P, N, T0, T1, T2, VDD, VSS | 15,970 um2 |
+| lna_bank_lo | fixed MIM and 3-bit binary switched MIM of the 2.4 GHz tank, floating, each switch between two MIM units with its gate behind its own 49 kohm rppd, and the gain-step shunt (9 ohm rppd and 270 um PMOS, gate behind 49 kohm) | P, N, T0, T1, T2, GAIN, VDD, VSS | 31,348 um2 |
+| lna_bank_hi | the same for the 5.2 GHz tank, with a 33 ohm and 48 um shunt | P, N, T0, T1, T2, GAIN, VDD, VSS | 16,227 um2 |
 | lna_buffer | follower M3, sink M4 (30 units of MB4 with MB4 at the centre), Cc3, substrate-tap ring | IN, OUT, IBUF, VDD, VSS | 8,939 um2 |
 | lna_decap | damped MOS bulk for the package resonance and a low-loss MIM | VDD, VSS | 9,970 um2 |
 | ind_q10 | inductor model, L and Rs shunted by Rp, Q of 10.0 at 2.4 and 5.2 GHz | A, B, parameter l | not drawn |
-| lna_dualband | top level: the blocks, the five inductors and the wire estimates | RFIN, RFOUT, IREF, TRIM_LO0..2, TRIM_HI0..2, VDD, VSS, VSS_STAGE, VSS_LS | not drawn |
+| lna_dualband | top level: the blocks, the five inductors and the wire estimates | RFIN, RFOUT, IREF, TRIM_LO0..2, TRIM_HI0..2, GAIN, VDD, VSS, VSS_STAGE, VSS_LS | not drawn |
 
 Each leaf block is drawn by a short gdstk script in `layout/` from the kit's PCells, and its own configuration in `signoff/` holds it to zero DRC errors, an LVS match and its own rows on its extraction. The areas above are signoff's figures. The top level is not drawn. Its wire estimates on the nets between blocks, on the inductor leads and on the VDD runs to the stage and the buffer carry the capacitance and the series resistance of their stated metal and size, and stay in every run. The plots `doc/layout_*.png` show each block.
 

@@ -223,3 +223,35 @@ The signed-off runs hold the wiring's capacitance and none of its resistance or 
 ### Wiring resistance: the miss and what comes next
 
 The S21 loss with resistance stays in `signoff/pending` after this first attempt. Its next step is to find where each block's loss comes from, by running Magic's extraction with the resistors of one net at a time shorted, and to compare that with the hand table row by row.
+
+## Gain-step shunt too weak at 2.4 GHz
+
+Each bank carries a shunt for the low-gain mode: an rppd from the tank's lower node in series with a PMOS to its upper node, the PMOS gate behind its own 49 kohm rppd on the GAIN pin, so GAIN low turns it on. The first bank_lo shunt was sized for 13 dB on the 140 ohm that the tank report gives at D at 2.4 GHz, about 38 ohm, and gave a step of only 9.3 dB at tt (sparam bench, schematic banks with every other block extracted, codes 4 and 5). The shunt sees less than 140 ohm, because the stage, the follower and the package load the tank, and at 2.4 GHz the 5.2 GHz tank adds about +j21 ohm in series with it, which the shunt cannot touch, so the step flattens out as the shunt falls. The 2.4 GHz shunt is now 17 ohm (a 9 ohm rppd and a 270 um PMOS of about 8 ohm), which gives 11.9 to 13.7 dB over the four corners on the extraction (gain_step bench of `signoff run signoff/lna_gain_step.toml`, 24 December 2026). The 5.2 GHz shunt is 75 ohm (33 ohm and a 48 um PMOS) for 12.0 to 15.1 dB.
+
+## Off-state cost of the 5.2 GHz shunt
+
+A shunt's PMOS sits at the tank's upper node, so when it is off its capacitance hangs behind the rppd and costs about w^2 C^2 R of tank conductance. The first 5.2 GHz shunt had a 66 um PMOS behind 45 ohm, and the schematic runs put its cost near 0.2 to 0.3 dB at 5.2 GHz. A 48 um PMOS behind 33 ohm keeps the same total resistance with about half the C^2 R. On the extraction the cost is still 0.27 dB at tt and 0.41 dB at ss_hot at 5.2 GHz against the 0.3 dB budget (S21 before and after the shunts in `signoff run signoff/lna.toml`, same trimmed codes). With the PMOS taken out of the extracted netlist, S21 at 5.2 GHz comes back by 0.17 dB at tt, so the device is about half of the cost. The rest comes with the drawn shunt, whose wiring doubles the coupling from the tank nodes to bit 2's switch nodes and adds a gate line of 13.8 fF to VSS. This stays open in `signoff/pending`.
+
+## Shunts moved the tank centres
+
+The drawn shunts added about 263 fF to the 2.4 GHz tank (the PMOS junctions and the Metal2 to Metal5 plates that join the shunt to both strips) and 50 fF to the 5.2 GHz tank, so code 4 put the peaks 2.6 % and 2.1 % low and tt trimmed to codes 3 and 3. The fixed MIMs were solved again on the extracted amplifier (42.7 um in bank_lo, 11.75 um in bank_hi, `python3 -m lna.tank --extracted`) and the tank law refitted (`make law`), and tt trims to codes 4 and 5 again.
+
+## Low-gain flatness at 2.4 GHz
+
+In low gain the 2.4 GHz tank is damped to a Q near 1, so the shape of S21 follows the stage's own transconductance. That peaks with the input network's resonance, which lies below the band on the extraction: at ss_hot the current in Ls is 2.1 dB larger at 2.2 GHz than at 2.4 GHz in low gain. The low-gain S21 peak sits at 2.14 to 2.18 GHz at the slow corners, and S21 at 2.4 GHz lies 1.71 dB (ss_hot) and 1.75 dB (ss_cold) below it, against 1 dB. A larger shunt resistance keeps more of the tank's selectivity but not enough: doubling the rppd gave 1.64 dB at ss_cold for 1.3 dB less step. With the schematic stage and every other block extracted the drop is 0.51 dB, so the extracted stage's input network sets it. The re-design of the input network for a match over the whole band moves that resonance up, and the row stays in `signoff/pending` until then.
+
+## Settling compared with AC
+
+The settling bench first compared the tone gain 100 ns after GAIN toggles with the AC gain of the final mode. With a 10 ps step the transient read up to 0.38 dB below AC at 5.2 GHz at ss_cold on the extraction, most of the 0.5 dB limit, while a 4 ps step would have taken each run past 5 minutes. Each toggle run is now compared with a short run held in the final mode at the same step, which cancels the step's own error. The bench still prints the held runs against AC.
+
+## Band-centre model
+
+The model gained a form with scalar parameters taken at each band centre beside its frequency tables. Its first S11 read -5.5 dB where the transistors give -19 dB, because Cgd was taken to a held drain. Node M under the cascode swings by about minus the gate-source voltage, so Cgd sees nearly twice the gate's swing, and a Miller factor at M cured it. The form's impedance at D was also 3 to 6 % off until the banks' and wires' shunts at X and D were returned to VSS, which the decap ties to VDD, by turning the bond wire, decap and down-bond triangle into a star. At 5.2 GHz the VDD swing at M2's gate moves S21 by more than 1 dB, and the follower's signal current drawn through the bond wire, about twice the stage's, sets most of that swing, so the form takes the follower's current through VDD as well.
+
+The shunted 2.4 GHz tank has no impedance peak at D inside its window, so the tank law and the tank peaks are fitted in high gain, and the S21 peaks alone are read in both modes.
+
+## Shunt wiring and Magic's lumping
+
+Solved from Magic's resistance extraction of the banks, the shunt's wiring reads 0.53 ohm from N to the rppd in bank_lo and 1.69 ohm between the rppd and the PMOS in bank_hi, over the 0.5 and 1.5 ohm the layout was drawn for. Most of it is how Magic lumps the devices' terminals: each rppd head's contact bar becomes one resistor at its centre (0.21 and 0.65 ohm a head, about what the kit's rppd model already holds for its heads), and each PMOS finger's terminal sits at one end contact of its Metal1 strip, about 3 ohm a strip, although the strip is contacted along its length. Without those terminal resistors the wiring is 0.45 and 0.80 ohm. The bank benches on the rc extraction read the shunts 1 to 3 ohm above the capacitance-only figures, within the shunt rows' limits.
+
+Two layout faults were met on the way. In bank_hi, N's Via1 on the rppd head first reached into the column of the VDD riser (M2.c1), so the rppd moved clear of it. Running the PMOS's sh strips on Metal1 to their bar would have put both fingers' current into one narrow inner strip, over the 0.36 mA that the process specification allows a Metal1 line under 0.36 um, so that extension is drawn only where each strip carries less (bank_lo), and bank_hi takes the strips up through their vias instead.
