@@ -201,7 +201,7 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - The model is mostly simulated tables refitted at every frequency.
      - medium
      - A band-centre form with scalar parameters beside it.
-     - Belongs to the gain step's work and stands as planned.
+     - ``lna/centre.py`` writes S21, S11 and NF out from scalars at each band centre, apart from the block runs (``lna/parameters.py``), and the model bench prints both forms against the transistors in both modes. In ``signoff run signoff/lna.toml`` of 23 December 2026 the band-centre form agrees within 0.36 dB in high gain and 0.42 dB in low gain at every corner, the table form within 0.68 and 0.38 dB. Met.
    * - R4-10
      - No wire estimate on VDD; 0.3 nH between the supply pad and the stage moved S21 at 5.2 GHz by 0.97 dB at ff_cold.
      - low
@@ -226,7 +226,7 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - Steering in the cascode costs 0.7 dB at 5.2 GHz, and one shunt at D gives unequal steps.
      - medium
      - One PMOS shunt per tank, as a unit of each bank.
-     - Belongs to the gain step and stands as planned.
+     - Drawn in both banks (17 ohm across the 2.4 GHz tank, 75 ohm across the 5.2 GHz tank). ``signoff run signoff/lna_gain_step.toml`` gives steps of 11.9 to 13.7 dB and 12.0 to 15.1 dB over the corners. In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) at 5.2 GHz against the 0.3 dB budget, and the 2.4 GHz low-gain flatness misses at the slow corners; both stand in ``signoff/pending``. Met except those two.
    * - R4-15
      - The ratings run missed stressed pairs: with a gate resistor an on switch's gate-bulk reaches about 1.95 V at -10 dBm.
      - medium

@@ -143,15 +143,21 @@ def figures_sparam(session):
 
 def figures_noise(session):
     codes = session.trimmed().codes
-    folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1])
+    found = {f"nf_{band}_db": value for band, value in noise_figures(session, codes).items()}
+    found["code_lo"], found["code_hi"] = codes
+    return found
+
+
+def noise_figures(session, codes, **params):
+    """NF in dB at each band centre from the noise deck at codes."""
+    folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1], **params)
     frequency, input_noise = read_columns(folder / "noise.dat", 2)
     found = {}
     for band, centre in BANDS.items():
         index = int(np.argmin(np.abs(frequency - centre)))
         if abs(frequency[index] - centre) > 1e6:
             raise BenchError(f"the noise sweep has no point at {centre:g} Hz")
-        found[f"nf_{band}_db"] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
-    found["code_lo"], found["code_hi"] = codes
+        found[band] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
     return found
 
 
@@ -403,13 +409,7 @@ def figures_gain_step(session):
     # design figures: 0.5 nH in the IP's down-bonds, and the noise figure
     frequency, *parameters = session.sparameters(*codes, gain=0, lground="0.5n")
     found["mu_low_ground_0n5"] = float(np.min(rf.mu_factor(*parameters)))
-    folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1], gain=0)
-    frequency, input_noise = read_columns(folder / "noise.dat", 2)
-    for band, centre in BANDS.items():
-        index = int(np.argmin(np.abs(frequency - centre)))
-        if abs(frequency[index] - centre) > 1e6:
-            raise BenchError(f"the noise sweep has no point at {centre:g} Hz")
-        found[f"nf_low_{band}_db"] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
+    found |= {f"nf_low_{band}_db": value for band, value in noise_figures(session, codes, gain=0).items()}
     found["code_lo"], found["code_hi"] = codes
     return found
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from lna import rf
-from lna.equations import K, RS, ParameterError
+from lna.equations import K, RS, ParameterError, ladder_backward, ladder_forward
 
 # Every value is taken at the frequency of the set. Inductors are r + jwL there, losses and
 # leads included, and the banks hold one entry a code.
@@ -32,24 +32,13 @@ def series_elements(p, w):
 
 
 def input_network(p, w, source=RS):
-    """EMF (per volt of source EMF) and impedance of the source seen from G.
-
-    Each node's shunt C ahead of a series element Z_k divides what came before,
-    E -> E / (1 + jwCZ) and Z -> Z / (1 + jwCZ) + Z_k."""
-    emf, z = 1.0 + 0j, complex(source)
-    for capacitance, series in series_elements(p, w):
-        divider = 1 + 1j * w * capacitance * z
-        emf, z = emf / divider, z / divider + series
-    return emf, z
+    """EMF (per volt of source EMF) and impedance of the source seen from G."""
+    return ladder_forward(series_elements(p, w), w, source)
 
 
 def input_impedance(p, w, z_gate):
-    """Zin at RFIN, z -> (z + Z_k) / (1 + jwC (z + Z_k)) from G back to RFIN."""
-    z = z_gate
-    for capacitance, series in reversed(series_elements(p, w)):
-        z = z + series
-        z = z / (1 + 1j * w * capacitance * z)
-    return z
+    """Zin at RFIN with z_gate at G."""
+    return ladder_backward(series_elements(p, w), w, z_gate)
 
 
 # Stage

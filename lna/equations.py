@@ -88,21 +88,33 @@ def ladder(design, omega):
             (shunt.get("b", 0.0), tank(design["l3"], design["c3"], omega, design.get("r_l3", 0.0)))]
 
 
-def source_at_gate(design, omega, source):
-    """EMF (per volt of source EMF) and impedance of the source and the input network, seen from G."""
+def ladder_forward(elements, omega, source):
+    """EMF (per volt of source EMF) and impedance of the source seen through a ladder of
+    (shunt capacitance, series impedance) pairs. Each node's shunt C ahead of a series element
+    Z_k divides what came before, E -> E / (1 + jwCZ) and Z -> Z / (1 + jwCZ) + Z_k."""
     emf, z = 1.0 + 0j, complex(source)
-    for capacitance, series in ladder(design, omega):
+    for capacitance, series in elements:
         divider = 1 + 1j * omega * capacitance * z
         emf, z = emf / divider, z / divider + series
     return emf, z
 
 
-def input_impedance(design, omega, z_gate):
-    z = z_gate
-    for capacitance, series in reversed(ladder(design, omega)):
+def ladder_backward(elements, omega, z_end):
+    """Impedance at the ladder's source end with z_end at its far end, z -> (z + Z_k) / (1 + jwC (z + Z_k))."""
+    z = z_end
+    for capacitance, series in reversed(elements):
         z = z + series
         z = z / (1 + 1j * omega * capacitance * z)
     return z
+
+
+def source_at_gate(design, omega, source):
+    """EMF (per volt of source EMF) and impedance of the source and the input network, seen from G."""
+    return ladder_forward(ladder(design, omega), omega, source)
+
+
+def input_impedance(design, omega, z_gate):
+    return ladder_backward(ladder(design, omega), omega, z_gate)
 
 
 def evaluate(design, omega, t_res=T_ROOM, source=RS, network=None, readout=(1, 0, 0), drain_noise=0.0, output_noise=0.0):

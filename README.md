@@ -42,43 +42,67 @@ CI extracts capacitance only, so the layouts keep their wiring resistance small 
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` on 23 December 2026 (commit 0cdbba8, SIGNOFF PASS), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` on 23 December 2026 (commit 3533ff5 with the pending list of the next commit, SIGNOFF PASS; later commits change documents, plots and the settling bench only), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
-| S21 at 2.4 GHz | at least 9 dB | 16.25 dB | 13.84 dB (ss_hot) |
-| S21 at 5.2 GHz | at least 9 dB | 15.90 dB | 14.40 dB (ss_hot) |
-| S21 at 2.4 GHz, 30 mismatch samples at tt | at least 9 dB | | 15.70 dB |
-| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 15.29 dB |
-| NF at 2.4 GHz | at most 5 dB (stretch 4 dB) | 2.95 dB | 3.89 dB (ss_hot) |
-| NF at 5.2 GHz | at most 5 dB (stretch 4 dB) | 3.34 dB | 3.90 dB (ss_hot) |
-| S11 at 2.4 GHz | at most -7 dB | -12.3 dB | -8.97 dB (ss_cold) |
-| S11 at 5.2 GHz | at most -7 dB | -14.6 dB | -10.9 dB (ff_cold) |
+| S21 at 2.4 GHz | at least 9 dB | 16.25 dB | 13.81 dB (ss_hot) |
+| S21 at 5.2 GHz | at least 9 dB | 15.64 dB | 13.99 dB (ss_hot) |
+| S21 at 2.4 GHz, 30 mismatch samples at tt | at least 9 dB | | 15.67 dB |
+| S21 at 5.2 GHz, 30 mismatch samples at tt | at least 9 dB | | 14.98 dB |
+| NF at 2.4 GHz | at most 5 dB (stretch 4 dB) | 2.96 dB | 3.89 dB (ss_hot) |
+| NF at 5.2 GHz | at most 5 dB (stretch 4 dB) | 3.35 dB | 3.93 dB (ss_hot) |
+| S11 at 2.4 GHz | at most -7 dB | -12.3 dB | -8.99 dB (ss_cold) |
+| S11 at 5.2 GHz | at most -7 dB | -14.6 dB | -10.8 dB (ff_cold) |
 | Least mu, 0.1 to 15 GHz | above 1 | 1.045 | 1.033 (ff_cold) |
-| S21 peak error at 2.4 GHz after trim | within 3 % | 0.77 % | 0.77 % (tt) |
-| S21 peak error at 5.2 GHz after trim | within 3 % | 0.46 % | 0.88 % (ss_cold) |
+| S21 peak error at 2.4 GHz after trim | within 3 % | 0.88 % | 0.88 % (tt) |
+| S21 peak error at 5.2 GHz after trim | within 3 % | 0.45 % | 1.01 % (ss_cold) |
 | Output tone against AC gain, 2.4 GHz | within 1.5 dB | 0.058 dB | 0.066 dB (ff_cold) |
-| Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.068 dB | 0.073 dB (ff_cold) |
-| Lower tone gain, two -40 dBm tones | at least 9 dB | 15.83 dB | 13.81 dB (ss_hot) |
+| Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.066 dB | 0.097 dB (ss_cold) |
+| Lower tone gain, two -40 dBm tones | at least 9 dB | 15.57 dB | 13.78 dB (ss_hot) |
 | Supply power, bias branch included | at most 15 mW at tt | 8.09 mW | |
-| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.098 dB | 0.24 dB (ff_cold) |
-| Model S21 against transistors, 5.2 GHz | within 1 dB | 0.44 dB | 0.54 dB (ff_cold) |
+| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.10 dB | 0.24 dB (ss_cold) |
+| Model S21 against transistors, 5.2 GHz | within 1 dB | 0.46 dB | 0.68 dB (ss_cold) |
 | IIP3 at 2.4 GHz, model (stretch) | at least -18 dBm | -13.6 dBm | -14.7 dBm (ff_cold) |
-| IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -13.3 dBm | -15.3 dBm (ss_cold) |
+| IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -13.0 dBm | -14.0 dBm (ss_cold) |
 
-The same run holds five rows of the project's own. The least mu with 0.5 nH in each down-bond is 1.033 (ff_cold), and with the trim pins driven from 1 Mohm instead of 1 mohm the code-4 peaks move by 0.006 % and 0.005 % and S21 by under 0.005 dB at tt, against limits of 0.3 % and 0.2 dB.
+The same run holds five rows of the project's own. The least mu with 0.5 nH in each down-bond is 1.033 (ff_cold), and with the trim pins driven from 1 Mohm instead of 1 mohm the code-4 peaks move by 0.007 % and 0.006 % and S21 by under 0.005 dB at tt, against limits of 0.3 % and 0.2 dB.
 
-The untrimmed peak error, which the specification asks to be reported, is 0.72 % and 1.32 % at tt (both codes at 4) and reaches 4.5 % at 2.4 GHz (ss_hot) and 5.0 % at 5.2 GHz (ff_cold). The stage takes 3.37 mA and the buffer with the two mirror copies 3.27 mA at tt (supply bench).
+The untrimmed peak error, which the specification asks to be reported, is 0.84 % and 1.33 % at tt (both codes at 4) and reaches 4.5 % at 2.4 GHz (ss_hot) and 4.8 % at 5.2 GHz (ff_cold). The stage takes 3.37 mA and the buffer with the two mirror copies 3.27 mA at tt (supply bench).
 
-These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.31 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`, same commit) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.56 at 4 degrees at 2.4 GHz, and NFmin 3.23 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits.
+### Low gain
 
-With the wiring's resistance extracted as well (`make rc`, same commit), S21 falls by 0.9 to 1.2 dB and NF rises by 0.14 to 0.20 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.10 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in both bands (`make ratings`), set by M3's gate and M2's drain following D against a grounded bulk.
+With GAIN low, `signoff run signoff/lna_gain_step.toml` holds the mode on the same extracted blocks and benches, at the codes that the trim picks in high gain. Its limits are the project's own. The datasheet gives every row at every corner.
 
-`signoff/pending`, which CI prints, holds three items. The noise optimum between the bands is unmet: the re-size records show a point at the same stage current that meets it and every limit at every corner, at a cost of about 3 dB of gain, and it is not drawn yet. The S21 loss with wiring resistance is over its 0.5 dB target. The switched gain step, later work of the specification, is not built yet.
+| Row | Limit | tt | Worst of the corners |
+|---|---|---|---|
+| Gain step at 2.4 GHz, high minus low | 10 to 16 dB | 12.96 dB | 11.90 dB (ss_hot) to 13.74 dB (ff_cold) |
+| Gain step at 5.2 GHz, high minus low | 10 to 16 dB | 13.53 dB | 12.01 dB (ss_hot) to 15.06 dB (ff_cold) |
+| Low-gain S21 at 2.4 GHz below the band's low-gain peak | at most 1 dB | 0.92 dB | 1.75 dB (ss_cold), missed |
+| Low-gain S21 at 5.2 GHz below the band's low-gain peak | at most 1 dB | 0.048 dB | 0.23 dB (ss_cold) |
+| S11 at 2.4 GHz in low gain | at most -7 dB | -15.3 dB | -9.88 dB (ss_cold) |
+| S11 at 5.2 GHz in low gain | at most -7 dB | -12.5 dB | -10.0 dB (ff_cold) |
+| Least mu in low gain, 0.1 to 15 GHz | above 1 | 1.045 | 1.033 (ff_cold) |
+| Tone gain 100 ns after GAIN toggles, 2.4 GHz, against the final mode | at most 0.5 dB | 0.009 dB | 0.013 dB (ss_cold) |
+| Tone gain 100 ns after GAIN toggles, 5.2 GHz, against the final mode | at most 0.5 dB | 0.001 dB | 0.001 dB (tt) |
+| Model S21 against transistors in low gain, 2.4 GHz | at most 1 dB | 0.36 dB | 0.38 dB (ss_hot) |
+| Model S21 against transistors in low gain, 5.2 GHz | at most 1 dB | 0.12 dB | 0.16 dB (ff_cold) |
+
+LOW_GAIN_LINEARITY
+
+### Design figures
+
+These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`, same commit) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
+
+RC_AND_RATINGS
+
+`signoff/pending`, which CI prints, holds four items. The noise optimum between the bands is unmet: the re-size records show a point at the same stage current that meets it and every limit at every corner, at a cost of about 3 dB of gain, and it is not drawn yet. The S21 loss with wiring resistance is over its 0.5 dB target. In low gain, S21 at 2.4 GHz lies more than 1 dB below the band's low-gain peak at the slow corners, because the input network's resonance sits below the band. The shunts cost 0.41 dB of S21 at 5.2 GHz in high gain at ss_hot, over their 0.3 dB budget.
 
 ## Model
 
-`lna/model.py` is a small-signal model of the whole amplifier: the input network with every inductor loss and lead, the stage as a nodal solve of G, S and the cascode node together with D, X, VDD and VSS, both banks as pi sections at every code, the package's bond wire, the decap from VDD to VSS and the down-bonds under VSS, and the follower's gain into 50 ohm. The sizing uses the same stage equations. Its parameters come from three block decks (`benches/model_*.sp`) that the model bench runs at each corner on the netlists that signoff hands it, so no value is carried over from an earlier run. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law`). The model agrees with the extracted transistors on S21 within 0.54 dB at every corner (model bench of the run above). The VDD runs to the stage and the buffer are not in the model, which is most of what is left at 5.2 GHz. Its IIP3 lies 0.4 to 1.0 dB below a transistor two-tone on the extraction at every corner (`make linearity` of 23 December 2026, in the datasheet).
+The model of the amplifier is written in two forms from the same block runs. `lna/equations.py` holds the frequency-table form: the input network with every inductor loss and lead, the stage as a nodal solve of G, S and the cascode node together with D, X, VDD and VSS, both banks as pi sections at every code, the package's bond wire, the decap from VDD to VSS and the down-bonds under VSS, and the follower's gain into 50 ohm. `lna/centre.py` holds the band-centre form, which takes scalar parameters at each band centre (gm, Ct, Cgd and gds of M1, each tank's C(k), G(k) and its shunt in low gain, the follower's gain and output resistance, the package) and writes S21, S11 and NF out as the input network's divider, the degenerated stage's transconductance, two parallel tanks in series on the package, and the follower into its load. `lna/parameters.py` runs the three block decks (`benches/model_*.sp`) at the bench's corner on the netlists that signoff hands it, both modes of the banks included, so no value is carried over from an earlier run, and `lna/amplifier.py` puts the two together. Its IIP3 cascades the stage's and the follower's coefficients from DC sweeps, with the second-order products fed back at the tone spacing and at twice the tone frequency. The trim procedure takes its tank law from the model (`lna/tank_law.json`, written by `make law` through `lna/law.py`). The sizing uses the same stage equations.
+
+The model bench prints both forms against the extracted transistors in both modes at every corner. In the run above the table form agrees within 0.68 dB in high gain and 0.38 dB in low gain, and the band-centre form within 0.36 dB in high gain and 0.42 dB in low gain. The VDD runs to the stage and the buffer are not in the model, which is most of what is left at 5.2 GHz in high gain.
 
 ## Set-up
 

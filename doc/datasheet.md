@@ -1,6 +1,6 @@
 # lna_dualband: concurrent 2.4/5.2 GHz low-noise amplifier, IHP SG13G2
 
-lna_dualband amplifies the 2.4 GHz and 5.2 GHz WLAN bands at the same time on one signal path from a 1.2 V supply. The input device is an inductively degenerated cascode with an added gate-source capacitor, and a series and parallel LC network ahead of its gate gives the two input resonances. The load is two parallel LC tanks in series, one per band. Each tank carries a 3-bit switched MIM bank, so both gain peaks can be trimmed back to band centre at every corner. A source follower drives the 50 ohm output, and a PMOS mirror sets both bias currents from one 100 uA reference. The five inductors (Lg, L3, Ls, L1, L2) sit outside the core, and the IP carries its own damped supply decoupling against the package.
+lna_dualband amplifies the 2.4 GHz and 5.2 GHz WLAN bands at the same time on one signal path from a 1.2 V supply. The input device is an inductively degenerated cascode with an added gate-source capacitor, and a series and parallel LC network ahead of its gate gives the two input resonances. The load is two parallel LC tanks in series, one per band. Each tank carries a 3-bit switched MIM bank, so both gain peaks can be trimmed back to band centre at every corner, and a resistive shunt that the GAIN pin switches in for a low-gain mode. A source follower drives the 50 ohm output, and a PMOS mirror sets both bias currents from one 100 uA reference. The five inductors (Lg, L3, Ls, L1, L2) sit outside the core, and the IP carries its own damped supply decoupling against the package.
 
 The six drawn blocks take 77,330 um2 (lna_stage 7,890, lna_bank_lo 31,348, lna_bank_hi 16,154, lna_buffer 8,939, lna_bias 3,030 and lna_decap 9,970 um2). The top level is not drawn. Its floorplan is a core of about 450 x 300 um with each bank at its inductor's pins and the other inductors on the input edge.
 
@@ -13,6 +13,7 @@ The six drawn blocks take 77,330 um2 (lna_stage 7,890, lna_bank_lo 31,348, lna_b
 | IREF | bias | Reference current, 100 uA drawn out of the pin to VSS. The pin sits on a PMOS diode to VDD. |
 | TRIM_LO0, TRIM_LO1, TRIM_LO2 | input | Code of the 2.4 GHz bank, bit 0 first. Static CMOS levels, 0 V or VDD. |
 | TRIM_HI0, TRIM_HI1, TRIM_HI2 | input | Code of the 5.2 GHz bank, bit 0 first. Static CMOS levels, 0 V or VDD. |
+| GAIN | input | Gain mode. VDD for high gain, 0 V for low gain. Static CMOS level, driving two PMOS gates through 49 kohm rppd each. |
 | VDD | supply | 1.2 V supply, through the package. |
 | VSS | ground | Ground of the banks, the buffer, the bias and the decap. |
 | VSS_STAGE | ground | Ground of the gain stage and of its cascode gate capacitor, on down-bonds of its own. |
@@ -30,6 +31,7 @@ The six drawn blocks take 77,330 um2 (lna_stage 7,890, lna_bank_lo 31,348, lna_b
 | Output resistance of the reference source | | 1 | | Mohm |
 | Source and load impedance | | 50 | | ohm |
 | Trim code of each bank | 0 | 4 | 7 | |
+| GAIN, low gain and high gain | 0 | | VDD | V |
 
 Every bench feeds VDD from the bench supply through the package's bond wire of 1 nH and 0.2 ohm, and puts each of the IP's two grounds behind 0.2 nH and 0.05 ohm of down-bonds. Both ports and Ls return to the board's ground apart from them. The decoupling inside the IP is damped for this package, and the amplifier stays unconditionally stable with twice the bond wire's inductance and with 0.5 nH in each down-bond (the sparam bench prints both, and the results table gives the second as the row mu with 0.5 nH of ground). Each ground must have its own down-bonds. With one ground for every block behind 0.5 nH, mu falls to 0.66 near 5.5 GHz at tt.
 
@@ -61,6 +63,23 @@ Measure again at the 5.2 GHz code before taking the 2.4 GHz one, because that ba
 ```
 
 At this corner the trim bench of the run named in the results table then measures codes 4 and 3, picks 2 for the 2.4 GHz bank and, after the neighbour search, settles on codes 2 and 3, which leave errors of 0.00 % and 0.51 %.
+
+## Gain step
+
+Each tank has a shunt across it for strong signals: an rppd from the tank's lower node in series with a PMOS to its upper node (9 ohm and 270 um in bank_lo across X and VDD, 33 ohm and 48 um in bank_hi across D and X). Both tank nodes sit at VDD in DC, so a PMOS with its gate at 0 V conducts, and GAIN drives both gates directly through their own 49 kohm rppd: GAIN at VDD leaves the shunts off (high gain), GAIN at 0 V puts about 17 ohm across the 2.4 GHz tank and 75 ohm across the 5.2 GHz tank (low gain). Each shunt sets its own band's step, because the other band sees it behind the small reactance of its own tank. The PMOS sits at the upper node, so in high gain its off capacitance hangs behind the rppd.
+
+Low gain is used at the codes that the trim procedure picks in high gain, so the trim is done once in high gain. Every row of the results table below holds in high gain. The low-gain table comes from a configuration of its own on the same extracted blocks, benches and corners, and its limits are the project's:
+
+<!-- generated low-gain table of python3 -m lna.plots --table; edit the generator, not this block -->
+<!-- end of generated low-gain table -->
+
+The low-gain flatness at 2.4 GHz misses its 1 dB at the slow corners. The shunt damps the 2.4 GHz tank to a Q near 1, so the shape of low-gain S21 follows the input network, whose resonance lies below the band at those corners, and the low-gain peak sits at 2.14 to 2.18 GHz. In low gain S21 at 2.4 GHz is 1.9 to 4.5 dB over the corners, and the step holds its limits.
+
+![S21 and S11 in both modes at tt](modes.png)
+
+SETTLING_TEXT
+
+In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) of S21 at 5.2 GHz, at the same trimmed codes as before they went in, and at most 0.03 dB of S21 at 2.4 GHz and of NF in either band. In low gain the noise figure is 4.7 and 6.0 dB at tt and up to 6.1 and 6.7 dB at ss_hot (gain_step bench, design figures).
 
 ## Results
 

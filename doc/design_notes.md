@@ -226,7 +226,7 @@ The S21 loss with resistance stays in `signoff/pending` after this first attempt
 
 ## Gain-step shunt too weak at 2.4 GHz
 
-Each bank carries a shunt for the low-gain mode: an rppd from the tank's lower node in series with a PMOS to its upper node, the PMOS gate behind its own 49 kohm rppd on the GAIN pin, so GAIN low turns it on. The first bank_lo shunt was sized for 13 dB on the 140 ohm that the tank report gives at D at 2.4 GHz, about 38 ohm, and gave a step of only 9.3 dB at tt (sparam bench, schematic banks with every other block extracted, codes 4 and 5). The shunt sees less than 140 ohm, because the stage, the follower and the package load the tank, and at 2.4 GHz the 5.2 GHz tank adds about +j21 ohm in series with it, which the shunt cannot touch, so the step flattens out as the shunt falls. The 2.4 GHz shunt is now 17 ohm (a 9 ohm rppd and a 270 um PMOS of about 8 ohm), which gives 11.9 to 13.7 dB over the four corners on the extraction (gain_step bench of `signoff run signoff/lna_gain_step.toml`, 24 December 2026). The 5.2 GHz shunt is 75 ohm (33 ohm and a 48 um PMOS) for 12.0 to 15.1 dB.
+Each bank carries a shunt for the low-gain mode: an rppd from the tank's lower node in series with a PMOS to its upper node, the PMOS gate behind its own 49 kohm rppd on the GAIN pin, so GAIN low turns it on. The first bank_lo shunt was sized for 13 dB on the 140 ohm that the tank report gives at D at 2.4 GHz, about 38 ohm, and gave a step of only 9.3 dB at tt (sparam bench, schematic banks with every other block extracted, codes 4 and 5). The shunt sees less than 140 ohm, because the stage, the follower and the package load the tank, and at 2.4 GHz the 5.2 GHz tank adds about +j21 ohm in series with it, which the shunt cannot touch, so the step flattens out as the shunt falls. The 2.4 GHz shunt is now 17 ohm (a 9 ohm rppd and a 270 um PMOS of about 8 ohm), which gives 11.9 to 13.7 dB over the four corners on the extraction (gain_step bench of `signoff run signoff/lna_gain_step.toml`, 23 December 2026). The 5.2 GHz shunt is 75 ohm (33 ohm and a 48 um PMOS) for 12.0 to 15.1 dB.
 
 ## Off-state cost of the 5.2 GHz shunt
 
