@@ -221,7 +221,7 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - A 10 dB step after M1 gives a low-gain P1dB of about -13.6 dBm, short of -10 dBm.
      - medium
      - Low-gain P1dB at least 6 dB above high gain's, the stage's own compression reported.
-     - Belongs to the gain step and stands as planned.
+     - ``make linearity`` of 23 December 2026 on the extraction gives a low-gain input P1dB of -10.0 and -8.3 dBm at tt and -10.8 and -9.1 dBm at ss_hot, 10.4 to 13.6 dB above high gain's, with the stage's own compression near -2.4 dBm (2.4 GHz) and above -2 dBm (5.2 GHz) beside it. A -15 dBm blocker at 2.4 GHz moves the 5.2 GHz gain by -0.55 dB in low gain at tt. Met.
    * - R4-14
      - Steering in the cascode costs 0.7 dB at 5.2 GHz, and one shunt at D gives unequal steps.
      - medium

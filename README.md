@@ -88,13 +88,13 @@ With GAIN low, `signoff run signoff/lna_gain_step.toml` holds the mode on the sa
 | Model S21 against transistors in low gain, 2.4 GHz | at most 1 dB | 0.36 dB | 0.38 dB (ss_hot) |
 | Model S21 against transistors in low gain, 5.2 GHz | at most 1 dB | 0.12 dB | 0.16 dB (ff_cold) |
 
-LOW_GAIN_LINEARITY
+In low gain the input P1dB is -10.0 and -8.3 dBm at tt and -10.8 and -9.1 dBm at ss_hot, 10.4 to 13.6 dB above high gain's, and a -15 dBm blocker at 2.4 GHz moves the 5.2 GHz gain by -0.55 dB at tt against -8.9 dB in high gain (`make linearity` of 23 December 2026, in the datasheet). In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) of S21 at 5.2 GHz and at most 0.03 dB of S21 at 2.4 GHz and of NF, at the same trimmed codes as before they went in.
 
 ### Design figures
 
 These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`, same commit) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
 
-RC_AND_RATINGS
+With the wiring's resistance extracted as well (`make rc`, 23 December 2026), S21 falls by 1.3 to 1.5 dB and NF rises by 0.16 to 0.23 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.16 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in high gain and -15 and -10 dBm at 2.4 and 5.2 GHz in low gain (`make ratings`), set by M3's gate and M2's drain following D against a grounded bulk.
 
 `signoff/pending`, which CI prints, holds four items. The noise optimum between the bands is unmet: the re-size records show a point at the same stage current that meets it and every limit at every corner, at a cost of about 3 dB of gain, and it is not drawn yet. The S21 loss with wiring resistance is over its 0.5 dB target. In low gain, S21 at 2.4 GHz lies more than 1 dB below the band's low-gain peak at the slow corners, because the input network's resonance sits below the band. The shunts cost 0.41 dB of S21 at 5.2 GHz in high gain at ss_hot, over their 0.3 dB budget.
 

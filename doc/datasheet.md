@@ -124,28 +124,32 @@ The noise parameters at RFIN at tt, extracted, are NFmin 1.96 dB, Rn 39.7 ohm an
 
 ## Absolute maximum ratings
 
-The largest RF input at which every device stays within the kit's limits, in high gain at the trimmed codes, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold, on the design of commit 0cdbba8). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX). The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
+The largest RF input at which every device stays within the kit's limits, in each mode at the codes trimmed in high gain, comes from one-tone transients at band centre from -30 to 0 dBm in 5 dB steps on the extracted amplifier with the package (`make ratings`, 23 December 2026, at tt and ff_cold, on the circuits of commit 3533ff5, which later commits leave as they are). For every MOS device the run reads all six terminal-pair voltages (gate-source, gate-drain, drain-source, gate-bulk, drain-bulk, source-bulk) and each junction's forward bias. The limit is 1.6 V on every pair, from the safe-operating-area parameters of the kit's sg13_lv model cards (VGS_MAX to VSB_MAX), and a junction counts as forward biased above 0.5 V. The same model file states 1.5 V as the largest drain-source voltage, which no device reaches before another pair passes 1.6 V.
 
-| Corner | Band | Largest input within the limits | First over the limit at the next step | Largest input without forward bias |
-|---|---|---|---|---|
-| tt | 2.4 GHz | -20 dBm | M3, gate-bulk, 1.79 V at -15 dBm | -20 dBm |
-| tt | 5.2 GHz | -20 dBm | M2, drain-bulk, 1.83 V at -15 dBm | -5 dBm |
-| ff_cold | 2.4 GHz | -25 dBm | M3, gate-bulk, 1.73 V at -20 dBm | -20 dBm |
-| ff_cold | 5.2 GHz | -25 dBm | M2, drain-bulk, 1.75 V at -20 dBm | -5 dBm |
+| Corner | Mode | Band | Largest input within the limits | First over the limit at the next step | Largest input without forward bias |
+|---|---|---|---|---|---|
+| tt | high | 2.4 GHz | -20 dBm | M3, gate-bulk, 1.77 V at -15 dBm | -20 dBm |
+| tt | high | 5.2 GHz | -20 dBm | M2, drain-bulk, 1.80 V at -15 dBm | -20 dBm |
+| tt | low | 2.4 GHz | -15 dBm | M3, gate-bulk, 1.61 V at -10 dBm | -5 dBm |
+| tt | low | 5.2 GHz | -10 dBm | M2, drain-bulk, 1.67 V at -5 dBm | 0 dBm |
+| ff_cold | high | 2.4 GHz | -25 dBm | M3, gate-bulk, 1.73 V at -20 dBm | -20 dBm |
+| ff_cold | high | 5.2 GHz | -25 dBm | M2, drain-bulk, 1.74 V at -20 dBm | -20 dBm |
+| ff_cold | low | 2.4 GHz | -15 dBm | M3, gate-bulk, 1.81 V at -10 dBm | -10 dBm |
+| ff_cold | low | 5.2 GHz | -10 dBm | M2, drain-bulk, 1.74 V at -5 dBm | 0 dBm |
 
-D sits at VDD in DC, and both M3's gate and M2's drain follow it against a bulk at ground, so at 1.32 V only 0.28 V of swing at D is left before 1.6 V. The first junction to conduct is the on switch of the 5.2 GHz bank's largest bit, whose node swings below ground (0.57 V forward at -15 dBm and 2.4 GHz at tt). The bank switches' gates sit behind their own resistors and follow their channels, and the off switches of bank_lo see 1.65 V from gate to drain at -10 dBm and 2.4 GHz at tt. The largest inputs lie at or just above the input P1dB, so the limits are reached about where the gain compresses.
+D sits at VDD in DC, and both M3's gate and M2's drain follow it against a bulk at ground, so at 1.32 V only 0.28 V of swing at D is left before 1.6 V. Low gain lowers that swing by the step, which lifts the largest input by 5 to 15 dB. In high gain the first junction to conduct is the 5.2 GHz shunt's PMOS, whose drain and source sit on X and, behind the rppd, on D, with its NWell on VDD: both nodes rise above VDD with the tank's swing, and the junction passes 0.5 V at -15 dBm in both bands at tt (0.59 V). Before the shunts went in, the 5.2 GHz band kept its junctions below 0.5 V up to -5 dBm. In low gain no junction passes 0.5 V up to -5 dBm at 2.4 GHz and 0 dBm at 5.2 GHz at tt. The largest inputs in high gain lie at or just above the input P1dB, so the limits are reached about where the gain compresses.
 
 ## Wiring resistance
 
-The results table comes from a capacitance-only extraction, as CI signs off. `make rc` runs the same amplifier with the stage, both banks and the buffer extracted with resistance as well (signoff's extraction with parasitics = "rc" on a copy of the configuration), and once at tt with the kit's RF MOS model (rfmode=1, which adds gate resistance and non-quasi-static charge) on M1, M2 and M3. The run of 23 December 2026 (commit 0cdbba8) gives, at the codes the trim picked in each run:
+The results table comes from a capacitance-only extraction, as CI signs off. `make rc` runs the same amplifier with the stage, both banks and the buffer extracted with resistance as well (signoff's extraction with parasitics = "rc" on a copy of the configuration), and once at tt with the kit's RF MOS model (rfmode=1, which adds gate resistance and non-quasi-static charge) on M1, M2 and M3. The run of 23 December 2026 (circuits of commit 3533ff5, high gain) gives, at the codes the trim picked in each run:
 
 | Change from the capacitance-only extraction | S21, 2.4 GHz | S21, 5.2 GHz | NF, 2.4 GHz | NF, 5.2 GHz | S11, 2.4 GHz | S11, 5.2 GHz |
 |---|---|---|---|---|---|---|
-| wiring resistance, tt | -0.98 dB | -1.20 dB | +0.14 dB | +0.18 dB | -0.96 dB | -0.20 dB |
-| wiring resistance, ss_hot | -0.90 dB | -1.17 dB | +0.17 dB | +0.20 dB | -0.37 dB | -0.30 dB |
-| RF MOS model, tt | +0.29 dB | +0.47 dB | -0.04 dB | -0.04 dB | -3.50 dB | +0.80 dB |
+| wiring resistance, tt | -1.34 dB | -1.47 dB | +0.16 dB | +0.20 dB | -1.10 dB | -0.15 dB |
+| wiring resistance, ss_hot | -1.28 dB | -1.53 dB | +0.19 dB | +0.23 dB | -0.42 dB | -0.16 dB |
+| RF MOS model, tt | +0.30 dB | +0.46 dB | -0.04 dB | -0.04 dB | -3.47 dB | +0.80 dB |
 
-With wiring resistance the worst figures at ss_hot are S21 of 12.9 and 13.2 dB and NF of 4.06 and 4.10 dB, within the specification's limits and 0.1 dB over the 4 dB stretch target. Run one block at a time with resistance at tt (on the same blocks before both fixed MIMs were re-centred), the S21 loss at 2.4 and 5.2 GHz splits as 0.35 and 0.47 dB in the stage, 0.36 and 0.07 dB in bank_lo, 0.10 and 0.29 dB in bank_hi and 0.21 and 0.35 dB in the buffer. Magic's resistance extraction also writes elements of 1e15 ohm (58 in the stage, 14 and 19 in the banks, 8 in the buffer), which can open a path that carries signal, so the run is read beside the hand estimates of the design notes and is not a sign-off.
+With wiring resistance the worst figures at ss_hot are S21 of 12.5 and 12.5 dB and NF of 4.09 and 4.16 dB, within the specification's limits and 0.16 dB over the 4 dB stretch target. Before the gain-step shunts were drawn the same run gave -0.98 and -1.20 dB of S21 at tt, so the drawn shunts add about 0.3 dB to the resistive loss in each band. Magic's resistance extraction also writes elements of 1 Mohm or more, up to 1e15 ohm (58 in the stage, 47 and 21 in the banks, 8 in the buffer). The run is not a sign-off.
 
 ## Plots
 
@@ -194,30 +198,49 @@ The layout plots show each drawn block with its size and area:
 
 ## Linearity
 
-The IIP3 rows of the results table come from the model, which takes each device's second- and third-order coefficients from DC sweeps of the stage and the buffer and feeds them through the amplifier's own network at the tones, at their 50 MHz spacing and at twice the tone frequency. The follower sets the intercept in both bands. A transistor two-tone on the extracted amplifier checks it. It was run on 23 December 2026 by `make linearity` at all four corners (commit 0cdbba8, 104 ngspice runs in 18 min), at the codes that the trim picked (4 and 5 at tt, 2 and 3 at ss_hot and ss_cold, 6 and 7 at ff_cold), with tones 50 MHz apart at -40, -35 and -30 dBm each and 10 ns of settling before a 20 ns window. The third-order products rise by 3.00 to 3.27 dB per dB of input at every corner, band and step of level, and halving the time step with a tighter reltol moved them by 0.10 dB or less at tt. The table quotes the lower of the two products at -35 dBm a tone.
+The IIP3 rows of the results table come from the model, which takes each device's second- and third-order coefficients from DC sweeps of the stage and the buffer and feeds them through the amplifier's own network at the tones, at their 50 MHz spacing and at twice the tone frequency. The follower sets the intercept in both bands. A transistor two-tone on the extracted amplifier checks it. It was run on 23 December 2026 by `make linearity` at all four corners (circuits of commit 3533ff5, 141 ngspice runs in 53 min on 2 workers), at the codes that the trim picked (4 and 5 at tt, 2 and 3 at ss_hot, 2 and 4 at ss_cold, 6 and 7 at ff_cold), with tones 50 MHz apart at -40, -35 and -30 dBm each and 10 ns of settling before a 20 ns window. The third-order products rise by 3.01 to 3.26 dB per dB of input at every corner, band and step of level, and halving the time step with a tighter reltol moved them by 0.11 dB or less at tt. The table quotes the lower of the two products at -35 dBm a tone. Every figure of this section is in high gain unless it says low gain.
 
 | Figure | Band | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| IIP3, transistors | 2.4 GHz | -12.5 dBm | -11.0 dBm | -12.8 dBm | -13.9 dBm |
-| IIP3, model | 2.4 GHz | -13.6 dBm | -11.7 dBm | -13.4 dBm | -14.7 dBm |
-| IIP3, transistors | 5.2 GHz | -12.6 dBm | -12.0 dBm | -14.4 dBm | -13.3 dBm |
-| IIP3, model | 5.2 GHz | -13.3 dBm | -12.9 dBm | -15.3 dBm | -13.7 dBm |
-| Input P1dB, transistors | 2.4 GHz | -23.0 dBm | -21.3 dBm | -23.1 dBm | -24.3 dBm |
-| Input P1dB, transistors | 5.2 GHz | -22.1 dBm | -21.4 dBm | -23.7 dBm | -22.9 dBm |
-| Output P1dB, transistors | 2.4 GHz | -7.8 dBm | -8.5 dBm | -8.6 dBm | -7.1 dBm |
-| Output P1dB, transistors | 5.2 GHz | -7.3 dBm | -8.0 dBm | -8.1 dBm | -6.8 dBm |
+| IIP3, transistors | 2.4 GHz | -12.5 dBm | -11.0 dBm | -13.0 dBm | -13.8 dBm |
+| IIP3, model | 2.4 GHz | -13.6 dBm | -11.6 dBm | -13.3 dBm | -14.7 dBm |
+| IIP3, transistors | 5.2 GHz | -12.4 dBm | -11.7 dBm | -13.5 dBm | -12.9 dBm |
+| IIP3, model | 5.2 GHz | -13.0 dBm | -12.5 dBm | -14.0 dBm | -13.2 dBm |
+| Input P1dB, transistors | 2.4 GHz | -23.0 dBm | -21.2 dBm | -23.2 dBm | -24.3 dBm |
+| Input P1dB, transistors | 5.2 GHz | -21.9 dBm | -21.0 dBm | -23.3 dBm | -22.6 dBm |
+| Output P1dB, transistors | 2.4 GHz | -7.8 dBm | -8.4 dBm | -8.7 dBm | -7.1 dBm |
+| Output P1dB, transistors | 5.2 GHz | -7.3 dBm | -7.9 dBm | -8.4 dBm | -6.9 dBm |
 
-The model reads 0.4 to 1.0 dB below the transistors at every corner and band, so the IIP3 rows err on the safe side. Compression was found with one tone at band centre stepped up from -40 dBm. The buffer's sink-gate filter and the gate bias settle over tens of nanoseconds at large signal, so the gain still drifted by up to 0.0022 dB/ns at the compression point after 10 ns.
+The model reads 0.3 to 1.1 dB below the transistors at every corner and band, so the IIP3 rows err on the safe side. Compression was found with one tone at band centre stepped up from -40 dBm. The buffer's sink-gate filter and the gate bias settle over tens of nanoseconds at large signal, so the gain still drifted by up to 0.0023 dB/ns at the compression point after 10 ns. The stage's own gain to M2's drain has compressed by only 0.01 to 0.24 dB at the input P1dB, so the follower sets the compression.
 
 A strong 2.4 GHz signal compresses the 5.2 GHz band, since both share one path. With a -40 dBm tone at 5.2 GHz, the table gives the 5.2 GHz gain without a blocker and its change with one (same run):
 
 | 2.4 GHz blocker | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| none | 15.82 dB | 14.42 dB | 16.59 dB | 17.07 dB |
-| -30 dBm | -0.31 dB | -0.20 dB | -0.29 dB | -0.45 dB |
-| -25 dBm | -1.08 dB | -0.68 dB | -1.04 dB | -1.62 dB |
-| -20 dBm | -3.83 dB | -2.38 dB | -3.24 dB | -5.69 dB |
-| -15 dBm | -9.03 dB | -6.66 dB | -8.07 dB | -11.02 dB |
+| none | 15.56 dB | 14.05 dB | 15.93 dB | 16.76 dB |
+| -30 dBm | -0.31 dB | -0.20 dB | -0.33 dB | -0.45 dB |
+| -25 dBm | -1.08 dB | -0.65 dB | -1.15 dB | -1.63 dB |
+| -20 dBm | -3.81 dB | -2.30 dB | -3.51 dB | -5.64 dB |
+| -15 dBm | -8.88 dB | -6.45 dB | -8.69 dB | -10.75 dB |
+
+### Low gain
+
+The low-gain mode is meant for strong signals. The step lowers the swing at D, which lifts the follower's limit by about the step, while the stage's own compression stays. The same run gives, with GAIN low at the codes trimmed in high gain:
+
+| Figure | Band | tt | ss_hot |
+|---|---|---|---|
+| Small-signal gain | 2.4 GHz | 3.28 dB | 1.88 dB |
+| Small-signal gain | 5.2 GHz | 2.08 dB | 1.95 dB |
+| Input P1dB, transistors | 2.4 GHz | -10.0 dBm | -10.8 dBm |
+| Input P1dB, transistors | 5.2 GHz | -8.3 dBm | -9.1 dBm |
+| Rise over high gain's input P1dB | 2.4 GHz | 13.0 dB | 10.4 dB |
+| Rise over high gain's input P1dB | 5.2 GHz | 13.6 dB | 11.8 dB |
+| Stage's own input P1dB, gain to M2's drain | 2.4 GHz | -2.4 dBm | -4.9 dBm |
+| Stage's own input P1dB, gain to M2's drain | 5.2 GHz | above -2 dBm | above -2 dBm |
+| IIP3, model | 2.4 GHz | -2.9 dBm | -1.4 dBm |
+| IIP3, model | 5.2 GHz | -0.7 dBm | -0.5 dBm |
+
+The low-gain input P1dB lies 10.4 to 13.6 dB above high gain's, against at least 6 dB, and the follower still sets it: the stage's gain to M2's drain first rises by up to 0.8 dB with level at 2.4 GHz before it compresses near -2.4 dBm. With a -15 dBm blocker at 2.4 GHz, the 5.2 GHz gain in low gain changes by -0.55 dB at tt, against -8.88 dB in high gain and a 2 dB budget. The model's IIP3 in low gain comes from the model bench of the results run; no transistor two-tone was run in low gain.
 
 ## Caveats
 

@@ -240,6 +240,10 @@ The drawn shunts added about 263 fF to the 2.4 GHz tank (the PMOS junctions and 
 
 In low gain the 2.4 GHz tank is damped to a Q near 1, so the shape of S21 follows the stage's own transconductance. That peaks with the input network's resonance, which lies below the band on the extraction: at ss_hot the current in Ls is 2.1 dB larger at 2.2 GHz than at 2.4 GHz in low gain. The low-gain S21 peak sits at 2.14 to 2.18 GHz at the slow corners, and S21 at 2.4 GHz lies 1.71 dB (ss_hot) and 1.75 dB (ss_cold) below it, against 1 dB. A larger shunt resistance keeps more of the tank's selectivity but not enough: doubling the rppd gave 1.64 dB at ss_cold for 1.3 dB less step. With the schematic stage and every other block extracted the drop is 0.51 dB, so the extracted stage's input network sets it. The re-design of the input network for a match over the whole band moves that resonance up, and the row stays in `signoff/pending` until then.
 
+## Shunt PMOS junctions at large signal
+
+The shunts' PMOS devices have their NWell on VDD, and their drains and sources sit on tank nodes that swing about VDD. In high gain the 5.2 GHz shunt's junctions on X and, behind the rppd, on D pass 0.5 V of forward bias at -15 dBm in both bands at tt (0.59 V, `make ratings` of 23 December 2026), where before the shunts the 5.2 GHz band kept every junction below 0.5 V up to -5 dBm. The limits on the oxide (M3's gate and M2's drain following D) are still reached first, at -15 dBm, near the input P1dB, so the stated maximum input did not move, but the shunt is now the first device to conduct. Tying the NWell to the PMOS's own source would short one junction and leave the other to see the tank's swing, so the remedy belongs with the ratings work on the switch-node bias and the floating banks' common-mode swing.
+
 ## Settling compared with AC
 
 The settling bench first compared the tone gain 100 ns after GAIN toggles with the AC gain of the final mode. With a 10 ps step the transient read up to 0.38 dB below AC at 5.2 GHz at ss_cold on the extraction, most of the 0.5 dB limit, while a 4 ps step would have taken each run past 5 minutes. Each toggle run is now compared with a short run held in the final mode at the same step, which cancels the step's own error. The bench still prints the held runs against AC.
