@@ -236,9 +236,9 @@ def plot_sparameters(run):
 
 # S21 and S11 in both modes at tt
 
-def plot_modes(run):
+def plot_modes(run, gain_step_folder=GAIN_STEP_RUN):
     high_folder, codes = run.trimmed_run("sparam", "tt", "sparam")
-    gain_step = Run(GAIN_STEP_RUN, config=GAIN_STEP_CONFIG)
+    gain_step = Run(gain_step_folder, config=GAIN_STEP_CONFIG)
     low_folder, low_codes = gain_step.trimmed_run("gain_step", "tt", "sparam", gain=0)
     if low_codes != codes:
         raise RunError(f"the two runs trimmed tt to codes {codes} and {low_codes}")
@@ -692,7 +692,7 @@ def main(argv=None):
             written += paths
         for name in PLOTS:
             if name in chosen:
-                written += PLOTS[name](run)
+                written += plot_modes(run, args.gain_step_run) if name == "modes" else PLOTS[name](run)
     except (RunError, kit.BenchError, trim.TrimError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
