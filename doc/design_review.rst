@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 Review of the drawn core
 ------------------------
 
-Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0cdbba8), ``make rc``, ``make ratings`` and the noise_parameters bench of the same commit, and the hand estimates of the design notes.
+Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0cdbba8), ``make rc``, ``make ratings`` and the noise_parameters bench of the same commit, and the hand estimates of the design notes. The statuses of R4-9, R4-13 and R4-14 come from the runs of the gain step, each named in its row.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ CI extracts capacitance only, so the layouts keep their wiring resistance small 
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` on 23 December 2026 (commit 3533ff5 with the pending list of the next commit, SIGNOFF PASS; later commits change documents, plots and the settling bench only), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone of commit 0472386 on 24 December 2026 (SIGNOFF PASS; later commits change documents only), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The untrimmed peak error, which the specification asks to be reported, is 0.84 %
 
 ### Low gain
 
-With GAIN low, `signoff run signoff/lna_gain_step.toml` holds the mode on the same extracted blocks and benches, at the codes that the trim picks in high gain. Its limits are the project's own. The datasheet gives every row at every corner.
+With GAIN low, `signoff run signoff/lna_gain_step.toml` of the same CI run holds the mode on the same extracted blocks and benches, at the codes that the trim picks in high gain. Its limits are the project's own. The datasheet gives every row at every corner.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
@@ -92,7 +92,7 @@ In low gain the input P1dB is -10.0 and -8.3 dBm at tt and -10.8 and -9.1 dBm at
 
 ### Design figures
 
-These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt`, same commit) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
+These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt` on 23 December 2026, same circuits) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
 
 With the wiring's resistance extracted as well (`make rc`, 23 December 2026), S21 falls by 1.3 to 1.5 dB and NF rises by 0.16 to 0.23 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.16 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in high gain and -15 and -10 dBm at 2.4 and 5.2 GHz in low gain (`make ratings`), set by M3's gate and M2's drain following D against a grounded bulk.
 
@@ -121,9 +121,9 @@ signoff run signoff/lna_stage.toml
 signoff sim signoff/lna.toml sparam --corner tt --samples 0
 ```
 
-These targets stay outside CI. `make crossings` runs the crossings of process, passives, supply, temperature and reference current, and `make resize` the stage sweep on the whole amplifier (`python3 -m lna.resize --records` writes the re-size records, judged on the specification's limits at every corner, to `doc/resize_sweep.csv`). `make linearity` runs the transistor two-tone, compression and blocker transients at every corner (about 20 minutes on 4 workers), `make ratings` the device voltages under a rising tone at tt and ff_cold (about 14 minutes), `make rc` the amplifier with wiring resistance and with the RF MOS model beside the capacitance-only extraction (about 3 minutes), and `make rfcmim` the amplifier with the kit's RF MIM model on the RF-path capacitors. `make law` fits the trim's tank law with the model on the extracted blocks at tt and rewrites `lna/tank_law.json`. `make plots` draws the datasheet's plots and its results table from the last `signoff run signoff/lna.toml`.
+These targets stay outside CI. `make crossings` runs the crossings of process, passives, supply, temperature and reference current, and `make resize` the stage sweep on the whole amplifier (`python3 -m lna.resize --records` writes the re-size records, judged on the specification's limits at every corner, to `doc/resize_sweep.csv`). `make linearity` runs the transistor two-tone, compression and blocker transients at every corner in high gain and the compression and blocker transients in low gain at tt and ss_hot (53 minutes on 2 workers), `make ratings` the device voltages under a rising tone at tt and ff_cold in both modes (29 minutes on 2 workers), `make rc` the amplifier with wiring resistance and with the RF MOS model beside the capacitance-only extraction (about 3 minutes), and `make rfcmim` the amplifier with the kit's RF MIM model on the RF-path capacitors. `make law` fits the trim's tank law with the model on the extracted blocks at tt and rewrites `lna/tank_law.json`. `make plots` draws the datasheet's plots and its two results tables from the last `signoff run signoff/lna.toml` and `signoff run signoff/lna_gain_step.toml`.
 
-The project needs ngspice, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine (it is not part of this repository). Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/lna.toml` and each block's own configuration end in SIGNOFF PASS.
+The project needs ngspice, KLayout with its Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the build machine (it is not part of this repository). Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/lna.toml` and each block's own configuration end in SIGNOFF PASS. The run of `signoff/lna_gain_step.toml` ends in SIGNOFF OPEN, because its 2.4 GHz flatness row is unmet at the slow corners and stands in `signoff/pending`, so the low-gain mode is not signed off.
 
 ## Working on a block
 
