@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit
-from .bench import BANDS
+from .bench import BANDS, MODES
 from .linearity import Corner, amplitude, command_line, corner_arguments, netlist_text, table
 from .kit import BenchError
 from .trim import TrimError
@@ -22,8 +22,6 @@ from .views import EXTRACTED
 BUILD = kit.ROOT / "build" / "ratings"
 DECK = "ratings.sp"
 CORNERS = ("tt", "ff_cold")
-# the GAIN level of each mode, both at the codes that the trim picks in high gain
-MODES = {"high": 1, "low": 0}
 LEVELS = (-30.0, -25.0, -20.0, -15.0, -10.0, -5.0, 0.0)
 WORKERS = 3
 

@@ -258,4 +258,12 @@ The shunted 2.4 GHz tank has no impedance peak at D inside its window, so the ta
 
 Solved from Magic's resistance extraction of the banks, the shunt's wiring reads 0.53 ohm from N to the rppd in bank_lo and 1.69 ohm between the rppd and the PMOS in bank_hi, over the 0.5 and 1.5 ohm the layout was drawn for. Most of it is how Magic lumps the devices' terminals: each rppd head's contact bar becomes one resistor at its centre (0.21 and 0.65 ohm a head, about what the kit's rppd model already holds for its heads), and each PMOS finger's terminal sits at one end contact of its Metal1 strip, about 3 ohm a strip, although the strip is contacted along its length. Without those terminal resistors the wiring is 0.45 and 0.80 ohm. The bank benches on the rc extraction read the shunts 1 to 3 ohm above the capacitance-only figures, within the shunt rows' limits.
 
+| Shunt connection, bank_lo then bank_hi | Solved from the rc netlist | Without the terminal resistors | Budget |
+|---|---|---|---|
+| N strip to the rppd | 0.53 ohm; 1.13 ohm | 0.31 ohm; 0.47 ohm | 0.5 ohm; 1.5 ohm |
+| rppd to the PMOS (node sh) | 0.45 ohm; 1.69 ohm | 0.18 ohm; 0.35 ohm | |
+| PMOS to the P strip | 0.38 ohm; 1.00 ohm | 0.25 ohm; 0.39 ohm | |
+
+The figures are port-to-terminal resistances solved with a nodal solve of Magic's rc extraction of each bank, 1 A split equally over the PMOS fingers. The shunt's straps were sized for 5 mA (bank_lo) and 2 mA (bank_hi) of RF current in low gain, which puts 0.036 and 0.067 mA on a Via1 cut (0.4 mA limit) and at most 0.19 and 0.25 mA on a Metal1 strip (0.36 mA for Metal1 under 0.36 um). The PMOS's NWell tie to VDD was not solved.
+
 Two layout faults were met on the way. In bank_hi, N's Via1 on the rppd head first reached into the column of the VDD riser (M2.c1), so the rppd moved clear of it. Running the PMOS's sh strips on Metal1 to their bar would have put both fingers' current into one narrow inner strip, over the 0.36 mA that the process specification allows a Metal1 line under 0.36 um, so that extension is drawn only where each strip carries less (bank_lo), and bank_hi takes the strips up through their vias instead.
