@@ -92,7 +92,7 @@ In low gain the input P1dB is -10.0 and -8.3 dBm at tt and -10.8 and -9.1 dBm at
 
 ### Design figures
 
-These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt` on 23 December 2026, same circuits) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
+These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance with 0.2 nH down-bonds, but not with 0.5 nH down-bonds. From 1 to 15 GHz mu stays at 2.32 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt` on 23 December 2026, same circuits) are NFmin 1.96 dB, Rn 39.7 ohm and Gamma_opt 0.55 at 4 degrees at 2.4 GHz, and NFmin 3.24 dB, Rn 26.8 ohm and Gamma_opt 0.18 at 38 degrees at 5.2 GHz, so NF with 50 ohm lies 1.00 dB and 0.11 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current are in the crossings document (`doc/crossings.md`), and every one meets the specification's limits (run before the gain step went in).
 
 With the wiring's resistance extracted as well (`make rc`, 23 December 2026), S21 falls by 1.3 to 1.5 dB and NF rises by 0.16 to 0.23 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.16 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in high gain and -15 and -10 dBm at 2.4 and 5.2 GHz in low gain (`make ratings`), set by M3's gate and M2's drain following D against a grounded bulk.
 

@@ -33,7 +33,7 @@ The six drawn blocks take 77,330 um2 (lna_stage 7,890, lna_bank_lo 31,348, lna_b
 | Trim code of each bank | 0 | 4 | 7 | |
 | GAIN, low gain and high gain | 0 | | VDD | V |
 
-Every bench feeds VDD from the bench supply through the package's bond wire of 1 nH and 0.2 ohm, and puts each of the IP's two grounds behind 0.2 nH and 0.05 ohm of down-bonds. Both ports and Ls return to the board's ground apart from them. The decoupling inside the IP is damped for this package, and the amplifier stays unconditionally stable with twice the bond wire's inductance and with 0.5 nH in each down-bond (the sparam bench prints both, and the results table gives the second as the row mu with 0.5 nH of ground). Each ground must have its own down-bonds. With one ground for every block behind 0.5 nH, mu falls to 0.66 near 5.5 GHz at tt.
+Every bench feeds VDD from the bench supply through the package's bond wire of 1 nH and 0.2 ohm, and puts each of the IP's two grounds behind 0.2 nH and 0.05 ohm of down-bonds. Both ports and Ls return to the board's ground apart from them. The decoupling inside the IP is damped for this package, and the amplifier stays unconditionally stable with twice the bond wire's inductance while the down-bonds are 0.2 nH, and with 0.5 nH in each down-bond while the bond wire is 1 nH (the sparam bench prints both, and the results table gives the second as the row mu with 0.5 nH of ground). With both, 2 nH of bond wire and 0.5 nH down-bonds, it fails at ff_cold (mu below 1 in the 5.2 GHz band). Each ground must have its own down-bonds. With one ground for every block behind 0.5 nH, mu falls to 0.66 near 5.5 GHz at tt.
 
 The benches drive the trim pins straight from 0 V or VDD. Each switch gate sits behind a 49 kohm rppd inside its bank, so the gate's RF termination is the bank's own and the pins' driver does not matter: at code 4 and tt, driving the pins from 1 Mohm instead of from 1 mohm moves neither peak nor S21 by more than the rows trim_driver_peak and trim_driver_s21 of the results table show. The gates settle within 1 % in 0.4 us after a pin toggles.
 
