@@ -23,6 +23,10 @@ BENCHES = ROOT / "benches"
 LEAF_CELLS = ("lna_bias", "lna_stage", "lna_bank_lo", "lna_bank_hi", "lna_buffer", "lna_decap")
 BANDS = {"2g4": 2.4e9, "5g2": 5.2e9}
 
+# WLAN channels of each band, and the coarsest grid on which a band's worst point is read
+BAND_EDGES = {"2g4": (2.400e9, 2.4835e9), "5g2": (5.150e9, 5.350e9)}
+BAND_STEP = 10e6
+
 def read_sparameters(path):
     """Frequency, S11, S12, S21 and S22 from the sparam bench's data file."""
     frequency, *parts = read_columns(path, 9)
@@ -120,13 +124,45 @@ def at(frequency, values, wanted):
     return np.interp(wanted, frequency, values.real) + 1j * np.interp(wanted, frequency, values.imag)
 
 
-def figures_sparam(session):
-    codes = session.trimmed().codes
-    frequency, s11, s12, s21, s22 = session.sparameters(*codes)
+def band_worst(frequency, values, band):
+    """The largest value over one band and the frequency where it falls. The sweep must run from the
+    band's lower edge to its upper edge on rising steps of BAND_STEP or less."""
+    low, high = BAND_EDGES[band]
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape or frequency.size < 2:
+        raise BenchError(f"the {band} band sweep needs one value at each of two or more frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise BenchError(f"the {band} band sweep holds a value that is not finite")
+    if abs(frequency[0] - low) > 1e3 or abs(frequency[-1] - high) > 1e3:
+        raise BenchError(f"the {band} band sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz, "
+                         f"not from {low / 1e9:g} to {high / 1e9:g} GHz")
+    step = np.diff(frequency)
+    if np.any(step <= 0) or np.max(step) > BAND_STEP * (1 + 1e-9):
+        raise BenchError(f"the {band} band sweep does not rise in steps of {BAND_STEP / 1e6:g} MHz or less")
+    index = int(np.argmax(values))
+    return float(values[index]), float(frequency[index])
+
+
+def match_figures(folder, tag=""):
+    """S11 in dB at each band centre from a sparam run's main sweep, and its worst over each band
+    from the run's band sweeps, with where it falls."""
+    frequency, s11, *_ = read_sparameters(Path(folder) / "sparam.dat")
     found = {}
     for band, centre in BANDS.items():
+        found[f"s11{tag}_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
+        grid, real, imaginary, *_ = read_columns(Path(folder) / f"sparam_{band}.dat", 5)
+        worst_db, where = band_worst(grid, rf.db20(real + 1j * imaginary), band)
+        found[f"s11{tag}_band_{band}_db"], found[f"s11{tag}_band_{band}_ghz"] = worst_db, where / 1e9
+    return found
+
+
+def figures_sparam(session):
+    codes = session.trimmed().codes
+    folder = session.run("sparam.sp", code_lo=codes[0], code_hi=codes[1])
+    frequency, s11, s12, s21, s22 = read_sparameters(folder / "sparam.dat")
+    found = match_figures(folder)
+    for band, centre in BANDS.items():
         found[f"s21_{band}_db"] = rf.db20(at(frequency, s21, centre))
-        found[f"s11_{band}_db"] = rf.db20(at(frequency, s11, centre))
     mu = rf.mu_factor(s11, s12, s21, s22)
     found["mu_min"] = float(np.min(mu))
     found["mu_min_inband"] = float(np.min(mu[frequency >= 1e9]))
@@ -143,13 +179,14 @@ def figures_sparam(session):
 
 def figures_noise(session):
     codes = session.trimmed().codes
-    found = {f"nf_{band}_db": value for band, value in noise_figures(session, codes).items()}
+    found = noise_figures(session, codes)
     found["code_lo"], found["code_hi"] = codes
     return found
 
 
-def noise_figures(session, codes, **params):
-    """NF in dB at each band centre from the noise deck at codes."""
+def noise_figures(session, codes, tag="", **params):
+    """NF in dB at each band centre from the noise deck at codes, and its worst over each band from
+    the deck's band sweeps, with where it falls."""
     folder = session.run("noise.sp", code_lo=codes[0], code_hi=codes[1], **params)
     frequency, input_noise = read_columns(folder / "noise.dat", 2)
     found = {}
@@ -157,7 +194,10 @@ def noise_figures(session, codes, **params):
         index = int(np.argmin(np.abs(frequency - centre)))
         if abs(frequency[index] - centre) > 1e6:
             raise BenchError(f"the noise sweep has no point at {centre:g} Hz")
-        found[band] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
+        found[f"nf{tag}_{band}_db"] = float(rf.noise_figure_db(input_noise[index] ** 2, 1.0))
+        grid, band_noise = read_columns(folder / f"noise_{band}.dat", 2)
+        worst_db, where = band_worst(grid, rf.noise_figure_db(band_noise**2, 1.0), band)
+        found[f"nf{tag}_band_{band}_db"], found[f"nf{tag}_band_{band}_ghz"] = worst_db, where / 1e9
     return found
 
 
@@ -401,15 +441,15 @@ def figures_gain_step(session):
         found[f"s21_low_peak_{band}_db"] = low_gains[band] + drops[band]
         found[f"flat_{band}_db"] = drops[band]
 
-    frequency, s11, s12, s21, s22 = session.sparameters(*codes, gain=0)
-    for band, centre in BANDS.items():
-        found[f"s11_low_{band}_db"] = float(rf.db20(at(frequency, s11, centre)))
+    folder = session.run("sparam.sp", code_lo=codes[0], code_hi=codes[1], gain=0)
+    frequency, s11, s12, s21, s22 = read_sparameters(folder / "sparam.dat")
+    found |= match_figures(folder, "_low")
     found["mu_low"] = float(np.min(rf.mu_factor(s11, s12, s21, s22)))
 
     # design figures: 0.5 nH in the IP's down-bonds, and the noise figure
     frequency, *parameters = session.sparameters(*codes, gain=0, lground="0.5n")
     found["mu_low_ground_0n5"] = float(np.min(rf.mu_factor(*parameters)))
-    found |= {f"nf_low_{band}_db": value for band, value in noise_figures(session, codes, gain=0).items()}
+    found |= noise_figures(session, codes, "_low", gain=0)
     found["code_lo"], found["code_hi"] = codes
     return found
 

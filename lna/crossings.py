@@ -21,6 +21,12 @@ CROSSINGS = {
     "ff_cold_iref110": ("ff", 1.32, -40, "bcs", 110e-6),
 }
 
+# Supply and temperature at both ends of their ranges for each process, passives paired with the
+# transistors as the corners pair them
+PAIRED = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+CROSSINGS |= {f"{process}_{round(vdd * 100)}_{'cold' if temp < 0 else 'hot'}": (process, vdd, temp, passives, 100e-6)
+              for process, passives in PAIRED.items() for vdd in (1.08, 1.32) for temp in (-40, 85)}
+
 # block bench, the figures it is read for, and the limit each must hold (a block budget, or the specification's)
 BLOCK_BENCHES = {
     "bias_dc.sp": {"istg_error_pct": (-5, 5), "ibuf_error_pct": (-5, 5)},
@@ -34,7 +40,8 @@ BANK_CODE = 7
 
 AMPLIFIER = {
     "s21_2g4_db": (9, None), "s21_5g2_db": (9, None), "s11_2g4_db": (None, -7), "s11_5g2_db": (None, -7),
-    "mu_min": (1, None), "nf_2g4_db": (None, 5), "nf_5g2_db": (None, 5),
+    "s11_band_2g4_db": (None, -7), "s11_band_5g2_db": (None, -7),
+    "mu_min": (1, None), "nf_2g4_db": (None, 5), "nf_5g2_db": (None, 5), "nf_band_2g4_db": (None, 5), "nf_band_5g2_db": (None, 5),
     "peak_error_2g4_pct": (None, 3), "peak_error_5g2_pct": (None, 3),
 }
 

@@ -221,20 +221,37 @@ def test_gain_step_figures_on_made_up_runs(tmp_path, monkeypatch):
     sp_frequency = np.linspace(0.1e9, 15e9, 299)
     s11 = np.where(sp_frequency < trim.SPLIT, 0.3, 0.2) + 0j
     s12 = np.full(sp_frequency.size, 0.01 + 0j)
+    s21 = np.full(sp_frequency.size, 2.0 + 0j)
+    # S11 over each band rises from its centre value to 0.35 and 0.25 at the upper edge
+    band_s11 = {"2g4": (2.4e9, 2.4835e9, 18, 0.3, 0.35), "5g2": (5.15e9, 5.35e9, 41, 0.2, 0.25)}
 
     def sparameters(code_lo, code_hi, **params):
-        assert params["gain"] == 0
-        s21 = np.full(sp_frequency.size, 2.0 + 0j)
-        return sp_frequency, s11, s12, s21, np.full(sp_frequency.size, 0.1 + 0j) if "lground" in params else s11
+        assert params == {"gain": 0, "lground": "0.5n"}
+        return sp_frequency, s11, s12, s21, np.full(sp_frequency.size, 0.1 + 0j)
 
     def run(deck, **params):
-        assert deck == "noise.sp" and params["gain"] == 0
-        folder = tmp_path / "noise"
+        assert params["gain"] == 0 and (params["code_lo"], params["code_hi"]) == (3, 5)
+        folder = tmp_path / deck.removesuffix(".sp")
         folder.mkdir(exist_ok=True)
-        noise_frequency = np.linspace(2.4e9, 5.2e9, 29)
-        # 4 k T0 50 of input noise is 3 dB
+        if deck == "sparam.sp":
+            parts = [sp_frequency] + [part for s in (s11, s12, s21, s11) for part in (s.real, s.imag)]
+            np.savetxt(folder / "sparam.dat", np.column_stack(parts), header="f s", comments="")
+            for band, (low, high, points, start, stop) in band_s11.items():
+                grid = np.linspace(low, high, points)
+                values = np.linspace(start, stop, points)
+                np.savetxt(folder / f"sparam_{band}.dat", np.column_stack([grid, values, 0 * grid, 2 + 0 * grid, 0 * grid]),
+                           header="f s", comments="")
+            return folder
+        assert deck == "noise.sp"
+        # 4 k T0 50 of input noise is 3 dB, twice that 4.77 dB
         level = math.sqrt(4 * rf.BOLTZMANN * rf.T0 * 50)
+        noise_frequency = np.linspace(2.4e9, 5.2e9, 29)
         np.savetxt(folder / "noise.dat", np.column_stack([noise_frequency, np.full(29, level)]), header="f n", comments="")
+        for band, (low, high, points, _, _) in band_s11.items():
+            grid = np.linspace(low, high, points)
+            values = np.full(points, level)
+            values[1] = level * math.sqrt(2)
+            np.savetxt(folder / f"noise_{band}.dat", np.column_stack([grid, values]), header="f n", comments="")
         return folder
 
     monkeypatch.setattr(session, "sparameters", sparameters)
@@ -244,9 +261,13 @@ def test_gain_step_figures_on_made_up_runs(tmp_path, monkeypatch):
     assert found["step_5g2_db"] == pytest.approx(20.0, abs=1e-3)
     assert found["flat_2g4_db"] == pytest.approx(0.0, abs=1e-9) and found["flat_5g2_db"] == pytest.approx(0.0, abs=1e-9)
     assert found["s11_low_2g4_db"] == pytest.approx(rf.db20(0.3)) and found["s11_low_5g2_db"] == pytest.approx(rf.db20(0.2))
-    assert found["mu_low"] == pytest.approx(float(np.min(rf.mu_factor(s11, s12, np.full(299, 2.0), s11))))
+    assert found["s11_low_band_2g4_db"] == pytest.approx(rf.db20(0.35)) and found["s11_low_band_5g2_db"] == pytest.approx(rf.db20(0.25))
+    assert found["s11_low_band_2g4_ghz"] == pytest.approx(2.4835) and found["s11_low_band_5g2_ghz"] == pytest.approx(5.35)
+    assert found["mu_low"] == pytest.approx(float(np.min(rf.mu_factor(s11, s12, s21, s11))))
     assert found["mu_low_ground_0n5"] != found["mu_low"]
     assert found["nf_low_2g4_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert found["nf_low_band_2g4_db"] == pytest.approx(10 * math.log10(3), abs=1e-6)
+    assert found["nf_low_band_5g2_ghz"] == pytest.approx(5.155)
     assert (found["code_lo"], found["code_hi"]) == (3, 5)
 
 
