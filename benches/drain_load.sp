@@ -3,7 +3,7 @@
 .include ../cells/lna_bias.spice
 .include ../cells/lna_stage.spice
 .include ../cells/lna_buffer.spice
-.param lg=4.26n l3=3.70n ls=0.174n
+.param lg=4.1n l3=3.0n ls=0.174n
 
 * supplies, the bench's 100 uA reference sink and the mirror
 vdd vdd 0 {vdd}

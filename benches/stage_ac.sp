@@ -2,7 +2,7 @@ Gain stage input match, transconductance and noise figure per band
 
 .include ../cells/ind_q10.spice
 .include ../cells/lna_stage.spice
-.param lg=4.26n l3=3.70n ls=0.174n
+.param lg=4.1n l3=3.0n ls=0.174n
 
 * tank stand-in at D, one ideal parallel RLC tuned with the stage's own drain capacitance
 .param fband=2.4e9 rtank=130 ctank=180f cdrain=200f

@@ -2,7 +2,7 @@ Gain stage operating point and drain capacitance
 
 .include ../cells/ind_q10.spice
 .include ../cells/lna_stage.spice
-.param lg=4.26n l3=3.70n ls=0.174n
+.param lg=4.1n l3=3.0n ls=0.174n
 
 * supplies and the bias block's 100 uA copy
 vdd vdd 0 {vdd}

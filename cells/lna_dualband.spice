@@ -1,6 +1,6 @@
 * Concurrent 2.4/5.2 GHz LNA, top level with the off-core inductors and wire estimates
 .subckt lna_dualband RFIN RFOUT IREF TRIM_LO0 TRIM_LO1 TRIM_LO2 TRIM_HI0 TRIM_HI1 TRIM_HI2 GAIN VDD VSS VSS_STAGE VSS_LS
-+ lg=4.26n l3=3.70n ls=0.174n l1=0.85n l2=1.1n
++ lg=4.1n l3=3.0n ls=0.174n l1=0.85n l2=1.1n
 
 * blocks
 xbias IREF ISTG_BIAS IBUF_BIAS VDD_BUFFER VSS lna_bias

@@ -45,8 +45,9 @@ xcex G S cap_cmim w=6.25u l=6.25u
 * input DC block, 4 pF so that its reactance is small in both bands, bottom plate on RFIN
 xcc1 A RFIN cap_cmim w=51.6u l=51.6u
 
-* parallel capacitor of the L3 tank, 0.63 pF, bottom plate on B
-xc3 G B cap_cmim w=20.4u l=20.4u
+* Parallel capacitor of the L3 tank, 0.73 pF, bottom plate on B. With 3.0 nH it resonates near
+* 3.4 GHz, which puts both input resonances inside their WLAN bands from ss to ff.
+xc3 G B cap_cmim w=22u l=22u
 
 
 .ends lna_stage

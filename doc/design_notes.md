@@ -153,15 +153,17 @@ The first drawing fed M1's gate through single vias (about 43 and 71 ohm from G 
 
 | Connection | Cont | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | Estimate | Budget |
 |---|---|---|---|---|---|---|---|---|---|
-| G port to every M1 finger, fingers in parallel | 284 | 236 | 500 | 500 | 500 | 138 | 13 | 0.33 ohm | 1 ohm |
+| G port to every M1 finger, fingers in parallel | 284 | 236 | 500 | 500 | 500 | 138 | 14 | 0.33 ohm | 1 ohm |
 | C3's top plate to the M1 fingers | 284 | 236 | 500 | 500 | 500 | 138 | | under 0.55 ohm | 1 ohm |
 | S, M1's sources to the S port (Ls) | 300 | 250 | 250 | 408 | 408 | 207 | 58 | 0.248 ohm | 0.3 ohm |
 | A, Cc1's top plate to the A port | | | | | | | 12 | 0.10 ohm | 0.5 ohm |
-| B, C3's bottom plate to the B port | | | | | | 80 | 16 | 0.16 ohm | 0.5 ohm |
-| C3 branch, C3's top plate to the G port | | | | | | | 13 | 0.11 ohm | 0.5 ohm |
+| B, C3's bottom plate to the B port | | | | | | 88 | 18 | 0.15 ohm | 0.5 ohm |
+| C3 branch, C3's top plate to the G port | | | | | | | 14 | 0.11 ohm | 0.5 ohm |
 | RFIN, Cc1's bottom plate to the RFIN port | | | | | | 52 | 12 | 0.22 ohm | |
 | M2's gate bar to the VDD port | 342 | 284 | 142 | 230 | | | | 0.35 ohm | 2 ohm |
 | M2's gate bar through the 12 pF MOS capacitor to VSS_STAGE | 80 | 80 | 80 | | | | | 0.86 ohm, so 5.5, 2.7 and 2.3 ohm at 2.4, 5.2 and 6 GHz | 2 ohm |
+
+C3 was redrawn at 22 um for the match over the whole WLAN bands, and the nets on its plates were solved again from Magic's resistance extraction of the stage (`make rc` of 24 December 2026), by a nodal solve of each net with 1 A into the port, split equally over the terminals. B solves to 0.15 ohm and the C3 branch to 0.11 ohm against their 0.5 ohm, G to every M1 finger to 0.72 ohm and C3's top plate to the fingers to 0.65 ohm against 1 ohm. Magic lumps each MIM plate into one terminal, so the plates' own spreading resistance is not in these figures.
 
 The cascode gate's capacitor is 40 fingers of 24 x 1 um under M2, and its channel adds R_sq L / (12 W) a finger, 0.34 ohm for the 40. At 6 GHz its reactance of 2.2 ohm alone already exceeds the 2 ohm budget read as an impedance. The tie to VDD (0.35 ohm) and the IP's decap behind VDD sit in parallel with it, so M2's gate sees less than either. Meeting 2 ohm on the capacitor alone at 6 GHz would take about 14.5 pF, some 330 um2 more.
 
@@ -238,7 +240,13 @@ The drawn shunts added about 263 fF to the 2.4 GHz tank (the PMOS junctions and 
 
 ## Low-gain flatness at 2.4 GHz
 
-In low gain the 2.4 GHz tank is damped to a Q near 1, so the shape of S21 follows the stage's own transconductance. That peaks with the input network's resonance, which lies below the band on the extraction: at ss_hot the current in Ls is 2.1 dB larger at 2.2 GHz than at 2.4 GHz in low gain. The low-gain S21 peak sits at 2.14 to 2.18 GHz at the slow corners, and S21 at 2.4 GHz lies 1.71 dB (ss_hot) and 1.75 dB (ss_cold) below it, against 1 dB. A larger shunt resistance keeps more of the tank's selectivity but not enough: doubling the rppd gave 1.64 dB at ss_cold for 1.3 dB less step. With the schematic stage and every other block extracted the drop is 0.51 dB, so the extracted stage's input network sets it. The re-design of the input network for a match over the whole band moves that resonance up, and the row stays in `signoff/pending` until then.
+In low gain the 2.4 GHz tank is damped to a Q near 1, so the shape of S21 follows the stage's own transconductance. That peaks with the input network's resonance, which lies below the band on the extraction: at ss_hot the current in Ls is 2.1 dB larger at 2.2 GHz than at 2.4 GHz in low gain. The low-gain S21 peak sits at 2.14 to 2.18 GHz at the slow corners, and S21 at 2.4 GHz lies 1.71 dB (ss_hot) and 1.75 dB (ss_cold) below it, against 1 dB. A larger shunt resistance keeps more of the tank's selectivity but not enough: doubling the rppd gave 1.64 dB at ss_cold for 1.3 dB less step. With the schematic stage and every other block extracted the drop is 0.51 dB, so the extracted stage's input network sets it. The re-tune of the input network for a match over the whole band (next entry) moved that resonance into the band, and the drop is now 0.48 dB at ss_cold, so the row is met.
+
+## Input match narrower than the WLAN band
+
+The sparam bench read S11 only at 2.400 and 5.200 GHz. 2.400 GHz is the lower edge of the 2.4 GHz WLAN band, and the input was inductive across the whole band at every corner, so the lower input resonance of Lg, L3 and C3 sat below the band, where the lower edge looks its best. Read over the whole band on a 4.9 MHz grid, the worst S11 was -7.89 dB at tt and -5.73 and -5.49 dB at ss_hot and ss_cold, all at 2.4835 GHz (extracted, trimmed codes). The wcs capacitors of the slow corners pull the resonance further down, and no trim code helps, since the banks sit behind the cascode. The sparam and noise benches now read the worst S11 and NF over 2.400 to 2.4835 GHz and 5.150 to 5.350 GHz as well.
+
+We then mapped the worst band S11 of the extracted amplifier at its trimmed codes against Lg, L3 and C3, at the four corners and at ss with 1.32 V at both temperatures. L3 alone (3.4 nH) gave -8.4 dB at ss_cold but took the 5.2 GHz band to -8.9 dB at ff_cold. Lg and L3 together with C3 held at 0.63 pF balanced the two bands at about -10.6 dB (Lg 4.6 nH, L3 3.15 nH), but the larger Lg's series loss took NF at 5.2 GHz to 4.19 dB at ss_hot, past the 4 dB stretch. A larger C3 lowers the L3 tank's impedance, and with it the tank's loss, at both bands, so Lg can stay near where it was. With C3 at 0.73 pF (22 um), Lg 4.1 nH and L3 3.0 nH the worst band S11 is -12.0 dB (2.4 GHz, ss_cold) and -10.9 dB (5.2 GHz, ff_cold), NF falls at both band centres at every corner, and S21 rises at ss_hot. The stage was redrawn with the larger C3 (DRC and LVS clean), and the tank law, fitted again, did not change.
 
 ## Shunt PMOS junctions at large signal
 
