@@ -46,7 +46,8 @@ xcex G S cap_cmim w=6.25u l=6.25u
 xcc1 A RFIN cap_cmim w=51.6u l=51.6u
 
 * Parallel capacitor of the L3 tank, 0.73 pF, bottom plate on B. With 3.0 nH it resonates near
-* 3.4 GHz, which puts both input resonances inside their WLAN bands from ss to ff.
+* 3.4 GHz, which centres both input resonances in their WLAN bands at tt and keeps S11 under
+* -10 dB over both whole bands from ss to ff.
 xc3 G B cap_cmim w=22u l=22u
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9), and a second table those of the review of the drawn core (R4-1 to R4-16). The status of the first two parts is as of the landing of the model, the trim law taken from it and the datasheet, with figures from the extraction of all six leaf blocks with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The drawn core has since been made RF-grade, and its figures are in the second table. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand. The table keeps each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. The second part of the table holds the findings of the review of the first landing (R3-1 to R3-9), and a second table those of the review of the drawn core (R4-1 to R4-16), with R5-10 of the review of the RF-grade core. The status of the first two parts is as of the landing of the model, the trim law taken from it and the datasheet, with figures from the extraction of all six leaf blocks with the top level's wire estimates and the package, from ``signoff run signoff/lna.toml`` on 23 December 2026. The drawn core has since been made RF-grade, and its figures are in the second table. The worst corner of a row is one of tt, ss_hot, ss_cold and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - Steering in the cascode costs 0.7 dB at 5.2 GHz, and one shunt at D gives unequal steps.
      - medium
      - One PMOS shunt per tank, as a unit of each bank.
-     - Drawn in both banks (17 ohm across the 2.4 GHz tank, 75 ohm across the 5.2 GHz tank). ``signoff run signoff/lna_gain_step.toml`` gives steps of 11.9 to 13.7 dB and 12.0 to 15.1 dB over the corners. In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) at 5.2 GHz against the 0.3 dB budget, and the 2.4 GHz low-gain flatness misses at the slow corners; both stand in ``signoff/pending``. Met except those two.
+     - Drawn in both banks (17 ohm across the 2.4 GHz tank, 75 ohm across the 5.2 GHz tank). ``signoff run signoff/lna_gain_step.toml`` of 24 December 2026 (commit ef21b5b) gives steps of 12.0 to 13.8 dB and 12.0 to 15.1 dB over the corners and ends in SIGNOFF PASS. In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) at 5.2 GHz against the 0.3 dB budget, which stands in ``signoff/pending``. Met except that.
    * - R4-15
      - The ratings run missed stressed pairs: with a gate resistor an on switch's gate-bulk reaches about 1.95 V at -10 dBm.
      - medium
@@ -237,3 +237,8 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - high
      - Ls on its own return; the fixture puts VSS behind 0.2 nH and 0.05 ohm; mu printed with 0.5 nH.
      - A shared ground for every block still gave mu 0.66 with 0.5 nH at tt, so the stage has a ground of its own (VSS_STAGE) on its own down-bonds. Every locked row is met with both grounds behind 0.2 nH, and row mu_ground gives 1.033 with 0.5 nH (ff_cold). Met.
+   * - R5-10
+     - S11 was read at 2.400 GHz alone; over the 2.4 GHz band it reached -5.5 dB at ss_cold.
+     - high
+     - C3 0.73 pF, Lg 4.1 nH, L3 3.0 nH.
+     - Band rows, commit ef21b5b: -12.0 dB (ss_cold), -10.9 dB (ff_cold). Met.
