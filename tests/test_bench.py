@@ -137,10 +137,10 @@ def write_sparam_run(folder, reflection):
     sweeps = {"sparam.dat": np.linspace(0.1e9, 15e9, 299)} | {f"sparam_{band}.dat": band_grid(band, 18 if band == "2g4" else 41)
                                                             for band in bench.BANDS}
     for name, frequency in sweeps.items():
-        s11 = reflection(frequency)
-        columns = [frequency, s11.real, s11.imag]
-        columns += [np.zeros(frequency.size)] * 2 + [np.full(frequency.size, 4.0), np.zeros(frequency.size)] + [np.zeros(frequency.size)] * 2 \
-            if name == "sparam.dat" else [np.full(frequency.size, 4.0), np.zeros(frequency.size)]
+        s11, zero, s21 = reflection(frequency), np.zeros(frequency.size), np.full(frequency.size, 4.0)
+        # the main sweep holds S11, S12, S21 and S22, the band sweeps S11 and S21
+        parameters = [s11, zero, s21, zero] if name == "sparam.dat" else [s11, s21]
+        columns = [frequency] + [part for value in parameters for part in (value.real, value.imag)]
         np.savetxt(folder / name, np.column_stack(columns), header="frequency", comments="")
     return folder
 
