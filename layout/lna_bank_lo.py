@@ -45,9 +45,21 @@ TIE = 2.8
 RING_INNER = 1.7
 RING = 8.2
 SPACE = 2.0
+# TopMetal2 beside a line wider than 5 um over a parallel run of more than WIDE_RUN keeps WIDE_SPACE
+# (the kit's recommended rule TM2.bR). The bands and fingers across the fixed MIM's ring are all
+# wider than that, so their gaps take WIDE_SPACE where the ring is more than WIDE_RUN across.
+WIDE_RUN, WIDE_SPACE = 50.0, 5.0
+# A top-plate finger meets the upper strip's corner with at least NECK of overlap, or none: a
+# shallow overlap leaves a diagonal neck under TopMetal2's 2 um width.
+NECK = 1.74
 SPINE = 4.0
 ARRAY_GAP = 1.6
 SLIT_FREE = 28.0
+
+
+def tm2_space(run):
+    """TopMetal2 space between two lines, one of them wider than 5 um, side by side over run."""
+    return WIDE_SPACE if run > WIDE_RUN else SPACE
 
 
 def plate_inset(cell):
@@ -311,11 +323,13 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     x_out1, y_out1 = fx + fixed_side + RING, fy + fixed_side + RING
 
     # The bottom side is cut across in pieces under 30 um high on every layer that needs slits
-    # beyond that, TopMetal2 SPACE apart, TopMetal1 1.64 um and Metal5 0.6 um.
-    bands = [(y_out0, fy - SPACE)]
-    if fy - SPACE - y_out0 > SLIT_FREE:
+    # beyond that, TopMetal2 gap apart, TopMetal1 1.64 um and Metal5 0.6 um. Net lower's TopMetal2
+    # ends gap below the top-plate fingers of net upper, which start at the MIM's edge.
+    gap = tm2_space(x_out1 - x_out0)
+    bands = [(y_out0, fy - gap)]
+    if fy - gap - y_out0 > SLIT_FREE:
         strip_bottom = rows[2] - half - 1.0
-        bands = [(y_out0, strip_bottom - SPACE), (strip_bottom, fy - SPACE)]
+        bands = [(y_out0, strip_bottom - gap), (strip_bottom, fy - gap)]
     cuts = [(below[1] + above[0]) / 2 for below, above in zip(bands, bands[1:])]
     metal5 = list(zip([y_out0] + [c + 0.3 for c in cuts], [c - 0.3 for c in cuts] + [y_out1]))
     bottom = list(zip([y_out0] + [c + 0.82 for c in cuts], [c - 0.82 for c in cuts] + [y_in0]))
@@ -348,22 +362,26 @@ def draw_bank(name, upper, lower, fixed_side, unit_side, switch, dummy_side, pit
     # its pad, below the upper pad, into the lower strip.
     x_end = centre_x[-2] + half + 1
     inset = plate_inset(fixed)
-    count = int((y_out1 - fy + SPACE) / (SLIT_FREE + SPACE)) + 1
-    finger = (y_out1 - fy - (count - 1) * SPACE) / count
-    for i in range(count):
-        y0 = fy + i * (finger + SPACE)
-        rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y0 + finger)
+    count = int((y_out1 - fy + gap) / (SLIT_FREE + gap)) + 1
+    finger = (y_out1 - fy - (count - 1) * gap) / count
+    starts = [fy + i * (finger + gap) for i in range(count)]
 
-        # The upper strip meets this finger at a corner, 1 um to the right of its end, and a
-        # shallow overlap there leaves a diagonal neck under TopMetal2's 2 um width.
-        overlap = rows[1] + half + 1.0 - y0
-        if i and 0 < overlap < 1.74:
-            raise ValueError(f"a {overlap:.2f} um overlap of a top-plate finger and the upper strip; change the fixed MIM's side")
-        plate = (fx + inset, max(y0, fy + inset), fx + fixed_side - inset, min(y0 + finger, fy + fixed_side - inset))
+    # The upper strip meets each finger above the first at a corner, 1 um to the right of its end;
+    # a finger that would overlap the strip by less than NECK there starts lower, at NECK.
+    strip_top = rows[1] + half + 1.0
+    for i in range(1, count):
+        if 0 < strip_top - starts[i] < NECK:
+            starts[i] = strip_top - NECK
+    ends = [y0 - gap for y0 in starts[1:]] + [y_out1]
+    for y0, y1 in zip(starts, ends):
+        if not 2.0 <= y1 - y0 <= SLIT_FREE:
+            raise ValueError(f"a top-plate finger {y1 - y0:.2f} um high; change the fixed MIM's side")
+        rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y1)
+        plate = (fx + inset, max(y0, fy + inset), fx + fixed_side - inset, min(y1, fy + fixed_side - inset))
         if plate[3] - plate[1] >= 2.0:
             draw.via_fill(top, 5, 6, *plate)
     rect(top, draw.TOPMETAL2, x_out0, fy, x_out0 + SPINE, y_out1)
-    rect(top, draw.TOPMETAL2, x_out1 - 1, BAR_A[0], x_end, rows[1] + half + 1.0)
+    rect(top, draw.TOPMETAL2, x_out1 - 1, BAR_A[0], x_end, strip_top)
     rect(top, draw.TOPMETAL2, x_out1 - 1, rows[2] - half - 1.0, x_end, BAR_B[1])
     for y0, y1 in bands:
         rect(top, draw.TOPMETAL2, x_out0, y0, x_out1, y1)

@@ -137,7 +137,11 @@ Via arrays on every level of G and S, a 12 pF gate capacitor and a tap ring took
 
 ## TopMetal2 neck in bank_lo
 
-Re-centring bank_lo's fixed MIM from 44.25 to 44.75 um moved the second TopMetal2 finger over its top plate, so that the finger and the upper strip met at a corner with an overlap of 1.73 um. The diagonal between the two inner corners was 1.99 um, under TopMetal2's minimum width of 2 um (TM2.a at -2.1, 29.74 um). 44.7 um leaves 1.75 um and passes, and the layout script now stops with a message when a side gives less than 1.74 um.
+Re-centring bank_lo's fixed MIM from 44.25 to 44.75 um moved the second TopMetal2 finger over its top plate, so that the finger and the upper strip met at a corner with an overlap of 1.73 um. The diagonal between the two inner corners was 1.99 um, under TopMetal2's minimum width of 2 um (TM2.a at -2.1, 29.74 um). 44.7 um leaves 1.75 um and passes. The layout script now starts a finger that would overlap the strip by less than 1.74 um lower, so that it overlaps by 1.74 um, and stops with a message if a finger then comes out over 28 um or under 2 um high.
+
+## TopMetal2 gaps over bank_lo's fixed MIM
+
+TopMetal2 across bank_lo's fixed-MIM ring runs in lines wider than 5 um side by side over 54 to 59 um: net lower's two bands on the ring's bottom side, net lower's upper band below the first top-plate finger of net upper, and the two top-plate fingers. The kit's recommended rule TM2.bR asks 5 um between such lines, not the 2 um of TM2.b. The kit's DRC deck, as signoff runs it with the recommended rules on, and the kit's run_drc.py both pass these gaps drawn at 2 um, so the rule is kept by the layout script: across a ring more than 50 um wide (bank_lo; bank_hi's is 28 um and keeps 2 um) the bands and fingers are 5 um apart, and net lower's TopMetal2 ends 5 um below the MIM's edge. Against 2 um gaps that takes the TopVia2 cuts on the top plate from 380 to 360 and on net lower's bands from 551 to 493; a nodal solve of Magic's rc extraction of bank_lo (1 A from the fixed MIM's terminal to the port) puts the top plate's net at 17.9 mohm against 15.1 and the bottom plate's at 35.6 mohm against 34.2, and the capacitance extraction moves N to P by -0.8 fF, N to VSS by +0.5 fF and P to VSS by -2.4 fF.
 
 ## Two via-array helpers
 
@@ -180,7 +184,7 @@ The cascode gate's capacitor is 40 fingers of 24 x 1 um under M2, and its channe
 
 ### Banks
 
-The tank loops carry the circulating current of each tank, so their budget is the tightest in the core: 0.05 ohm for the 2.4 GHz loop (L1's leads, bank_lo's plates and strips) and 0.15 ohm for the 5.2 GHz loop. The estimates come from a resistor grid of 0.5 um cells over each plate and strip, with each via array spread over its area and each branch weighted by its share of the tank current. Vmim is priced as TopVia1, because the LEF gives no figure for it. The leads at the top level add 0.0097 ohm to each loop.
+The tank loops carry the circulating current of each tank, so their budget is the tightest in the core: 0.05 ohm for the 2.4 GHz loop (L1's leads, bank_lo's plates and strips) and 0.15 ohm for the 5.2 GHz loop. The estimates come from a resistor grid of 0.5 um cells over each plate and strip, with each via array spread over its area and each branch weighted by its share of the tank current. Vmim is priced as TopVia1, because the LEF gives no figure for it. The leads at the top level add 0.0097 ohm to each loop. The estimates in the two tables below were made on the drawing of 23 December 2026, with a 44.75 um fixed MIM in bank_lo and before the gain-step shunts; where a row gives a solved figure for the present drawing, it says so.
 
 | Bank, code | Fixed MIM's share of the current | Bank's own loop resistance | With L1's or L2's leads | Budget |
 |---|---|---|---|---|
@@ -195,8 +199,8 @@ At code 7, bank_lo's loop is 10 % over its budget, which the estimate puts at ab
 
 | Connection (bank_lo, then bank_hi) | Cuts | Estimate |
 |---|---|---|
-| Upper pad to the fixed MIM's top plate | TopVia2 440, Vmim 1225; TopVia2 36, Vmim 121 | 0.010 ohm; 0.057 ohm |
-| Lower pad to the fixed MIM's bottom plate | TopVia2 570, TopVia1 4259, Via2 to Via4 about 14,600 each; TopVia2 135, TopVia1 1172 | 0.020 ohm; 0.037 ohm |
+| Upper pad to the fixed MIM's top plate | TopVia2 440, Vmim 1225 (present drawing: 360 and 1089); TopVia2 36, Vmim 121 | 0.010 ohm (present drawing, solved: 0.018 ohm); 0.057 ohm |
+| Lower pad to the fixed MIM's bottom plate | TopVia2 570, TopVia1 4259, Via2 to Via4 about 14,600 each (present drawing: 493, 4141 and 16,560 each); TopVia2 135, TopVia1 1172 | 0.020 ohm (present drawing, solved: 0.036 ohm); 0.037 ohm |
 | Strips and plates of bit 2, 1 and 0, both sides | TopVia2 81 and Vmim 225 a unit; TopVia2 9 and Vmim 36 a unit | 0.17, 0.27 and 0.35 ohm; 0.23, 0.41 and 0.64 ohm |
 | Switch-node wiring of bit 2, 1 and 0, both sides | Via2 to Via4 430, 220 and 110 a side; 260, 130 and 70 | 0.47, 0.92 and 1.79 ohm against switches of 2.75, 5.5 and 11 ohm; 0.77, 1.51 and 2.83 against 4.5, 9 and 18 ohm |
 
