@@ -226,7 +226,7 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - Steering in the cascode costs 0.7 dB at 5.2 GHz, and one shunt at D gives unequal steps.
      - medium
      - One PMOS shunt per tank, as a unit of each bank.
-     - Drawn in both banks (17 ohm across the 2.4 GHz tank, 75 ohm across the 5.2 GHz tank). ``signoff run signoff/lna_gain_step.toml`` of 24 December 2026 (commit ef21b5b) gives steps of 12.0 to 13.8 dB and 12.0 to 15.1 dB over the corners and ends in SIGNOFF PASS. In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) at 5.2 GHz against the 0.3 dB budget, which stands in ``signoff/pending``. Met except that.
+     - Drawn in both banks (17 ohm across the 2.4 GHz tank, 75 ohm across the 5.2 GHz tank). ``signoff run signoff/lna_gain_step.toml`` of 25 December 2026 (commit dca82f3) gives steps of 12.0 to 13.8 dB and 12.0 to 15.1 dB over the corners and ends in SIGNOFF PASS. In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) at 5.2 GHz against the 0.3 dB budget, which stands in ``signoff/pending``. Met except that.
    * - R4-15
      - The ratings run missed stressed pairs: with a gate resistor an on switch's gate-bulk reaches about 1.95 V at -10 dBm.
      - medium
@@ -241,4 +241,4 @@ Figures are from ``signoff run signoff/lna.toml`` on 23 December 2026 (commit 0c
      - S11 was read at 2.400 GHz alone; over the 2.4 GHz band it reached -5.5 dB at ss_cold.
      - high
      - C3 0.73 pF, Lg 4.1 nH, L3 3.0 nH.
-     - Band rows, commit ef21b5b: -12.0 dB (ss_cold), -10.9 dB (ff_cold). Met.
+     - Band rows, commit dca82f3: -12.0 dB (ss_cold), -10.9 dB (ff_cold). Met.

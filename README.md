@@ -34,7 +34,7 @@ VSS --0.2 nH-- board, VSS_STAGE (stage) --0.2 nH-- board, VSS_LS (Ls) -- board
 | ind_q10 | inductor model, L and Rs shunted by Rp, Q of 10.0 at 2.4 and 5.2 GHz | A, B, parameter l | not drawn |
 | lna_dualband | top level: the blocks, the five inductors and the wire estimates | RFIN, RFOUT, IREF, TRIM_LO0..2, TRIM_HI0..2, GAIN, VDD, VSS, VSS_STAGE, VSS_LS | not drawn |
 
-Each leaf block is drawn by a short gdstk script in `layout/` from the kit's PCells, and its own configuration in `signoff/` holds it to zero DRC errors, an LVS match and its own rows on its extraction. The areas above are signoff's figures. The top level is not drawn. Its wire estimates on the nets between blocks, on the inductor leads and on the VDD runs to the stage and the buffer carry the capacitance and the series resistance of their stated metal and size, and stay in every run. The plots `doc/layout_*.png` show each block.
+Each leaf block is drawn by a short gdstk script in `layout/` from the kit's PCells, and its own configuration in `signoff/` holds it to zero DRC errors, an LVS match and its own rows on its extraction. The areas above are signoff's figures. The top level is not drawn. Its wire estimates on the nets between blocks, on the inductor leads and on the VDD runs to the stage and the buffer carry the capacitance and the series resistance of their stated metal and size, and stay in every run. The kit's DRC deck, which signoff runs with the recommended rules on, does not flag the recommended rule TM2.bR (5 um between TopMetal2 lines, one of them wider than 5 um, side by side over more than 50 um) on gaps like those across bank_lo's fixed-MIM ring drawn at 2 um, so bank_lo's script keeps that space by its own geometry (design notes, TopMetal2 gaps over bank_lo's fixed MIM). The plots `doc/layout_*.png` show each block.
 
 The stage has a ground of its own (VSS_STAGE). With one ground for every block behind 0.5 nH, the output and decap currents moved the stage's bulk and its gate capacitor, and mu fell to 0.66 near 5.5 GHz. The design notes give the case.
 
@@ -42,7 +42,7 @@ CI extracts capacitance only, so the layouts keep their wiring resistance small 
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone of commit ef21b5b on 24 December 2026 (SIGNOFF PASS; later commits change documents and comments only), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The input match and the noise figure hold over each whole WLAN band, 2.400 to 2.4835 GHz and 5.150 to 5.350 GHz, read on grids of 4.9 and 5 MHz that include both edges. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone of commit dca82f3 on 25 December 2026 (SIGNOFF PASS), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The input match and the noise figure hold over each whole WLAN band, 2.400 to 2.4835 GHz and 5.150 to 5.350 GHz, read on grids of 4.9 and 5 MHz that include both edges. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
@@ -60,12 +60,12 @@ Every figure below comes from the extracted netlists of all six drawn blocks, wi
 | Worst S11 over the 5.2 GHz band | at most -7 dB | -13.9 dB | -10.9 dB (ff_cold) |
 | Least mu, 0.1 to 15 GHz | above 1 | 1.045 | 1.033 (ff_cold) |
 | S21 peak error at 2.4 GHz after trim | within 3 % | 0.08 % | 1.06 % (ss_cold) |
-| S21 peak error at 5.2 GHz after trim | within 3 % | 0.47 % | 1.13 % (ss_cold) |
+| S21 peak error at 5.2 GHz after trim | within 3 % | 0.47 % | 1.14 % (ss_cold) |
 | Output tone against AC gain, 2.4 GHz | within 1.5 dB | 0.058 dB | 0.082 dB (ss_cold) |
 | Output tone against AC gain, 5.2 GHz | within 1.5 dB | 0.075 dB | 0.088 dB (ff_cold) |
 | Lower tone gain, two -40 dBm tones | at least 9 dB | 15.64 dB | 14.04 dB (ss_hot) |
 | Supply power, bias branch included | at most 15 mW at tt | 8.09 mW | |
-| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.31 dB | 0.39 dB (ff_cold) |
+| Model S21 against transistors, 2.4 GHz | within 1 dB | 0.31 dB | 0.40 dB (ff_cold) |
 | Model S21 against transistors, 5.2 GHz | within 1 dB | 0.47 dB | 0.66 dB (ff_cold) |
 | IIP3 at 2.4 GHz, model (stretch) | at least -18 dBm | -14.2 dBm | -15.0 dBm (ff_cold) |
 | IIP3 at 5.2 GHz, model (stretch) | at least -18 dBm | -13.1 dBm | -15.1 dBm (ss_cold) |
@@ -94,13 +94,13 @@ With GAIN low, `signoff run signoff/lna_gain_step.toml` of the same CI run holds
 | Model S21 against transistors in low gain, 2.4 GHz | at most 1 dB | 0.25 dB | 0.28 dB (ff_cold) |
 | Model S21 against transistors in low gain, 5.2 GHz | at most 1 dB | 0.12 dB | 0.17 dB (ff_cold) |
 
-In low gain the input P1dB is -11.2 and -8.4 dBm at tt and -12.4 and -9.2 dBm at ss_hot, 10.1 to 13.6 dB above high gain's, and a -15 dBm blocker at 2.4 GHz moves the 5.2 GHz gain by -0.69 dB at tt against -10.1 dB in high gain (`make linearity` of 24 December 2026 on the circuits of commit ef21b5b, in the datasheet). In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) of S21 at 5.2 GHz and at most 0.03 dB of S21 at 2.4 GHz and of NF, at the same trimmed codes as before they went in (runs with the input network before its re-tune for the whole WLAN bands).
+In low gain the input P1dB is -11.2 and -8.4 dBm at tt and -12.4 and -9.2 dBm at ss_hot, 10.1 to 13.6 dB above high gain's, and a -15 dBm blocker at 2.4 GHz moves the 5.2 GHz gain by -0.69 dB at tt against -10.1 dB in high gain (`make linearity` of 25 December 2026 on the circuits of commit dca82f3, in the datasheet). In high gain the shunts cost 0.27 dB (tt) and 0.41 dB (ss_hot) of S21 at 5.2 GHz and at most 0.03 dB of S21 at 2.4 GHz and of NF, at the same trimmed codes as before they went in (runs with the input network before its re-tune for the whole WLAN bands).
 
 ### Design figures
 
-These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance with 0.2 nH down-bonds, but not with 0.5 nH down-bonds. From 1 to 15 GHz mu stays at 2.31 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt` on 24 December 2026, circuits of commit ef21b5b) are NFmin 1.75 dB, Rn 31.4 ohm and Gamma_opt 0.52 at 11 degrees at 2.4 GHz, and NFmin 3.21 dB, Rn 26.0 ohm and Gamma_opt 0.16 at 35 degrees at 5.2 GHz, so NF with 50 ohm lies 0.78 dB and 0.09 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current, each process at both ends of the supply and temperature ranges among them, are in the crossings document (`doc/crossings.md`, `make crossings` of 24 December 2026 on the same circuits, high gain), and every one meets the specification's limits, with the worst S11 over a band at -11.5 dB (2.4 GHz) and -10.6 dB (5.2 GHz).
+These design figures have no row. The least mu with 2 nH in the supply in place of 1 nH is 1.033 (ff_cold) to 1.061 (ss_hot), so the IP tolerates at least 2 nH of supply inductance with 0.2 nH down-bonds, but not with 0.5 nH down-bonds. From 1 to 15 GHz mu stays at 2.31 or more. The noise parameters at RFIN at tt (`signoff sim signoff/lna.toml noise_parameters --corner tt` on 25 December 2026, circuits of commit dca82f3) are NFmin 1.75 dB, Rn 31.4 ohm and Gamma_opt 0.52 at 11 degrees at 2.4 GHz, and NFmin 3.21 dB, Rn 26.0 ohm and Gamma_opt 0.16 at 35 degrees at 5.2 GHz, so NF with 50 ohm lies 0.78 dB and 0.09 dB above NFmin. The noise optimum therefore sits near the upper band and not between the bands. The crossings of process, passives, supply, temperature and reference current, each process at both ends of the supply and temperature ranges among them, are in the crossings document (`doc/crossings.md`, `make crossings` of 25 December 2026 on the same circuits, high gain), and every one meets the specification's limits, with the worst S11 over a band at -11.5 dB (2.4 GHz) and -10.6 dB (5.2 GHz).
 
-With the wiring's resistance extracted as well (`make rc`, 24 December 2026, same circuits), S21 falls by 1.3 to 1.5 dB and NF rises by 0.16 to 0.23 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.11 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in high gain and -15 and -10 dBm at 2.4 and 5.2 GHz in low gain (`make ratings` of 24 December 2026, same circuits), set by M3's gate and M2's drain following D against a grounded bulk.
+With the wiring's resistance extracted as well (`make rc`, 25 December 2026, same circuits), S21 falls by 1.3 to 1.5 dB and NF rises by 0.16 to 0.23 dB at tt and ss_hot. Every figure stays within the specification's limits, and the worst NF is 4.11 dB at 5.2 GHz at ss_hot. The S21 loss is more than the 0.5 dB that the layout was drawn for, and it stays open in `signoff/pending`. The largest input at which every device stays within the kit's 1.6 V limits is -20 dBm at tt and -25 dBm at ff_cold in high gain and -15 and -10 dBm at 2.4 and 5.2 GHz in low gain (`make ratings` of 25 December 2026, same circuits), set by M3's gate and M2's drain following D against a grounded bulk.
 
 `signoff/pending`, which CI prints, holds three items. The noise optimum between the bands is unmet: the re-size records show a point at the same stage current that meets it and every limit at every corner, at a cost of about 3 dB of gain, and it is not drawn yet. The S21 loss with wiring resistance is over its 0.5 dB target. The shunts cost 0.41 dB of S21 at 5.2 GHz in high gain at ss_hot, over their 0.3 dB budget.
 

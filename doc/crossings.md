@@ -1,6 +1,6 @@
 # Crossings
 
-The four corners of the specification pair slow transistors with slow passives and fast with fast. The crossings below pair them the other way, put the fast transistors hot at the low supply, move the bench reference current by 10 %, and take each process to both ends of the supply and temperature ranges (1.08 and 1.32 V, -40 and 85 C) with its passives paired as the corners pair them. Three of those twelve (ss_108_hot, ss_108_cold and ff_132_cold) are the corners ss_hot, ss_cold and ff_cold again. Each was run outside CI with `make crossings` on 24 December 2026, on the circuits of commit ef21b5b, on the netlists that signoff extracted from the six drawn blocks (`build/extracted`), with the package, both grounds behind their down-bonds and the top level's wire estimates. For each crossing we ran every block's shortest bench and the trimmed sparam, noise and trim benches of the whole amplifier.
+The four corners of the specification pair slow transistors with slow passives and fast with fast. The crossings below pair them the other way, put the fast transistors hot at the low supply, move the bench reference current by 10 %, and take each process to both ends of the supply and temperature ranges (1.08 and 1.32 V, -40 and 85 C) with its passives paired as the corners pair them. Three of those twelve (ss_108_hot, ss_108_cold and ff_132_cold) are the corners ss_hot, ss_cold and ff_cold again. Each was run outside CI with `make crossings` on 25 December 2026, on the circuits of commit dca82f3, on the netlists that signoff extracted from the six drawn blocks (`build/extracted`), with the package, both grounds behind their down-bonds and the top level's wire estimates. For each crossing we ran every block's shortest bench and the trimmed sparam, noise and trim benches of the whole amplifier.
 
 | Crossing | MOS | VDD | Temperature | Resistors and capacitors | IREF |
 |---|---|---|---|---|---|
@@ -43,9 +43,9 @@ The limits are the block budgets that each block's own configuration holds: copy
 | tt_108_hot | -0.35 | -0.35 | 3.32 | 2.94 | 38.5 | 49.0 | 4.81 |
 | tt_132_cold | 0.67 | 0.67 | 3.39 | 3.11 | 58.8 | 71.3 | 4.69 |
 | tt_132_hot | 0.64 | 0.64 | 3.63 | 3.17 | 48.0 | 59.8 | 4.77 |
-| ss_108_cold | -0.77 | -0.77 | 3.21 | 2.72 | 39.4 | 49.9 | 4.83 |
+| ss_108_cold | -0.77 | -0.77 | 3.21 | 2.72 | 39.3 | 49.9 | 4.83 |
 | ss_108_hot | -0.56 | -0.56 | 3.26 | 2.83 | 33.3 | 42.9 | 4.91 |
-| ss_132_cold | 0.44 | 0.44 | 3.28 | 3.00 | 53.3 | 65.7 | 4.79 |
+| ss_132_cold | 0.44 | 0.44 | 3.28 | 3.00 | 53.2 | 65.7 | 4.79 |
 | ss_132_hot | 0.42 | 0.42 | 3.44 | 3.07 | 43.1 | 54.4 | 4.86 |
 | ff_108_cold | -0.27 | -0.27 | 3.27 | 2.96 | 51.9 | 63.4 | 4.63 |
 | ff_108_hot | -0.10 | -0.10 | 3.46 | 3.05 | 43.2 | 54.2 | 4.74 |
@@ -76,7 +76,7 @@ S21, S11 and NF are in dB at 2.4 and 5.2 GHz, the band columns give the worst S1
 | ss_132_hot | 16.0 | 14.9 | -19.5 | -13.2 | -12.1 | -11.7 | 1.06 | 3.20 | 3.77 | 3.55 | 3.91 | 1.14 | 1.12 | 2 3 |
 | ff_108_cold | 17.7 | 15.9 | -12.7 | -11.4 | -12.7 | -10.7 | 1.03 | 1.89 | 2.85 | 2.05 | 2.87 | 0.25 | 0.65 | 6 7 |
 | ff_108_hot | 16.1 | 14.2 | -12.5 | -12.0 | -12.5 | -11.1 | 1.04 | 2.80 | 4.14 | 3.01 | 4.18 | 0.51 | 0.52 | 6 6 |
-| ff_132_cold | 18.7 | 17.0 | -12.7 | -11.6 | -12.7 | -10.9 | 1.03 | 1.86 | 2.75 | 2.00 | 2.77 | 0.20 | 0.53 | 6 7 |
+| ff_132_cold | 18.7 | 17.0 | -12.7 | -11.6 | -12.7 | -10.9 | 1.03 | 1.86 | 2.75 | 2.00 | 2.77 | 0.19 | 0.53 | 6 7 |
 | ff_132_hot | 17.1 | 15.3 | -12.7 | -12.3 | -12.7 | -11.3 | 1.04 | 2.73 | 3.97 | 2.93 | 4.02 | 0.48 | 0.65 | 6 6 |
 
 ## Result
