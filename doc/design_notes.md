@@ -143,6 +143,8 @@ Re-centring bank_lo's fixed MIM from 44.25 to 44.75 um moved the second TopMetal
 
 TopMetal2 across bank_lo's fixed-MIM ring runs in lines wider than 5 um side by side over 54 to 59 um: net lower's two bands on the ring's bottom side, net lower's upper band below the first top-plate finger of net upper, and the two top-plate fingers. The kit's recommended rule TM2.bR asks 5 um between such lines, not the 2 um of TM2.b. The kit's DRC deck, as signoff runs it with the recommended rules on, and the kit's run_drc.py both pass these gaps drawn at 2 um, so the rule is kept by the layout script: across a ring more than 50 um wide (bank_lo; bank_hi's is 28 um and keeps 2 um) the bands and fingers are 5 um apart, and net lower's TopMetal2 ends 5 um below the MIM's edge. Against 2 um gaps that takes the TopVia2 cuts on the top plate from 380 to 360 and on net lower's bands from 551 to 493; a nodal solve of Magic's rc extraction of bank_lo (1 A from the fixed MIM's terminal to the port) puts the top plate's net at 17.9 mohm against 15.1 and the bottom plate's at 35.6 mohm against 34.2, and the capacitance extraction moves N to P by -0.8 fF, N to VSS by +0.5 fF and P to VSS by -2.4 fF.
 
+Solved that way, the fixed MIM's path from port N through the plates to port P is 53.5 mohm (49.3 mohm with 2 um gaps), and with the 9.7 mohm of L1's leads it is over the 0.05 ohm that the 2.4 GHz loop was budgeted in the table below, whose grid estimate gave 0.029 ohm at code 0; Magic takes each port at its label on the left edge and lumps each plate into one terminal, so the two methods do not price the same path. The loss stands in the wiring-resistance item of `signoff/pending`. Neither net carries DC current.
+
 ## Two via-array helpers
 
 The stage and the buffer were re-drawn side by side, and each added a via-array helper of the same name to the shared drawing module. The stage's insets the array by the metal enclosure and snaps the cuts to the 5 nm grid, the buffer's did neither. With one helper kept, the buffer's arrays came out inset and it failed LVS. The buffer now calls the kept helper with no inset and passes DRC and LVS again.
