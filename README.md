@@ -42,7 +42,7 @@ CI extracts capacitance only, so the layouts keep their wiring resistance small 
 
 ## Results
 
-Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone of commit dca82f3 on 25 December 2026 (SIGNOFF PASS), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The input match and the noise figure hold over each whole WLAN band, 2.400 to 2.4835 GHz and 5.150 to 5.350 GHz, read on grids of 4.9 and 5 MHz that include both edges. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
+Every figure below comes from the extracted netlists of all six drawn blocks, with the top level's wire estimates and the package with both grounds behind their down-bonds, from `signoff run signoff/lna.toml` in `.ci/run` on a fresh clone of commit dca82f3 on 25 December 2026 (SIGNOFF PASS; later commits change documents and the pending list's wording only), except the model rows, which compare the Python model built from block runs on the same netlists with the transistors. Each row is met in high gain with the codes that the trim procedure picked. The worst column gives the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) and the corner where it fell. The input match and the noise figure hold over each whole WLAN band, 2.400 to 2.4835 GHz and 5.150 to 5.350 GHz, read on grids of 4.9 and 5 MHz that include both edges. The [datasheet](doc/datasheet.md) gives every row at every corner, with plots and caveats.
 
 | Row | Limit | tt | Worst of the corners |
 |---|---|---|---|
